@@ -1,0 +1,71 @@
+"""Kit selection and the readers of the kits' own files.
+
+Each kit is one module (sky130.py, sg13g2.py) holding every kit fact that hayfet uses; nothing outside this
+folder names a kit. `load(name)` returns that module.
+"""
+
+import importlib
+import os
+import re
+
+# hayfet's kit name -> module; the Makefile's KIT= takes these names.
+MODULES = {"sky130": "hayfet.kits.sky130", "ihp": "hayfet.kits.sg13g2"}
+
+
+class KitError(ValueError):
+    """A kit that hayfet does not know, or whose files are missing."""
+
+
+def names():
+    return sorted(MODULES)
+
+
+def load(name):
+    if name not in MODULES:
+        raise KitError(f"unknown kit {name!r}: hayfet knows {', '.join(names())}")
+    return importlib.import_module(MODULES[name])
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    if not os.path.isdir(root):
+        raise KitError(f"PDK_ROOT {root!r} is not a folder")
+    return root
+
+
+def kit_file(*parts):
+    path = os.path.join(pdk_root(), *parts)
+    if not os.path.exists(path):
+        raise KitError(f"the kit's file {path} is missing")
+    return path
+
+
+_SOURCE = re.compile(r"<source>\s*(\d+)/(\d+)(?:@\d+)?\s*</source>")
+_NAME = re.compile(r"<name>\s*([^<]*?)\s*</name>")
+
+
+def read_lyp(path):
+    """Layer name.purpose -> (layer, datatype), from a KLayout layer-properties file of the kit.
+
+    Both kits' files are read: sky130A names a layer 'met1.drawing - 68/20', IHP names it 'Metal1.drawing'.
+    """
+    with open(path) as f:
+        text = f.read()
+    layers = {}
+    for block in re.findall(r"<properties>(.*?)</properties>", text, re.S):
+        name, source = _NAME.search(block), _SOURCE.search(block)
+        if not name or not source:
+            continue
+        key = name.group(1).split(" - ")[0].strip()
+        layers.setdefault(key, (int(source.group(1)), int(source.group(2))))
+    if not layers:
+        raise KitError(f"no layer read from {path}")
+    return layers
+
+
+def pick(table, keys, source):
+    """The entries `keys` of a table read from a kit file; a missing one is an error naming the file."""
+    missing = [k for k in keys if k not in table]
+    if missing:
+        raise KitError(f"{source} lacks {', '.join(missing)}")
+    return {k: table[k] for k in keys}
