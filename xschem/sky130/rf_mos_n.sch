@@ -5,17 +5,17 @@ K {}
 V {}
 S {}
 E {}
-T {rf_mos_n: one SKY130 NMOS, sizes from build/sky130/sizes.tcl} -120 -160 0 0 0.3 0.3 {}
+T {rf_mos_n: one SKY130 NMOS; sizes from build/sky130/sizes.tcl (python3 -m hayfet sizes sky130)} -120 -220 0 0 0.3 0.3 {}
 N 20 -30 20 -80 {lab=D}
 N 20 -80 100 -80 {lab=D}
 N -100 0 -20 0 {lab=G}
 N 20 30 20 80 {lab=S}
 N 20 80 100 80 {lab=S}
 N 20 0 100 0 {lab=B}
-C {iopin.sym} 100 -80 0 0 {name=p1 lab=D}
-C {ipin.sym} -100 0 0 0 {name=p2 lab=G}
-C {iopin.sym} 100 80 0 0 {name=p3 lab=S}
-C {iopin.sym} 100 0 0 0 {name=p4 lab=B}
+C {iopin.sym} 100 -80 0 0 {name=p1 lab=D sim_pinnumber=1}
+C {ipin.sym} -100 0 0 0 {name=p2 lab=G sim_pinnumber=2}
+C {iopin.sym} 100 80 0 0 {name=p3 lab=S sim_pinnumber=3}
+C {iopin.sym} 100 0 0 0 {name=p4 lab=B sim_pinnumber=4}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 L="tcleval($hayfet(rf_mos_n.l_um))"
 W="tcleval($hayfet(rf_mos_n.w_total_um))"

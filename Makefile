@@ -1,0 +1,68 @@
+# hayfet's flow. `make all` builds every layout and netlist of both kits from source; `make check` runs the
+# tests, the own layout checks and every signoff configuration (each in its own build/signoff/NAME folder,
+# in parallel up to the cores).
+
+PYTHON ?= python3
+KITS := sky130 ihp
+KIT ?= sky130
+PRIMS := rf_mos_n rf_mos_p cascode guard_ring
+CONFIGS := prims_sky130 prims_ihp
+JOBS ?= $(shell nproc)
+SOURCES := $(shell find hayfet -name '*.py')
+
+.PHONY: all deps prims test check check-rings signoff figures spec-table clean
+.DELETE_ON_ERROR:
+
+all: deps
+	$(MAKE) KIT=sky130 prims
+	$(MAKE) KIT=ihp prims
+
+# The Python dependencies (klayout, pytest) and hayfet itself, once per change of pyproject.toml.
+deps: build/.deps
+build/.deps: pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --editable '.[test]'
+	touch $@
+
+# One kit's instances: layout, the primitive's own subcircuit, and xschem's netlist for LVS.
+prims: $(foreach c,$(PRIMS),build/$(KIT)/$(c).gds build/$(KIT)/$(c).spice)
+
+build/%.gds: $(SOURCES)
+	$(PYTHON) -m hayfet build $(*D) $(*F) --out build
+
+# xschem's netlists for LVS, and the sizes file that the schematics read.
+include xschem/netlist.mk
+
+# The tests read the built netlists too (tests/test_netlists.py), so they come after the build.
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# The guard-ring check stands in for LVS of the lone ring (signoff/pending, the tool: rows); it also holds
+# every primitive's substrate ring to the same rules.
+check-rings: all
+	set -e; for k in $(KITS); do for c in $(PRIMS); do \
+	  $(PYTHON) -m hayfet.checks.rings $$k build/$$k/$$c.gds $$c B; done; done
+
+signoff: all
+	$(MAKE) -j$(JOBS) $(addprefix signoff-,$(CONFIGS))
+
+# Each run writes only its own build/signoff/NAME; its console output is printed whole when it ends.
+signoff-%:
+	mkdir -p build/runs
+	@status=0; start=$$(date +%s); signoff run signoff/$*.toml -v > build/runs/$*.out 2>&1 || status=$$?; \
+	  cat build/runs/$*.out; echo "$* took $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
+
+check: test check-rings signoff
+	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending
+
+figures: all
+	set -e; for k in $(KITS); do lyp=$$($(PYTHON) -c "from hayfet import kits; print(kits.load('$$k').LYP)"); \
+	  for c in $(PRIMS); do klayout -zz -r docs/figures/render_layout.py -rd gds=build/$$k/$$c.gds \
+	    -rd lyp=$$lyp -rd png=docs/figures/$${k}_$$c.png; done; done
+
+# The characterisation table of docs/api.md, from the last `make check`; RUN names that run.
+spec-table:
+	$(PYTHON) docs/spec_table.py "$(RUN)"
+
+clean:
+	rm -rf build

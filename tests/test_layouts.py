@@ -1,0 +1,83 @@
+"""The drawn instances: two builds give the same shapes, every RF MOS finger has a gate contact at both ends,
+and every port of the subcircuit is labelled on metal in the top cell. Runs Magic (a few seconds a cell)."""
+
+import klayout.db as db
+import pytest
+
+from hayfet import draw, kits
+from hayfet.__main__ import make_instance
+from hayfet.prims import rf_mos
+
+CELLS = ["rf_mos_n", "rf_mos_p", "cascode", "guard_ring"]
+
+
+def shapes_by_layer(layout, cell):
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        region = db.Region(cell.begin_shapes_rec(index)).merged()
+        texts = sorted((t.string, t.x, t.y) for t in db.Texts(cell.begin_shapes_rec(index)).each())
+        if not region.is_empty() or texts:
+            found[(info.layer, info.datatype)] = (region, texts)
+    return found
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "ihp"])
+@pytest.mark.parametrize("cell_name", CELLS)
+def test_two_builds_give_the_same_layout(kit_name, cell_name, tmp_path):
+    kit = kits.load(kit_name)
+    first = make_instance(kit, cell_name, str(tmp_path / "a"))
+    second = make_instance(kit, cell_name, str(tmp_path / "b"))
+    a, b = shapes_by_layer(first[0], first[1]), shapes_by_layer(second[0], second[1])
+    assert sorted(a) == sorted(b)
+    for key in a:
+        assert (a[key][0] ^ b[key][0]).is_empty(), f"layer {key} differs"
+        assert a[key][1] == b[key][1], f"texts on {key} differ"
+    assert first[2] == second[2]
+
+
+def labels(layout, cell, kit):
+    names = set()
+    for metal in kit.CONDUCTORS:
+        if metal + ".label" in kit.LAYER:
+            names |= {t.string for t in db.Texts(cell.begin_shapes_rec(draw.layer(layout, kit, metal + ".label"))).each()}
+    return names
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "ihp"])
+@pytest.mark.parametrize("cell_name", CELLS)
+def test_every_port_is_labelled(kit_name, cell_name, tmp_path):
+    kit = kits.load(kit_name)
+    layout, cell, text = make_instance(kit, cell_name, str(tmp_path))
+    ports = text.splitlines()[0].split()[2:]
+    assert ports and set(ports) <= labels(layout, cell, kit)
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "ihp"])
+@pytest.mark.parametrize("cell_name", ["rf_mos_n", "rf_mos_p"])
+def test_every_finger_is_contacted_at_both_ends(kit_name, cell_name, tmp_path):
+    """LVS can't see a gate contacted at one end only: count the contacts on each finger's poly, above and
+    below its diffusion."""
+    kit = kits.load(kit_name)
+    layout, cell, _ = make_instance(kit, cell_name, str(tmp_path))
+    fingers = kit.INSTANCES[cell_name]["fingers"]
+    poly = db.Region(cell.begin_shapes_rec(draw.layer(layout, kit, "poly"))).merged()
+    diff = db.Region(cell.begin_shapes_rec(draw.layer(layout, kit, "diff"))).merged()
+    cut = db.Region(cell.begin_shapes_rec(draw.layer(layout, kit, kit.CUT_BELOW[kit.CONDUCTORS[0]])))
+    gates = [p for p in poly.each() if not (db.Region(p) & diff).is_empty()]
+    assert len(gates) == fingers
+    device = (poly & diff).bbox()
+    for gate in gates:
+        on_gate = cut & db.Region(gate)
+        above = [c for c in on_gate.each() if c.bbox().bottom >= device.top]
+        below = [c for c in on_gate.each() if c.bbox().top <= device.bottom]
+        assert above and below, f"finger at x = {gate.bbox().center().x * kit.DBU_UM} um"
+
+
+def test_subcircuit_lines(tmp_path):
+    """The primitive's subcircuit in the kit's device syntax, by hand for one size on each kit."""
+    sky130, ihp = kits.load("sky130"), kits.load("ihp")
+    assert rf_mos.subckt(sky130, "m", "nmos", 4.0, 0.15, 20).splitlines()[1] == \
+        "X1 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 m=1"
+    assert rf_mos.subckt(ihp, "m", "pmos", 2.0, 0.13, 8).splitlines()[1] == \
+        "M1 D G S B sg13_lv_pmos w=16u l=0.13u ng=8 m=1"

@@ -1,0 +1,116 @@
+# Primitives
+
+Each primitive is a function (kit, sizes) -> cell plus its SPICE subcircuit, in um, on the kit's grid. `kit` is
+`hayfet.kits.load("sky130")` or `hayfet.kits.load("ihp")`; an unknown kit (for example nokit) is refused. A size past a
+limit raises the primitive's SizeError with the limit in its message. The instances below are the kits' `INSTANCES`
+tables, built by `make KIT=sky130 prims` (`python -m hayfet build KIT CELL`) into build/KIT/CELL.gds, and judged by
+`signoff run signoff/prims_KIT.toml`. Pictures: docs/figures/render_layout.py (`make figures`).
+
+## rf_mos: multi-finger RF MOS
+
+    from hayfet import kits
+    from hayfet.prims import rf_mos
+    layout, cell, subckt = rf_mos.rf_mos(kits.load("sky130"), "nmos", w_um=4.0, l_um=0.15, fingers=20,
+                                         build_dir="build/sky130", name="rf_mos_n")
+
+| parameter | unit | meaning | limits |
+|---|---|---|---|
+| kind | | "nmos" or "pmos" (the kit's 1.8 V or 1.2 V core devices) | |
+| w_um | um | width of one finger | kit minimum (0.42 SKY130, 0.15 IHP) to 100; room for two straps (1.42 SKY130, 1.72 IHP); on the grid |
+| l_um | um | gate length | kit minimum (0.15 SKY130, 0.13 IHP); on the grid |
+| fingers | | number of gate fingers | 1 to 200 |
+
+| pin | layer | where | net |
+|---|---|---|---|
+| D | m2 | right, upper strap | drain: the inner diffusion columns |
+| S | m2 | right, lower strap | source: the outer columns (fingers / 2 + 1 of them) |
+| G | m2 | left | gate, contacted at both ends of every finger, bars joined outside the ring |
+| B | m1 | bottom of the ring | body: substrate ring (NMOS) or n-well ring (PMOS) |
+
+Magic's generator draws the device with a gate contact at both ends of every finger and its substrate ring close around
+(SKY130: `min_allc 0`, `min_effl 0.26`, which widen the finger pitch to 0.55 um so both contacts fit at 0.15 um). hayfet
+joins the gate heads in m2 bars, draws the source and drain straps in m2 with a via1 column on each finger of the net, and
+straps the ring in m1 (on SKY130 the generator's ring stops at li).
+
+## cascode: common-source and cascode devices sharing the middle diffusion
+
+    from hayfet.prims import cascode
+    layout, cell, subckt = cascode.cascode(kits.load("ihp"), w_um=2.5, l_um=0.13, fingers=32, build_dir="build/ihp")
+
+| parameter | unit | meaning | limits |
+|---|---|---|---|
+| w_um | um | finger width of each device | as rf_mos, with room for three straps (2.06 SKY130, 2.46 IHP) |
+| l_um | um | gate length of each device | as rf_mos |
+| fingers | | fingers of each device (the generator draws 2 x fingers) | 1 to 100 |
+
+| pin | layer | where | net |
+|---|---|---|---|
+| D | m2 | right, upper strap | cascode M3's drain |
+| VCAS | m2 | upper left | M3's gate, its heads joined at the top |
+| G | m2 | lower left | common-source M2's gate, its heads joined at the bottom |
+| S | m2 | right, lower strap | M2's source |
+| B | m1 | bottom of the ring | substrate |
+
+The diffusion columns run S X D X S X D ...; each X column is M2's drain and M3's source at once, and an m2 strap labelled
+X (not a pin) ties them. Each gate is contacted at one end only; the ring is moved out (the generator's set_y_to_guard)
+to leave room for a via1 on every head.
+
+## guard_ring: a closed, contacted ring of tap
+
+    from hayfet.prims import guard_ring
+    layout, cell, subckt = guard_ring.guard_ring(kits.load("sky130"), inner_w_um=10.0, inner_h_um=10.0, kind="p")
+
+| parameter | unit | meaning | limits |
+|---|---|---|---|
+| inner_w_um, inner_h_um | um | the box that the ring surrounds, its lower-left corner at the origin | at least the m1 width |
+| kind | | "p": substrate tap in p implant; "n": n-well tap in an n-well ring | |
+| width_um | um | ring width (default: the narrowest that holds one row of contacts, 0.41 SKY130, 0.30 IHP) | at least that default |
+
+| pin | layer | where | net |
+|---|---|---|---|
+| B | m1 | middle of the bottom side | the ring's net |
+
+Tap, implant, contacts and every conductor up to m1 run all round; the side arrays keep the cut spacing from the corner
+arrays. `python -m hayfet.checks.rings KIT GDS CELL NET...` checks that each ring is closed, contacted on every side,
+strapped in a closed m1 ring over every contact and labelled; it stands in for the lone ring's LVS (signoff/pending).
+
+## Instances and pictures
+
+| cell | SKY130 | IHP SG13G2 |
+|---|---|---|
+| rf_mos_n | 20 fingers of 4.0 x 0.15 um | 20 fingers of 2.5 x 0.13 um |
+| rf_mos_p | 8 fingers of 2.0 x 0.15 um | 8 fingers of 2.0 x 0.13 um |
+| cascode | 12 + 12 fingers of 4.0 x 0.15 um | 32 + 32 fingers of 2.5 x 0.13 um |
+| guard_ring | p, around 10 x 10 um | p, around 10 x 10 um |
+
+| cell | SKY130 | IHP SG13G2 |
+|---|---|---|
+| rf_mos_n | ![](figures/sky130_rf_mos_n.png) | ![](figures/ihp_rf_mos_n.png) |
+| rf_mos_p | ![](figures/sky130_rf_mos_p.png) | ![](figures/ihp_rf_mos_p.png) |
+| cascode | ![](figures/sky130_cascode.png) | ![](figures/ihp_cascode.png) |
+| guard_ring | ![](figures/sky130_guard_ring.png) | ![](figures/ihp_guard_ring.png) |
+
+## Characterisation on the extracted netlists
+
+The rows of signoff/prims_KIT.toml, each simulated by signoff on Magic's R and C extraction of the layout at every corner
+(tt; ss_hot: ss, supply -10 %, 85 C, high R and C; ff_cold: ff, supply +10 %, -40 C, low R and C). Benches in
+benches/prims: a current-forcing loop holds the device at the LNA stage's current at every corner (2.5 mA for the
+common-gate device, 4 mA for the cascode, 0.5 mA for the PMOS), the drain at the supply; fT where |h21| = 1, gm at
+10 MHz, the cascode's gm x Rout at 100 kHz.
+
+<!-- spec table: begin -->
+Generated by docs/spec_table.py from make check, 2026-12-23 22:2x (signoff 1.6c).
+
+| kit | figure | unit | tt | ss_hot | ff_cold | limit | signoff |
+|---|---|---|---|---|---|---|---|
+| SKY130 | rf_mos_n_ft | GHz | 37.3 | 32.4 | 52.0 | min 25 | pass |
+| SKY130 | rf_mos_n_gm | mS | 22.4 | 19.4 | 30.3 | min 18 | pass |
+| SKY130 | rf_mos_p_ft | GHz | 14.2 | 13.4 | 14.6 | min 12 | pass |
+| SKY130 | cascode_gm | mS | 15.9 | 13.3 | 19.7 | min 12 | pass |
+| SKY130 | cascode_av | dB | 45.7 | 46.4 | 40.7 | min 36 | pass |
+| IHP SG13G2 | rf_mos_n_ft | GHz | 43.0 | 39.6 | 45.3 | min 30 | pass |
+| IHP SG13G2 | rf_mos_n_gm | mS | 17.9 | 16.3 | 19.3 | min 14 | pass |
+| IHP SG13G2 | rf_mos_p_ft | GHz | 27.5 | 25.3 | 30.5 | min 20 | pass |
+| IHP SG13G2 | cascode_gm | mS | 25.4 | 21.7 | 27.8 | min 18 | pass |
+| IHP SG13G2 | cascode_av | dB | 49.9 | 45.0 | 53.3 | min 40 | pass |
+<!-- spec table: end -->
