@@ -5,12 +5,14 @@
 PYTHON ?= python3
 KITS := sky130 ihp
 KIT ?= sky130
-PRIMS := rf_mos_n rf_mos_p cascode guard_ring
+PRIMS := rf_mos_n rf_mos_p cascode guard_ring spiral
+# The instances whose ring carries the net B (the spiral's, where it has one, is SUB).
+RINGED := rf_mos_n rf_mos_p cascode guard_ring
 CONFIGS := prims_sky130 prims_ihp
 JOBS ?= $(shell nproc)
 SOURCES := $(shell find hayfet -name '*.py')
 
-.PHONY: all deps prims test check check-rings signoff figures spec-table clean
+.PHONY: all deps prims test check check-rings check-spirals signoff figures spec-table clean
 .DELETE_ON_ERROR:
 
 all: deps
@@ -40,8 +42,13 @@ test: all
 # The guard-ring check stands in for LVS of the lone ring (signoff/pending, the tool: rows); it also holds
 # every primitive's substrate ring to the same rules.
 check-rings: all
-	set -e; for k in $(KITS); do for c in $(PRIMS); do \
+	set -e; for k in $(KITS); do for c in $(RINGED); do \
 	  $(PYTHON) -m hayfet.checks.rings $$k build/$$k/$$c.gds $$c B; done; done
+	$(PYTHON) -m hayfet.checks.rings ihp build/ihp/spiral.gds spiral SUB
+
+# The spiral check: each instance's coil against the drawn record that its model reads (build/KIT/spiral.json).
+check-spirals: all
+	set -e; for k in $(KITS); do $(PYTHON) -m hayfet.checks.spiral $$k build/$$k/spiral.gds spiral build/$$k/spiral.json; done
 
 signoff: all
 	$(MAKE) -j$(JOBS) $(addprefix signoff-,$(CONFIGS))
@@ -52,7 +59,7 @@ signoff-%:
 	@status=0; start=$$(date +%s); signoff run signoff/$*.toml -v > build/runs/$*.out 2>&1 || status=$$?; \
 	  cat build/runs/$*.out; echo "$* took $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-check: test check-rings signoff
+check: test check-rings check-spirals signoff
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending
 
 figures: all

@@ -9,8 +9,8 @@ import argparse
 import os
 import sys
 
-from hayfet import kits
-from hayfet.prims import cascode, guard_ring, rf_mos
+from hayfet import kits, spiral_model
+from hayfet.prims import cascode, guard_ring, rf_mos, spiral
 
 
 def make_instance(kit, cell_name, build_dir):
@@ -24,6 +24,9 @@ def make_instance(kit, cell_name, build_dir):
                              name=cell_name)
     if prim == "cascode":
         return cascode.cascode(kit, sizes["w_um"], sizes["l_um"], sizes["fingers"], build_dir, name=cell_name)
+    if prim == "spiral":
+        return spiral.spiral(kit, sizes["turns"], sizes["w_um"], sizes["s_um"], sizes["d_um"], build_dir,
+                             name=cell_name)
     if prim == "guard_ring":
         return guard_ring.guard_ring(kit, sizes["inner_w_um"], sizes["inner_h_um"], sizes["kind"], name=cell_name)
     raise KeyError(f"unknown primitive {prim!r}")
@@ -38,6 +41,14 @@ def build(kit_name, cell_name, out_root):
     layout.write(gds)
     with open(os.path.join(build_dir, f"{cell_name}.model.spice"), "w") as f:
         f.write(f"* {cell_name} on {kit_name}: written by python -m hayfet build\n" + text)
+    if kit.INSTANCES[cell_name]["prim"] == "spiral" and kit.SPIRAL["lvs"] == "inductor":
+        # The simulated netlist of a spiral that LVS sees as the kit's inductor device, and that device's model.
+        record = spiral_model.read_spiral(os.path.join(build_dir, f"{cell_name}.json"))
+        device_line = "X" + text.splitlines()[1]
+        with open(os.path.join(build_dir, f"{cell_name}.extracted.spice"), "w") as f:
+            f.write(spiral_model.own_extracted(kit, record, device_line))
+        with open(os.path.join(build_dir, f"{kit.SPIRAL['device']}.spice"), "w") as f:
+            f.write(spiral_model.device_subckt(kit, shunt_in_netlist=True))
     return gds
 
 
@@ -52,6 +63,11 @@ def sizes_tcl(kit_name):
             lines.append(f"set hayfet({cell_name}.{key}) {value}")
         if "w_um" in sizes and "fingers" in sizes:
             lines.append(f"set hayfet({cell_name}.w_total_um) {sizes['w_um'] * sizes['fingers']:g}")
+        if sizes.get("prim") == "spiral":
+            inner = spiral.check_sizes(kit, sizes["turns"], sizes["w_um"], sizes["s_um"], sizes["d_um"])
+            lines.append(f"set hayfet({cell_name}.inner_um) {inner:g}")
+            if "res_len_um" in kit.SPIRAL:
+                lines.append(f"set hayfet({cell_name}.res_len_um) {kit.SPIRAL['res_len_um']:g}")
     return "\n".join(lines) + "\n"
 
 

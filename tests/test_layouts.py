@@ -8,7 +8,7 @@ from hayfet import draw, kits
 from hayfet.__main__ import make_instance
 from hayfet.prims import rf_mos
 
-CELLS = ["rf_mos_n", "rf_mos_p", "cascode", "guard_ring"]
+CELLS = ["rf_mos_n", "rf_mos_p", "cascode", "guard_ring", "spiral"]
 
 
 def shapes_by_layer(layout, cell):

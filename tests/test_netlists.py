@@ -10,7 +10,27 @@ from hayfet import kits
 from hayfet.__main__ import make_instance
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ["rf_mos_n", "rf_mos_p", "cascode", "guard_ring"]
+CELLS = ["rf_mos_n", "rf_mos_p", "cascode", "guard_ring", "spiral"]
+
+
+def number(word):
+    """A parameter's value written one way: W=8.0 and W=8 are the same size."""
+    if "=" not in word:
+        return word
+    key, value = word.split("=", 1)
+    unit = value[-1] if value[-1] in "um" else ""
+    try:
+        return f"{key}={float(value[:len(value) - len(unit)]):g}{unit}"
+    except ValueError:
+        return word
+
+
+def device(line):
+    """A device line without its instance name; a two-terminal resistor's ends in either order."""
+    words = [number(w) for w in line.split()[1:]]
+    if "res_" in " ".join(words):
+        words[:2] = sorted(words[:2])
+    return " ".join(words)
 
 
 def devices(text):
@@ -18,7 +38,7 @@ def devices(text):
     lines = [l for l in text.splitlines() if l.strip() and not l.startswith("*")]
     head = next(l for l in lines if l.lower().startswith(".subckt"))
     body = lines[lines.index(head) + 1:lines.index(next(l for l in lines if l.lower().startswith(".ends")))]
-    return head.split(), sorted(" ".join(l.split()[1:]) for l in body)
+    return head.split(), sorted(device(l) for l in body)
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "ihp"])

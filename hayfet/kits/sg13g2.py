@@ -43,6 +43,8 @@ _DRAWN = {
     "m3.pin": "Metal3.pin", "m3.label": "Metal3.text", "m4.pin": "Metal4.pin", "m4.label": "Metal4.text",
     "m5.pin": "Metal5.pin", "m5.label": "Metal5.text", "tm1.pin": "TopMetal1.pin", "tm1.label": "TopMetal1.text",
     "tm2.pin": "TopMetal2.pin", "tm2.label": "TopMetal2.text",
+    "ind": "IND.drawing", "ind.pin": "IND.pin", "ind.text": "IND.text", "text": "TEXT.drawing",
+    "pwell.block": "PWell.block",
 }
 _FOUND = pick(_LYP, _DRAWN.values(), LYP)
 LAYER = {name: _FOUND[key] for name, key in _DRAWN.items()}
@@ -112,10 +114,207 @@ def mos_line(name, drain, gate, source, body, kind, w_um, l_um, fingers):
             f"w={w_um * fingers:g}u l={l_um:g}u ng={fingers} m=1")
 
 
+# Spiral: TopMetal2 coil over a TopMetal1 underpass, LVS'd as the kit's inductor2 (three terminals, the third the
+# substrate), which the kit's KLayout deck recognises from the IND marker, IND pins and texts (its inductors PCell
+# draws the same layers, with PWell.block over the coil). ring_gap: the tap ring's distance from the coil.
+SPIRAL = {"metal": "tm2", "underpass_metal": "tm1", "via": "tv2", "lvs": "inductor", "device": "inductor2",
+          "markers": ["ind", "pwell.block"], "w_min_um": 3.2, "inner_min_um": 20.0, "ring_gap_um": 10.0}
+
+
+def inductor_line(name, a, b, sub, w_um, s_um, d_um, turns):
+    """The kit's inductor2 as its xschem symbol's lvs_format netlists it; d is the inner diameter."""
+    return f"L{name} {a} {b} {sub} inductor2 w={w_um:g}u s={s_um:g}u d={d_um:g}u nr_r={turns} m=1"
+
+
 # The primitive instances of signoff/prims_ihp.toml, at sizes near the LNA's.
 INSTANCES = {
     "rf_mos_n": {"prim": "rf_mos", "kind": "nmos", "w_um": 2.5, "l_um": 0.13, "fingers": 20},
     "rf_mos_p": {"prim": "rf_mos", "kind": "pmos", "w_um": 2.0, "l_um": 0.13, "fingers": 8},
     "cascode": {"prim": "cascode", "w_um": 2.5, "l_um": 0.13, "fingers": 32},
     "guard_ring": {"prim": "guard_ring", "inner_w_um": 10.0, "inner_h_um": 10.0, "kind": "p"},
+    "spiral": {"prim": "spiral", "turns": 3, "w_um": 8.0, "s_um": 2.0, "d_um": 150.0},
+}
+
+
+# Spiral model: the kit's facts behind hayfet.spiral_model. Capacitance: Magic's extract style ngspice, whose
+# variants hold the nominal, maximum (hrhc) and minimum (lrlc) capacitance corners. Thickness and height: the
+# kit's interconnect technology file (ITF). The corner parameters that the ngspice model files set per section
+# (cornerRES.lib, cornerCAP.lib), for the inductor2 subcircuit. Sheet resistance, its spread, the temperature
+# coefficients, line-width deltas and substrate resistivity are stated only in the SG13G2 Process Specification
+# (Rev. 1.2), so they are constants here, each citing its section; Magic's nominal figures are held to them.
+import re as _re
+
+from hayfet.kits import KitError as _KitError
+
+_SPIRAL_MAGIC = kit_file(PDK, "libs.tech", "magic", "ihp-sg13g2-extract.tech")
+_SPIRAL_ITF = kit_file(PDK, "libs.tech", "parasitics", "itf", "sg13g2_typ.itf")
+_SPIRAL_CORNER_RES = kit_file(PDK, "libs.tech", "ngspice", "models", "cornerRES.lib")
+_SPIRAL_CORNER_CAP = kit_file(PDK, "libs.tech", "ngspice", "models", "cornerCAP.lib")
+# Magic's variant of extract style ngspice for each capacitance corner ("" is the nominal); Magic's planes
+# metal7, metal6 and contact via6 are TopMetal2, TopMetal1 and TopVia2.
+_SPIRAL_CAP_VARIANT = {"typ": "", "high": "hrhc", "low": "lrlc"}
+_SPIRAL_MAGIC_NAME = {"tm2": ("allm7", "metal7"), "tm1": ("allm6", "metal6")}
+_SPIRAL_ITF_NAME = {"tm2": "TopMetal2", "tm1": "TopMetal1"}
+# The ngspice sections of each corner (the signoff header loads .lib cornerRES.lib res_wcs and the like).
+_SPIRAL_SECTION = {"typ": "typ", "high": "wcs", "low": "bcs"}
+
+# SG13G2 Process Specification, section 2.13 (Resistances, Line Width Deltas, Temperature Coefficients):
+# RSTM2, RSTM1 sheet resistance min / target / max (ohm/sq); DWTM2, DWTM1 line width delta, target (um, the
+# electrical width is the drawn width plus it); TC1RSTM2, TC1RSTM1 (1/K) about T0 = 300 K (Attachment A, A.af).
+_SPIRAL_DOC_METAL = {
+    "tm2": {"rsh_ohm": {"low": 0.0075, "typ": 0.011, "high": 0.0145}, "dw_um": -0.14, "tc1": 3800e-6},
+    "tm1": {"rsh_ohm": {"low": 0.015, "typ": 0.018, "high": 0.021}, "dw_um": -0.10, "tc1": 3700e-6},
+}
+_SPIRAL_DOC_T0_C = round(300.0 - 273.15, 2)
+# Section 2.14 (Contact & Via Resistances): RTV2, TopMetal2 to TopMetal1, ohm per via, min / target / max; the
+# specification gives vias no temperature coefficient.
+_SPIRAL_DOC_TV2_OHM = {"low": 0.5, "typ": 1.1, "high": 2.2}
+# Section 2.13: RSBLK, substrate resistivity, ohm cm, min / target / max. No thickness is stated (section 2.16
+# gives none for the wafer).
+_SPIRAL_DOC_RHO_OHM_CM = {"low": 37.5, "typ": 50.0, "high": 62.5}
+
+
+def _magic_extract(path, variant):
+    """The lines (split in words) of Magic's extract style ngspice that hold for one variant of it."""
+    lines, inside, on = [], False, True
+    with open(path) as f:
+        for raw in f:
+            words = raw.split("#")[0].split()
+            if not words:
+                continue
+            if words[0] == "style":
+                if inside:
+                    break
+                inside, on = words[1:2] == ["ngspice"], True
+                continue
+            if inside and words[0] == "variants":
+                spec = " ".join(words[1:])
+                on = spec == "*" or variant in _re.findall(r"\(([^)]*)\)", spec)
+            elif inside and on:
+                lines.append(words)
+    if not lines:
+        raise _KitError(f"{path}: no extract style ngspice")
+    return lines
+
+
+def _magic_value(lines, key, path, variant, index=0):
+    """The number after the words `key` in a Magic extract line; exactly one such line must hold."""
+    words = key.split()
+    found = [line[len(words):] for line in lines if line[:len(words)] == words]
+    if len(found) != 1:
+        raise _KitError(f"{path}: {len(found)} lines '{key}' in variant ({variant}), expected one")
+    return float(found[0][index])
+
+
+def _itf_stack(path):
+    """Conductor name -> (bottom height, thickness) in um: the ITF lists layers top down, and a dielectric's
+    thickness includes the conductor that sits on it, so a conductor's bottom is the sum of the dielectrics
+    listed after it."""
+    layers = []
+    with open(path) as f:
+        for line in f:
+            match = _re.match(r"\s*(DIELECTRIC|CONDUCTOR)\s+(\w+)\s*\{[^}]*THICKNESS\s*=\s*([\d.]+)", line)
+            if match:
+                layers.append((match[1], match[2], float(match[3])))
+    stack = {}
+    for i, (kind, name, thickness) in enumerate(layers):
+        if kind == "CONDUCTOR":
+            stack[name] = (sum(t for k, _, t in layers[i + 1:] if k == "DIELECTRIC"), thickness)
+    if not stack:
+        raise _KitError(f"{path}: no CONDUCTOR with a THICKNESS")
+    return stack
+
+
+def _lib_param(path, section, name):
+    """A `.param name = number` of one .LIB section of an ngspice corner file."""
+    with open(path) as f:
+        text = f.read()
+    body = _re.search(rf"^\.LIB\s+{section}\s*$(.*?)^\.ENDL", text, _re.S | _re.M | _re.I)
+    value = body and _re.search(rf"^\s*\.param\s+{name}\s*=\s*([-+\d.eE]+)\s*$", body[1], _re.M)
+    if not value:
+        raise _KitError(f"{path}: section {section} sets no {name}")
+    return float(value[1])
+
+
+def _spiral_facts():
+    stack = _itf_stack(_SPIRAL_ITF)
+    lines = {corner: _magic_extract(_SPIRAL_MAGIC, variant) for corner, variant in _SPIRAL_CAP_VARIANT.items()}
+    metals = {}
+    for name, (types, plane) in _SPIRAL_MAGIC_NAME.items():
+        doc = _SPIRAL_DOC_METAL[name]
+        # Magic's nominal sheet resistance (mohm/sq) is the specification's target: hold the constants to it.
+        magic_rsh = _magic_value(lines["typ"], f"resist ({types})/{plane}", _SPIRAL_MAGIC, "") / 1000
+        if abs(magic_rsh / doc["rsh_ohm"]["typ"] - 1) > 0.01:
+            raise _KitError(f"{_SPIRAL_MAGIC}: {plane} {magic_rsh} ohm/sq, the specification's {doc['rsh_ohm']['typ']}")
+        if _SPIRAL_ITF_NAME[name] not in stack:
+            raise _KitError(f"{_SPIRAL_ITF} lacks {_SPIRAL_ITF_NAME[name]}")
+        bottom, thickness = stack[_SPIRAL_ITF_NAME[name]]
+        metals[name] = {
+            "rsh_ohm": dict(doc["rsh_ohm"]), "dw_um": dict.fromkeys(("typ", "high", "low"), doc["dw_um"]),
+            "tc1": doc["tc1"], "tc2": 0.0, "tref_c": _SPIRAL_DOC_T0_C, "t_um": thickness,
+            "z_um": bottom + thickness / 2,
+            "c_area_af_um2": {c: _magic_value(l, f"defaultareacap {types} {plane}", _SPIRAL_MAGIC, c)
+                              for c, l in lines.items()},
+            "c_fringe_af_um": {c: _magic_value(l, f"defaultperimeter {types} {plane}", _SPIRAL_MAGIC, c)
+                               for c, l in lines.items()},
+        }
+    overlap = {
+        "c_area_af_um2": {c: _magic_value(l, "defaultoverlap allm7 metal7 allm6 metal6", _SPIRAL_MAGIC, c)
+                          for c, l in lines.items()},
+        "c_edge_upper_af_um": {c: _magic_value(l, "defaultsideoverlap allm7 metal7 allm6 metal6", _SPIRAL_MAGIC, c)
+                               for c, l in lines.items()},
+        "c_edge_lower_af_um": {c: _magic_value(l, "defaultsideoverlap allm6 metal6 allm7 metal7", _SPIRAL_MAGIC, c)
+                               for c, l in lines.items()},
+    }
+    magic_via = _magic_value(lines["typ"], "contact via6", _SPIRAL_MAGIC, "") / 1000
+    if abs(magic_via / _SPIRAL_DOC_TV2_OHM["typ"] - 1) > 0.01:
+        raise _KitError(f"{_SPIRAL_MAGIC}: via6 {magic_via} ohm, the specification's {_SPIRAL_DOC_TV2_OHM['typ']}")
+    via = {"r_ohm": dict(_SPIRAL_DOC_TV2_OHM), "tc1": 0.0, "tc2": 0.0, "tref_c": _SPIRAL_DOC_T0_C}
+    # The parameters that the corner files set per section, which the inductor2 subcircuit reads.
+    corner_params = {
+        "rsh_rsil": {c: _lib_param(_SPIRAL_CORNER_RES, f"res_{s}", "rsh_rsil") for c, s in _SPIRAL_SECTION.items()},
+        "res_rpara": {c: _lib_param(_SPIRAL_CORNER_RES, f"res_{s}", "res_rpara") for c, s in _SPIRAL_SECTION.items()},
+        "cap_cpara": {c: _lib_param(_SPIRAL_CORNER_CAP, f"cap_{s}", "cap_cpara") for c, s in _SPIRAL_SECTION.items()},
+    }
+    return {"metals": metals, "vias": {"tv2": via}, "overlap": {("tm2", "tm1"): overlap},
+            "shield_um": _magic_value(lines["typ"], "sidehalo", _SPIRAL_MAGIC, ""),
+            "substrate": {"rho_ohm_cm": _SPIRAL_DOC_RHO_OHM_CM["typ"]}, "corner_params": corner_params}
+
+
+# The signoff corners (signoff/lna_ihp.limits.toml): temperature and the resistance and capacitance corners
+# (the kit's wcs is high R and C, bcs low).
+SPIRAL_CORNERS = {
+    "tt": {"temp_c": 27.0, "res": "typ", "cap": "typ"},
+    "ss_hot": {"temp_c": 85.0, "res": "high", "cap": "high"},
+    "ff_cold": {"temp_c": -40.0, "res": "low", "cap": "low"},
+}
+# The corner files' section names for each: the signoff header's .lib lines, and the inductor2 subcircuit's.
+SPIRAL_CORNER_SECTION = dict(_SPIRAL_SECTION)
+
+SPIRAL_MODEL = _spiral_facts()
+
+# The subcircuit that the kit's inductor2 device line names (w, s, d, nr_r: the kit's LVS deck measures d as the
+# inner diameter, the outer extent less 2 nr_r w and 2 (nr_r - 1) s: calc_ind_params in
+# libs.tech/klayout/tech/lvs/rule_decks/custom_extractor.lvs; its PCell calls d "the distance in the center").
+SPIRAL_DEVICE = {"name": "inductor2", "ports": ["LA", "LB", "SUB"], "params": ["w", "s", "d", "nr_r"],
+                 "defaults": {"w": "2u", "s": "2.1u", "d": "15.48u", "nr_r": 1}}
+
+# Where each fact comes from, for the model's printout and its datasheet.
+SPIRAL_SOURCES = {
+    "rsh_ohm": "SG13G2 Process Specification, section 2.13: RSTM2, RSTM1 (min, target, max); held to "
+               "libs.tech/magic/ihp-sg13g2-extract.tech, resist (allm7)/metal7 and (allm6)/metal6 of variant ()",
+    "dw_um": "SG13G2 Process Specification, section 2.13: DWTM2, DWTM1 (target)",
+    "tc1, tref_c": "SG13G2 Process Specification, section 2.13: TC1RSTM2, TC1RSTM1; Attachment A (A.af): T0 = 300 K",
+    "via r_ohm": "SG13G2 Process Specification, section 2.14: RTV2 (min, target, max); held to "
+                 "libs.tech/magic/ihp-sg13g2-extract.tech, contact via6 of variant ()",
+    "t_um, z_um": "libs.tech/parasitics/itf/sg13g2_typ.itf: CONDUCTOR TopMetal2, TopMetal1 THICKNESS; the "
+                  "DIELECTRIC thicknesses below them",
+    "c_area_af_um2, c_fringe_af_um": "libs.tech/magic/ihp-sg13g2-extract.tech, extract style ngspice, variants (), "
+                                     "(lrlc), (hrhc): defaultareacap, defaultperimeter of allm7 metal7, allm6 metal6",
+    "overlap": "libs.tech/magic/ihp-sg13g2-extract.tech, same variants: defaultoverlap allm7 metal7 allm6 metal6, "
+               "defaultsideoverlap allm7 metal7 allm6 metal6 and allm6 metal6 allm7 metal7",
+    "shield_um": "libs.tech/magic/ihp-sg13g2-extract.tech, extract style ngspice: sidehalo",
+    "substrate": "SG13G2 Process Specification, section 2.13: RSBLK (target); no thickness stated",
+    "corner_params": "libs.tech/ngspice/models/cornerRES.lib: rsh_rsil, res_rpara of .LIB res_typ, res_wcs, "
+                     "res_bcs; cornerCAP.lib: cap_cpara of .LIB cap_typ, cap_wcs, cap_bcs",
 }

@@ -32,7 +32,7 @@ _DRAWN = {
     "li.pin": "li1.pin", "li.label": "li1.label",
     "m1.pin": "met1.pin", "m1.label": "met1.label", "m2.pin": "met2.pin", "m2.label": "met2.label",
     "m3.pin": "met3.pin", "m3.label": "met3.label", "m4.pin": "met4.pin", "m4.label": "met4.label",
-    "m5.pin": "met5.pin", "m5.label": "met5.label",
+    "m5.pin": "met5.pin", "m5.label": "met5.label", "m5.res": "met5.res",
 }
 _FOUND = pick(_LYP, _DRAWN.values(), LYP)
 LAYER = {name: _FOUND[key] for name, key in _DRAWN.items()}
@@ -103,10 +103,206 @@ def mos_line(name, drain, gate, source, body, kind, w_um, l_um, fingers):
             f"L={l_um:g} W={w_um * fingers:g} nf={fingers} m=1")
 
 
+# Spiral: met5 coil over a met4 underpass. The kit has no inductor device: LVS sees a marked stretch of the outer
+# lead (met5.res) as the metal resistor res_generic_m5 (Magic tech: device resistor ... rm5), which keeps the two
+# ends apart. w_min: a coil strip several times met5's 1.6 um minimum; inner_min: the hole that keeps the flux.
+SPIRAL = {"metal": "m5", "underpass_metal": "m4", "via": "via4", "lvs": "resistor", "w_min_um": 3.2,
+          "inner_min_um": 20.0, "res_start_um": 3.0, "res_len_um": 4.0,
+          "stand_in_model": "sky130_fd_pr__res_generic_m5"}
+
+
+def metal_res_line(name, a, b, metal, w_um, l_um):
+    """The kit's metal resistor as its xschem symbol netlists it."""
+    return f"XR{name} {a} {b} sky130_fd_pr__res_generic_{metal} W={w_um:g} L={l_um:g} m=1"
+
+
 # The primitive instances of signoff/prims_sky130.toml, at sizes near the LNA's.
 INSTANCES = {
     "rf_mos_n": {"prim": "rf_mos", "kind": "nmos", "w_um": 4.0, "l_um": 0.15, "fingers": 20},
     "rf_mos_p": {"prim": "rf_mos", "kind": "pmos", "w_um": 2.0, "l_um": 0.15, "fingers": 8},
     "cascode": {"prim": "cascode", "w_um": 4.0, "l_um": 0.15, "fingers": 12},
     "guard_ring": {"prim": "guard_ring", "inner_w_um": 10.0, "inner_h_um": 10.0, "kind": "p"},
+    "spiral": {"prim": "spiral", "turns": 3, "w_um": 8.0, "s_um": 2.0, "d_um": 150.0},
+}
+
+
+# Spiral model: the kit's facts behind hayfet.spiral_model, read from the kit's own files where it has them.
+# Resistance: the metal-resistor models that ngspice runs (libs.tech/combined, the continuous models: rsh, width
+# bias dw, tc1/tc2 about tref) and via4's per-cut resistance (rescap files: rcvia4). Capacitance: Magic's extract
+# style ngspice, whose variants hold the nominal, minimum (lrlc) and maximum (hrhc) capacitance corners.
+# Layer heights and thicknesses: the same extract style (height lines).
+import re as _re
+
+from hayfet.kits import KitError as _KitError
+
+_COMBINED = os.path.join(PDK, "libs.tech", "combined")
+_SPIRAL_RES = {corner: kit_file(_COMBINED, "continuous", f"parameters_res_{word}.spice")
+               for corner, word in (("typ", "nom"), ("high", "high"), ("low", "low"))}
+_SPIRAL_RESCAP = {corner: kit_file(_COMBINED, "rescap", f"res_{word}__cap_{word}.spice")
+                  for corner, word in (("typ", "typical"), ("high", "high"), ("low", "low"))}
+_SPIRAL_RES_MODELS = kit_file(_COMBINED, "continuous", "models_resistors.spice")
+_SPIRAL_LIB = kit_file(_COMBINED, "sky130.lib.spice")
+_SPIRAL_MAGIC = kit_file(PDK, "libs.tech", "magic", "sky130A.tech")
+# Magic's variant of extract style ngspice for each capacitance corner ("" is the nominal).
+_SPIRAL_CAP_VARIANT = {"typ": "", "high": "hrhc", "low": "lrlc"}
+_SI = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3, "k": 1e3, "": 1.0}
+
+
+def _spice_number(text, where):
+    match = _re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-z]?)", text.strip())
+    if not match or match[2] not in _SI:
+        raise _KitError(f"{where}: {text!r} is not a number")
+    return float(match[1]) * _SI[match[2]]
+
+
+def _spice_params(path):
+    """name -> text of every `.param name = value` and `+ name = value` line (first value only, as written)."""
+    found = {}
+    with open(path) as f:
+        for line in f:
+            if line.startswith("*"):
+                continue
+            for name, value in _re.findall(r"(?:^\.param|^\+)\s+(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\S+)", line.strip()):
+                found.setdefault(name, value.strip("'"))
+    return found
+
+
+def _corner_factor():
+    """The lib's corner_factor, which scales each continuous parameter's corner step ({nom+corner_factor*step})."""
+    with open(_SPIRAL_LIB) as f:
+        values = set(_re.findall(r"\.param\s+corner_factor\s*=\s*(\S+)", f.read()))
+    if len(values) != 1:
+        raise _KitError(f"{_SPIRAL_LIB}: corner_factor is {sorted(values) or 'missing'}, expected one value")
+    return _spice_number(values.pop(), _SPIRAL_LIB)
+
+
+def _continuous(path, name, factor):
+    """A parameter `{nom+corner_factor*step}` of a continuous-model corner file, at the lib's corner_factor."""
+    text = _spice_params(path).get(name)
+    match = _re.fullmatch(r"\{\s*(\S+?)\s*\+\s*corner_factor\s*\*\s*(\S+?)\s*\}", text or "")
+    if not match:
+        raise _KitError(f"{path}: no parameter {name} of the form {{nom+corner_factor*step}}")
+    return _spice_number(match[1], path) + factor * _spice_number(match[2], path)
+
+
+def _param(path, name):
+    value = _spice_params(path).get(name)
+    if value is None:
+        raise _KitError(f"{path} lacks the parameter {name}")
+    return _spice_number(value, f"{path}: {name}")
+
+
+def _magic_extract(path, variant):
+    """The lines (split in words) of Magic's extract style ngspice that hold for one variant of it."""
+    lines, inside, on = [], False, True
+    with open(path) as f:
+        for raw in f:
+            words = raw.split("#")[0].split()
+            if not words:
+                continue
+            if words[0] == "style":
+                if inside:
+                    break
+                inside, on = words[1:2] == ["ngspice"], True
+                continue
+            if inside and words[0] == "variants":
+                spec = " ".join(words[1:])
+                on = spec == "*" or variant in _re.findall(r"\(([^)]*)\)", spec)
+            elif inside and on:
+                lines.append(words)
+    if not lines:
+        raise _KitError(f"{path}: no extract style ngspice")
+    return lines
+
+
+def _magic_value(lines, key, path, variant, index=0):
+    """The number after the words `key` in a Magic extract line; exactly one such line must hold."""
+    words = key.split()
+    found = [line[len(words):] for line in lines if line[:len(words)] == words]
+    if len(found) != 1:
+        raise _KitError(f"{path}: {len(found)} lines '{key}' in variant ({variant}), expected one")
+    return float(found[0][index])
+
+
+def _spiral_facts():
+    factor = _corner_factor()
+    metals = {}
+    for name, magic in (("m5", "metal5"), ("m4", "metal4")):
+        model = f"sky130_fd_pr__res_generic_{name}"
+        with open(_SPIRAL_RES_MODELS) as f:
+            line = next((l for l in f if l.startswith(f".model {model} ")), None)
+        tref = _re.search(r"tref\s*=\s*(\S+)", line or "")
+        if not tref:
+            raise _KitError(f"{_SPIRAL_RES_MODELS}: no .model {model} with tref")
+        base_dw_um = _param(_SPIRAL_RES_MODELS, f"{name}_dw") * 1e6
+        metals[name] = {
+            # rsh of the kit's metal resistor (ohm/sq) at each resistance corner.
+            "rsh_ohm": {c: _continuous(p, f"sw_{model}_rs", factor) for c, p in _SPIRAL_RES.items()},
+            # Drawn to electrical width (um): the model's dw = -sw_mN_dw/2 - mN_dw/2 narrows each side.
+            "dw_um": {c: base_dw_um + _continuous(p, f"sw_{name}_dw", factor) * 1e6 for c, p in _SPIRAL_RES.items()},
+            "tc1": _param(_SPIRAL_RES_MODELS, f"tc1{model}"), "tc2": _param(_SPIRAL_RES_MODELS, f"tc2{model}"),
+            "tref_c": _spice_number(tref[1], _SPIRAL_RES_MODELS),
+        }
+        nominal = _magic_extract(_SPIRAL_MAGIC, "")
+        bottom = _magic_value(nominal, f"height all{name}", _SPIRAL_MAGIC, "", 0)
+        metals[name]["t_um"] = _magic_value(nominal, f"height all{name}", _SPIRAL_MAGIC, "", 1)
+        metals[name]["z_um"] = bottom + metals[name]["t_um"] / 2
+        metals[name]["c_area_af_um2"], metals[name]["c_fringe_af_um"] = {}, {}
+        for corner, variant in _SPIRAL_CAP_VARIANT.items():
+            lines = _magic_extract(_SPIRAL_MAGIC, variant)
+            metals[name]["c_area_af_um2"][corner] = _magic_value(lines, f"defaultareacap all{name} {magic}",
+                                                                 _SPIRAL_MAGIC, variant)
+            metals[name]["c_fringe_af_um"][corner] = _magic_value(lines, f"defaultperimeter all{name} {magic}",
+                                                                  _SPIRAL_MAGIC, variant)
+    overlap = {"c_area_af_um2": {}, "c_edge_upper_af_um": {}, "c_edge_lower_af_um": {}}
+    for corner, variant in _SPIRAL_CAP_VARIANT.items():
+        lines = _magic_extract(_SPIRAL_MAGIC, variant)
+        overlap["c_area_af_um2"][corner] = _magic_value(lines, "defaultoverlap allm5 metal5 allm4 metal4",
+                                                        _SPIRAL_MAGIC, variant)
+        overlap["c_edge_upper_af_um"][corner] = _magic_value(lines, "defaultsideoverlap allm5 metal5 allm4 metal4",
+                                                             _SPIRAL_MAGIC, variant)
+        overlap["c_edge_lower_af_um"][corner] = _magic_value(lines, "defaultsideoverlap allm4 metal4 allm5 metal5",
+                                                             _SPIRAL_MAGIC, variant)
+    with open(_SPIRAL_RES_MODELS) as f:
+        via_model = next((l for l in f if l.startswith(".model mrcvia4 ")), "")
+    via_tref = _re.search(r"tref\s*=\s*(\S+)", via_model)
+    if not via_tref:
+        raise _KitError(f"{_SPIRAL_RES_MODELS}: no .model mrcvia4 with tref")
+    via = {"r_ohm": {c: _param(p, "rcvia4") for c, p in _SPIRAL_RESCAP.items()},
+           "tc1": _param(_SPIRAL_RES_MODELS, "tc1rvia4"), "tc2": _param(_SPIRAL_RES_MODELS, "tc2rvia4"),
+           "tref_c": _spice_number(via_tref[1], _SPIRAL_RES_MODELS)}
+    halo = _magic_value(_magic_extract(_SPIRAL_MAGIC, ""), "sidehalo", _SPIRAL_MAGIC, "")
+    return {"metals": metals, "vias": {"via4": via}, "overlap": {("m5", "m4"): overlap}, "shield_um": halo}
+
+
+# The signoff corners (signoff/lna_sky130.limits.toml): temperature and the resistance and capacitance corners,
+# which this kit moves together.
+SPIRAL_CORNERS = {
+    "tt": {"temp_c": 27.0, "res": "typ", "cap": "typ"},
+    "ss_hot": {"temp_c": 85.0, "res": "high", "cap": "high"},
+    "ff_cold": {"temp_c": -40.0, "res": "low", "cap": "low"},
+}
+
+SPIRAL_MODEL = _spiral_facts()
+# The kit states no substrate resistivity or thickness (none in its ngspice, Magic, KLayout or OpenROAD files; its
+# three ind_* models carry fitted substrate resistors of 21.6 ohm to 5.4 kohm with no geometry): no substrate
+# network, the oxide capacitance goes straight to SUB.
+SPIRAL_MODEL["substrate"] = None
+
+# Where each fact comes from, for the model's printout and its datasheet.
+SPIRAL_SOURCES = {
+    "rsh_ohm": "libs.tech/combined/continuous/parameters_res_{nom,high,low}.spice: sw_sky130_fd_pr__res_generic_"
+               "{m5,m4}_rs = {nom+corner_factor*step}; corner_factor from libs.tech/combined/sky130.lib.spice",
+    "dw_um": "libs.tech/combined/continuous/models_resistors.spice: .model sky130_fd_pr__res_generic_{m5,m4} "
+             "dw = -sw_mN_dw/2 - mN_dw/2 (mN_dw there; sw_mN_dw from parameters_res_{nom,high,low}.spice)",
+    "tc1, tc2, tref_c": "libs.tech/combined/continuous/models_resistors.spice: tc1/tc2sky130_fd_pr__res_generic_"
+                        "{m5,m4}, tc1rvia4/tc2rvia4, tref of .model sky130_fd_pr__res_generic_{m5,m4} and mrcvia4",
+    "via r_ohm": "libs.tech/combined/rescap/res_{typical,high,low}__cap_{typical,high,low}.spice: rcvia4 (per cut)",
+    "t_um, z_um": "libs.tech/magic/sky130A.tech, extract style ngspice: height allm5, height allm4 (bottom, thickness)",
+    "c_area_af_um2, c_fringe_af_um": "libs.tech/magic/sky130A.tech, extract style ngspice, variants (), (lrlc), "
+                                     "(hrhc): defaultareacap, defaultperimeter of allm5 metal5 and allm4 metal4",
+    "overlap": "libs.tech/magic/sky130A.tech, same variants: defaultoverlap allm5 metal5 allm4 metal4, "
+               "defaultsideoverlap allm5 metal5 allm4 metal4 and allm4 metal4 allm5 metal5",
+    "shield_um": "libs.tech/magic/sky130A.tech, extract style ngspice: sidehalo",
+    "substrate": "not stated by the kit",
 }
