@@ -34,8 +34,10 @@ def table(run_note):
         for row in rows:
             if row["name"] not in status:
                 raise SystemExit(f"{folder}/report.json has no spec item {row['name']}")
-            cells = [f"{values[(row['name'], c)]:.1f}" for c in CORNERS]
-            limit = f"min {row['min']:g}" if "min" in row else f"max {row['max']:g}"
+            cells = [f"{values[(row['name'], c)]:.3g}" for c in CORNERS]
+            bounds = [f"min {row['min']:g}"] if "min" in row else []
+            bounds += [f"max {row['max']:g}"] if "max" in row else []
+            limit = ", ".join(bounds)
             lines.append(f"| {title} | {row['name']} | {row.get('unit', '')} | {' | '.join(cells)} | {limit} | "
                          f"{status[row['name']]} |")
     return "\n".join(lines).replace("{version}", report["version"])

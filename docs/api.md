@@ -74,6 +74,60 @@ Tap, implant, contacts and every conductor up to m1 run all round; the side arra
 arrays. `python -m hayfet.checks.rings KIT GDS CELL NET...` checks that each ring is closed, contacted on every side,
 strapped in a closed m1 ring over every contact and labelled; it stands in for the lone ring's LVS (signoff/pending).
 
+## spiral: square spiral inductor
+
+    from hayfet.prims import spiral
+    layout, cell, subckt = spiral.spiral(kits.load("ihp"), turns=3, w_um=8.0, s_um=2.0, d_um=150.0,
+                                         build_dir="build/ihp")
+
+| parameter | unit | meaning | limits |
+|---|---|---|---|
+| turns | | whole turns | at least 1 |
+| w_um | um | strip width (drawn in halves on the grid) | at least 3.2 |
+| s_um | um | spacing between turns | the coil metal's spacing rule (1.6 SKY130 met5, 2.0 IHP TopMetal2) |
+| d_um | um | outer size of the square | inner diameter d - 2 turns w - 2 (turns - 1) s at least 20 |
+
+| pin | layer | where | net |
+|---|---|---|---|
+| LA | coil metal | bottom left, the outer end | LA |
+| LB | coil metal | bottom, the inner end brought out under the turns on the metal below | LB |
+| SUB | m1 | the tap ring's bottom side (IHP only) | substrate terminal of the kit's inductor2 |
+
+The coil is on the thickest top metal (SKY130 met5, IHP TopMetal2), the underpass on the metal below (met4,
+TopMetal1) with a via array at each end. The drawn record (turns, w, s, d, every centreline segment, the via count) goes
+to build/KIT/CELL.json, which the model (hayfet/spiral_model.py) and the spiral check (hayfet/checks/spiral.py) read.
+
+LVS and simulation differ by kit:
+- SKY130 has no inductor device. A 4 um stretch of the outer lead carries the met5 resistor marker; Magic extracts it as
+  res_generic_m5, which keeps LA and LB apart, and the schematic holds that resistor. The extracted netlist that signoff
+  simulates therefore holds the coil only as that stand-in: the bench spiral_z is a command
+  (hayfet/measure/spiral_bench.py) that puts the model in place of the stand-in and of Magic's capacitance of the two spiral
+  nets (tests/test_spiral_swap.py: the netlist differs from signoff's only there; no capacitance is counted twice).
+- IHP: the kit's inductor2 (LA, LB, SUB), recognised by the kit's deck from the IND marker, pins and texts. The deck reads
+  the continuous square coil as w=8u s=2u d=0u nr_r=2 against the drawn d=94u nr_r=3 (signoff/pending, the tool: row
+  prims_ihp:lvs:spiral); the spiral check stands in for the geometry. Magic extracts no inductor2, so the simulated netlist
+  is the project's own (build/ihp/spiral.extracted.spice): the device line, with the coil's shunt branches (Cox at the
+  lowest cap corner over the substrate network, half at each end); `[spice] include` gives inductor2 as the model's
+  subcircuit, its values expressions of w, s, d and nr_r and of the kit's corner parameters.
+
+The model: inductance by the current-sheet formula and by the Greenhouse sum of the drawn segments' self and mutual
+inductances (both kept); resistance of the drawn metals and vias from the kit's sheet resistance at the corner and its
+temperature coefficient, with skin effect (a ladder matching R at DC and 4.05 GHz); oxide capacitance from the kit's
+area and fringe capacitances at the cap corner; substrate resistance and capacitance from the kit's stated resistivity
+(IHP; SKY130's files state none: a listed miss); the underpass overlap. `python -m hayfet.spiral_model build/KIT/spiral.json
+--corner tt` prints it.
+
+| figure | condition | SKY130 | IHP SG13G2 | run |
+|---|---|---|---|---|
+| L, segment sum | drawn segments | 1.912 nH | 1.863 nH | python -m hayfet.spiral_model, 2026-12-23 |
+| L, current sheet | turns, w, s, d | 1.969 nH | 1.969 nH | same |
+| R | DC, tt | 5.33 ohm | 2.29 ohm | same |
+| R | 4.05 GHz, tt / ss_hot / ff_cold | 7.89 / 10.67 / 5.19 ohm | 5.22 / 7.26 / 3.43 ohm | same |
+| Cox | tt | 124.3 fF (Magic: 133.1 fF) | 78.6 fF (Magic: 82.2 fF) | same; Magic's from signoff's extraction |
+| self-resonance | tt, LB grounded | 13.6 GHz | 29.8 GHz | same |
+| L at LA, LB grounded | 4.05 GHz, tt / ss_hot / ff_cold | 2.10 / 2.15 / 2.08 nH | 1.92 / 1.94 / 1.90 nH | signoff run (spiral_l), see the table below |
+| Q at LA, LB grounded | 4.05 GHz, tt / ss_hot / ff_cold | 5.58 / 4.00 / 8.61 | 8.37 / 6.10 / 12.34 | signoff run (spiral_q), see the table below |
+
 ## Instances and pictures
 
 | cell | SKY130 | IHP SG13G2 |
@@ -82,6 +136,7 @@ strapped in a closed m1 ring over every contact and labelled; it stands in for t
 | rf_mos_p | 8 fingers of 2.0 x 0.15 um | 8 fingers of 2.0 x 0.13 um |
 | cascode | 12 + 12 fingers of 4.0 x 0.15 um | 32 + 32 fingers of 2.5 x 0.13 um |
 | guard_ring | p, around 10 x 10 um | p, around 10 x 10 um |
+| spiral | 3 turns, w 8, s 2, outer 150 um (met5 over met4) | 3 turns, w 8, s 2, outer 150 um (TopMetal2 over TopMetal1), tap ring at 10 um |
 
 | cell | SKY130 | IHP SG13G2 |
 |---|---|---|
@@ -89,6 +144,7 @@ strapped in a closed m1 ring over every contact and labelled; it stands in for t
 | rf_mos_p | ![](figures/sky130_rf_mos_p.png) | ![](figures/ihp_rf_mos_p.png) |
 | cascode | ![](figures/sky130_cascode.png) | ![](figures/ihp_cascode.png) |
 | guard_ring | ![](figures/sky130_guard_ring.png) | ![](figures/ihp_guard_ring.png) |
+| spiral | ![](figures/sky130_spiral.png) | ![](figures/ihp_spiral.png) |
 
 ## Characterisation on the extracted netlists
 
@@ -96,21 +152,25 @@ The rows of signoff/prims_KIT.toml, each simulated by signoff on Magic's R and C
 (tt; ss_hot: ss, supply -10 %, 85 C, high R and C; ff_cold: ff, supply +10 %, -40 C, low R and C). Benches in
 benches/prims: a current-forcing loop holds the device at the LNA stage's current at every corner (2.5 mA for the
 common-gate device, 4 mA for the cascode, 0.5 mA for the PMOS), the drain at the supply; fT where |h21| = 1, gm at
-10 MHz, the cascode's gm x Rout at 100 kHz.
+10 MHz, the cascode's gm x Rout at 100 kHz; the spiral's L and Q from the impedance at LA with LB grounded at 4.05 GHz.
 
 <!-- spec table: begin -->
-Generated by docs/spec_table.py from make check, 2026-12-23 22:2x (signoff 1.6c).
+Generated by docs/spec_table.py from make check on 2026-12-23 at commit 8a46079 (signoff 1.6c).
 
 | kit | figure | unit | tt | ss_hot | ff_cold | limit | signoff |
 |---|---|---|---|---|---|---|---|
-| SKY130 | rf_mos_n_ft | GHz | 37.3 | 32.4 | 52.0 | min 25 | pass |
+| SKY130 | rf_mos_n_ft | GHz | 37.3 | 32.4 | 52 | min 25 | pass |
 | SKY130 | rf_mos_n_gm | mS | 22.4 | 19.4 | 30.3 | min 18 | pass |
 | SKY130 | rf_mos_p_ft | GHz | 14.2 | 13.4 | 14.6 | min 12 | pass |
 | SKY130 | cascode_gm | mS | 15.9 | 13.3 | 19.7 | min 12 | pass |
 | SKY130 | cascode_av | dB | 45.7 | 46.4 | 40.7 | min 36 | pass |
-| IHP SG13G2 | rf_mos_n_ft | GHz | 43.0 | 39.6 | 45.3 | min 30 | pass |
+| SKY130 | spiral_l | nH | 2.1 | 2.15 | 2.08 | min 1.7, max 2.4 | pass |
+| SKY130 | spiral_q |  | 5.58 | 4 | 8.61 | min 3.5 | pass |
+| IHP SG13G2 | rf_mos_n_ft | GHz | 43 | 39.6 | 45.3 | min 30 | pass |
 | IHP SG13G2 | rf_mos_n_gm | mS | 17.9 | 16.3 | 19.3 | min 14 | pass |
 | IHP SG13G2 | rf_mos_p_ft | GHz | 27.5 | 25.3 | 30.5 | min 20 | pass |
 | IHP SG13G2 | cascode_gm | mS | 25.4 | 21.7 | 27.8 | min 18 | pass |
-| IHP SG13G2 | cascode_av | dB | 49.9 | 45.0 | 53.3 | min 40 | pass |
+| IHP SG13G2 | cascode_av | dB | 49.9 | 45 | 53.3 | min 40 | pass |
+| IHP SG13G2 | spiral_l | nH | 1.92 | 1.94 | 1.9 | min 1.7, max 2.4 | pass |
+| IHP SG13G2 | spiral_q |  | 8.37 | 6.1 | 12.3 | min 5.5 | pass |
 <!-- spec table: end -->

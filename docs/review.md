@@ -6,13 +6,13 @@ does not exist), **open**, **closed** (the named test or run passed).
 
 | id | finding | closed by | status | run |
 |---|---|---|---|---|
-| DR-1 | spirals are not LVS devices | the spiral instance in prims_sky130 and prims_ihp passes lvs (SKY130: marked met5 resistor segment; IHP: the kit's inductor2), or its kit's 'tool:' row says what was seen | not built yet | — |
+| DR-1 | spirals are not LVS devices | the spiral instance in prims_sky130 and prims_ihp: SKY130 passes lvs through a marked met5 resistor segment, and its bench spiral_z puts the model in place of the stand-in (tests/test_spiral_swap.py); IHP is matched as the kit's inductor2, whose deck misreads d and turns of a square coil (the tool: row prims_ihp:lvs:spiral; tests/test_spiral_check.py stands in for the geometry), simulated through the own extracted netlist with the inductor2 model | closed on SKY130; on IHP open on the tool: row, nets and terminals matching | make check, 2026-12-23 at commit 8a46079: prims_sky130 lvs spiral pass; prims_ihp lvs spiral fail on w/s/d/nr_r only (pending); both pex and spiral_l, spiral_q pass |
 | DR-2 | the wake budget does not close | the enable bench on the LNA schematic at -40 and 85 C at every corner, settle within 50 ns with the budget of the architecture's section 8 | not built yet | — |
 | DR-3 | settling judged against the run's own end | settle.py takes the settled gain from a run held enabled from .op; tests: RC envelopes crossing 1 dB at 49 and 51 ns, a flat -40 dB envelope that must fail | not built yet | — |
-| DR-4 | spiral model fixed at typical sheet resistance | spiral model resistance from the corner's sheet resistance and temperature coefficient; test against a hand value at 85 C and high R | not built yet | — |
+| DR-4 | spiral model fixed at typical sheet resistance | the spiral model's resistance follows the corner's sheet resistance and temperature coefficient, and its capacitance the cap corner; tests/test_spiral_model.py: resistance at 85 C and high R and at -40 C and low R against hand values on both kits, and the subcircuit in ngspice against the Python model at each corner | closed for the spiral primitive (IHP's metal spread follows the kit's resistor corner index, as hayfet/spiral_model.py says) | pytest tests/test_spiral_model.py, 2026-12-23: SKY130 R 7.636 ohm at ss_hot against 7.636 by hand, 3.171 at ff_cold; IHP 3.724 and 1.169 ohm |
 | DR-5 | the halved input width need not fail S11 | sizing predicts S11 with W1 halved at every corner; the fault input_width_halved fails spec:s11 on each kit, or stands as a listed miss with its analysis | not built yet | — |
 | DR-6 | NF referred to the wrong temperature | noise bench with the source at 290 K; tests: a 3 dB pad at 85 C reads 3.49 dB, at -40 C 2.56 dB, a noiseless through 0.00 dB | not built yet | — |
-| DR-7 | stability grid too coarse; spirals uncoupled | stab bench at 400 points a decade with exact ends; rollett.py refuses a short span, a step over 1 % or a NaN; mutual inductance of spiral pairs, tested against Grover's formula | not built yet | — |
+| DR-7 | stability grid too coarse; spirals uncoupled | stab bench at 400 points a decade with exact ends and rollett.py's refusals (not built yet); mutual inductance of spiral pairs from their drawn segments (hayfet.spiral_model.mutual_nh), tested against Grover's formula for two coaxial squares | open: the mutual inductance is built and tested; the stability bench is not built yet | pytest tests/test_spiral_model.py, 2026-12-23: two 100 um squares 20 um apart, 82.68 pH by the segment method and by Grover's formula |
 | DR-8 | the ring fault caught on the wrong kit or not at all | per-kit fault entries, expected rings from lna/design.py; ring-check tests: inner ring gone with the outer kept, a one-grid gap, a missing GDS | not built yet (the ring check exists for the primitives: tests/test_rings.py covers a gap, an uncontacted side, an open strap, a missing label, a missing or garbled GDS) | — |
 | DR-9 | SKY130 S21 short at the band edges | output L-section presenting about 150 ohm at the cascode drain; S21 on the schematic at every corner on both kits before layout | not built yet | — |
 | DR-10 | CI over its hour | each run timed at ss_hot on the extracted netlist, a core-minute budget kept in docs; faults rebuild only their own kit and view | open: the prims runs are timed; no LNA run exists | make check on 2 cores, 2026-12-23: prims_sky130 5 s and prims_ihp 7 s wall, run side by side (about 0.3 core-minutes in all) |
