@@ -32,6 +32,10 @@ prims: $(foreach c,$(PRIMS),build/$(KIT)/$(c).gds build/$(KIT)/$(c).spice)
 build/%.gds: $(SOURCES)
 	$(PYTHON) -m hayfet build $(*D) $(*F) --out build
 
+# The LNA's sizes and its spirals' models, from the sizing code and the characterisation tables.
+build/%/lna_sizes.tcl build/%/lna_sizes.json build/%/lna_spirals.spice: $(SOURCES) $(wildcard characterisation/*.csv)
+	$(PYTHON) -m hayfet.lna.sizing $* --out build > /dev/null
+
 # xschem's netlists for LVS, and the sizes file that the schematics read.
 include xschem/netlist.mk
 

@@ -837,3 +837,35 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def corner_subckt(kit, record, name):
+    """One subcircuit that follows the corner by itself: each element's value is the tt, ss_hot or ff_cold model's,
+    chosen by the kit's own corner parameters that the signoff header sets (kit.SPIRAL_CORNER_SELECT: a
+    resistance parameter and a capacitance parameter, each above, at or below its typical value). Temperature
+    follows through tc1/tc2 as in subckt(); for the LNA's schematics, where one netlist serves every corner."""
+    texts = {c: subckt(kit, record, c, name=name) for c in ("tt", "ss_hot", "ff_cold")}
+    split = {c: [l for l in t.splitlines() if l and not l.startswith("*")] for c, t in texts.items()}
+    if len({len(v) for v in split.values()}) != 1:
+        raise SpiralModelError(f"{name}: the corner models differ in their elements")
+    select = kit.SPIRAL_CORNER_SELECT
+    lines = [f"* {name}: the spiral's 2-pi model at the corner that the header's parameters name "
+             f"(hayfet.spiral_model.corner_subckt); {record['turns']} turns, w {record['w_um']:g} um, "
+             f"s {record['s_um']:g} um, outer {record['d_um']:g} um",
+             f"* resistances chosen by {select['res'][0]} (typical {select['res'][1]:g}), capacitances by "
+             f"{select['cap'][0]} (typical {select['cap'][1]:g}); ss_hot's values above typical, ff_cold's below"]
+    for typ, high, low in zip(split["tt"], split["ss_hot"], split["ff_cold"]):
+        words = typ.split()
+        if words[0].startswith("."):
+            lines.append(typ)
+            continue
+        kind = {"R": "res", "L": "res", "C": "cap"}[words[0][0]]
+        if words[0] == "Lcoil" or words[3] == high.split()[3] == low.split()[3]:
+            lines.append(typ)
+            continue
+        param, centre = select[kind]
+        eps = abs(centre) * 1e-3
+        value = (f"{{{param} > {centre + eps:.6g} ? {high.split()[3]} : ({param} < {centre - eps:.6g} ? "
+                 f"{low.split()[3]} : {words[3]})}}")
+        lines.append(" ".join(words[:3] + [value] + words[4:]))
+    return "\n".join(lines) + "\n"

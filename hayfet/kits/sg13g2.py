@@ -318,3 +318,115 @@ SPIRAL_SOURCES = {
     "corner_params": "libs.tech/ngspice/models/cornerRES.lib: rsh_rsil, res_rpara of .LIB res_typ, res_wcs, "
                      "res_bcs; cornerCAP.lib: cap_cpara of .LIB cap_typ, cap_wcs, cap_bcs",
 }
+
+
+# The corner parameters that the signoff header's model sections set, and their typical values, by which one spiral
+# subcircuit picks its corner (hayfet.spiral_model.corner_subckt): the resistance and the capacitance corner.
+SPIRAL_CORNER_SELECT = {"res": ("rsh_rsil", 7.0), "cap": ("cap_cpara", 1.0)}
+
+
+# LNA leaf devices: the MIM capacitor and the poly resistor of the LNA's schematic, and its MOS finger width.
+# Values are the ngspice models' (what signoff simulates), read from the kit's files; the generator's size limits
+# are Magic's (libs.tech/magic/ihp-sg13g2-cap.tcl, -res.tcl, the *_defaults procs).
+_LNA_MODELS = os.path.join(PDK, "libs.tech", "ngspice", "models")
+_LNA_CAP_MOD = kit_file(_LNA_MODELS, "capacitors_mod.lib")
+_LNA_RES_MOD = kit_file(_LNA_MODELS, "resistors_mod.lib")
+_LNA_MAGIC = {"cap": kit_file(PDK, "libs.tech", "magic", "ihp-sg13g2-cap.tcl"),
+              "res": kit_file(PDK, "libs.tech", "magic", "ihp-sg13g2-res.tcl")}
+
+
+def _lna_subckt_number(path, subckt, pattern, what):
+    """One number that a regular expression picks out of one subcircuit (or .model) of a kit model file."""
+    with open(path) as f:
+        text = f.read()
+    body = _re.search(rf"^\.subckt\s+{subckt}\b(.*?)^\.ends", text, _re.S | _re.M | _re.I)
+    found = body and _re.findall(pattern, body[1])
+    if not found or len(set(found)) != 1:
+        raise _KitError(f"{path}: subcircuit {subckt} holds {len(set(found or []))} values of {what}, expected one")
+    return float(found[0])
+
+
+def _lna_magic_limits(kind, device):
+    """The Magic generator's wmin, wmax, lmin, lmax of a device (its *_defaults proc)."""
+    with open(_LNA_MAGIC[kind]) as f:
+        body = _re.search(rf"proc sg13g2::{device}_defaults \{{\}} \{{(.*?)\n\}}", f.read(), _re.S)
+    if not body:
+        raise _KitError(f"{_LNA_MAGIC[kind]}: no proc sg13g2::{device}_defaults")
+    return {k: float(v) for k, v in _re.findall(r"\b(wmin|wmax|lmin|lmax)\s+([\d.]+)", body[1])}
+
+
+# The MOS fingers of the LNA: the width at which characterisation/ihp_nmos.csv was swept (10 fingers x 2 um),
+# so that the per-um tables that size the LNA hold for its drawn devices.
+LNA_FINGER_W_UM = 2.0
+
+# MIM: capacitors_mod.lib, cap_cmim: C = cap_carea w l + CJSW 2 (w + l) (.model cmim_core; cap_carea of .LIB cap_typ
+# in cornerCAP.lib, in F/um2 as the subcircuit passes w and l in um), plus 55 mohm in series. PLUS (c0) is the top.
+with open(_SPIRAL_CORNER_CAP) as _f:
+    _LNA_CAREA = _re.search(r"^\.LIB cap_typ\s*$.*?^\.param cap_carea\s*=\s*([-+\d.eE]+)\s*$", _f.read(), _re.S | _re.M)
+if not _LNA_CAREA:
+    raise _KitError(f"{_SPIRAL_CORNER_CAP}: section cap_typ sets no cap_carea")
+with open(_LNA_CAP_MOD) as _f:
+    _LNA_CJSW = _re.search(r"^\.model cmim_core C \(.*\bCJSW=([-+\d.eE]+)", _f.read(), _re.M)
+if not _LNA_CJSW:
+    raise _KitError(f"{_LNA_CAP_MOD}: .model cmim_core states no CJSW")
+LNA_MIM = {
+    "device": "cap_cmim", "model": "cap_cmim", "symbol": "sg13g2_pr/cap_cmim.sym",
+    "c_area_f_um2": float(_LNA_CAREA[1]),
+    "c_perimeter_f_um": float(_LNA_CJSW[1]),
+    "dw_um": 0.0,
+    "side_min_um": _lna_magic_limits("cap", "cap_cmim")["wmin"],
+    "side_max_um": _lna_magic_limits("cap", "cap_cmim")["wmax"],
+}
+
+# Poly resistor: rppd (P+ poly, 260 ohm/sq), 1 um wide for matching at bias currents' values. resistors_mod.lib,
+# subcircuit rppd: R = 2 rzspec / w (the r3_cmc end resistance rc = rzspec / w at each of the two ends, as the kit's
+# xschem symbol's value sums them) + rsh l / weff, weff = w + 0.006 um (the subcircuit's weff) + 0.006 um (the
+# r3_cmc model's xw, which the symbol's value leaves out: 0.6 % at 1 um), rsh = rsh_rppd of .LIB res_typ in
+# cornerRES.lib; b = 0 (no bend). The body is an instance parameter (body=), to ground.
+LNA_RES = {
+    "device": "rppd", "model": "rppd", "symbol": "sg13g2_pr/rppd.sym",
+    "w_um": 1.0,
+    "rsh_ohm": _lib_param(_SPIRAL_CORNER_RES, "res_typ", "rsh_rppd"),
+    "dw_um": _lna_subckt_number(_LNA_RES_MOD, "rppd", r"\+weff=w\+([-+\d.eE]+)", "weff") * 1e6
+    + _lna_subckt_number(_LNA_RES_MOD, "rppd", r"\+xw=([-+\d.eE]+)", "xw of .model res_rppd"),
+    "dl_um": 0.0,
+    "l_min_um": _lna_magic_limits("res", "rppd")["lmin"],
+}
+# The two ends: rzspec (ohm m) over the drawn width each.
+LNA_RES["head_ohm"] = 2 * _lna_subckt_number(_LNA_RES_MOD, "rppd", r"\+rzspec=([-+\d.eE]+)", "rzspec") * 1e6 / LNA_RES["w_um"]
+
+LNA_SOURCES = {
+    "LNA_MIM": "libs.tech/ngspice/models/capacitors_mod.lib (cap_cmim, .model cmim_core CJSW) and cornerCAP.lib "
+               "(cap_carea of .LIB cap_typ); side limits: libs.tech/magic/ihp-sg13g2-cap.tcl, sg13g2::cap_cmim_defaults",
+    "LNA_RES": "libs.tech/ngspice/models/resistors_mod.lib (subcircuit rppd: rzspec, weff; .model res_rppd: xw) and "
+               "cornerRES.lib (rsh_rppd of .LIB res_typ); lmin: libs.tech/magic/ihp-sg13g2-res.tcl, "
+               "sg13g2::rppd_defaults",
+    "LNA_FINGER_W_UM": "characterisation/ihp_nmos.csv, its header: 10 fingers x 2 um",
+}
+
+
+def lna_mim_side_um(c_f):
+    """The side of a square MIM of capacitance c_f at tt, by the kit's model: ca s^2 + 4 cp s = c."""
+    m = LNA_MIM
+    a, b = m["c_area_f_um2"], 4 * m["c_perimeter_f_um"]
+    return (-b + (b * b + 4 * a * c_f) ** 0.5) / (2 * a)
+
+
+def lna_res_l_um(r_ohm):
+    """The length of the LNA's poly resistor of r_ohm at tt, by the kit's model."""
+    m = LNA_RES
+    weff = m["w_um"] + m["dw_um"]
+    return (r_ohm - m["head_ohm"]) * weff / m["rsh_ohm"] - m["dl_um"]
+
+
+# Characterisation (characterisation/sweep.py): the MOS corner library and its sections, ngspice's init file (it
+# loads the PSP model), the element's path inside the kit's subcircuit, and which operating-point values add up to
+# each capacitance (PSP gives intrinsic cgg, cgs, cgd and the bias-dependent overlaps cgsol, cgdol apart).
+CHARACTERISATION = {
+    "lib": ("libs.tech", "ngspice", "models", "cornerMOSlv.lib"),
+    "section": {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"},
+    "init": ("libs.tech", "ngspice", ".spiceinit"),
+    "element": "n.{x}.n{device}",
+    "family": "PSP 103 via OSDI",
+    "cap": {"cgg": ("cgg", "cgsol", "cgdol"), "cgs": ("cgs", "cgsol"), "cgd": ("cgd", "cgdol")},
+}

@@ -306,3 +306,108 @@ SPIRAL_SOURCES = {
     "shield_um": "libs.tech/magic/sky130A.tech, extract style ngspice: sidehalo",
     "substrate": "not stated by the kit",
 }
+
+
+# The corner parameters that the signoff header's model sections set, and their typical values, by which one spiral
+# subcircuit picks its corner (hayfet.spiral_model.corner_subckt): the resistance and the capacitance corner.
+SPIRAL_CORNER_SELECT = {"res": ("sw_sky130_fd_pr__res_generic_m5_rs", 0.0275), "cap": ("sw_fox_cap", 1.0)}
+
+
+# LNA leaf devices: the MIM capacitor and the poly resistor of the LNA's schematic, and its MOS finger width.
+# Values are the ngspice models' (what signoff simulates), read from the kit's files; the generator's size limits
+# are Magic's (libs.tech/magic/sky130A.tcl, the *_defaults procs).
+_LNA_CAP_PARAMS = kit_file(_COMBINED, "continuous", "parameters_cap_nom.spice")
+_LNA_RES_PARAMS = _SPIRAL_RES["typ"]
+_LNA_FET_PARAMS = kit_file(_COMBINED, "continuous", "parameters_fet_tt.spice")
+_LNA_MAGIC_TCL = kit_file(PDK, "libs.tech", "magic", "sky130A.tcl")
+
+
+def _lna_model_number(path, pattern, what):
+    """One number that a regular expression picks out of a kit model file."""
+    with open(path) as f:
+        found = _re.findall(pattern, f.read())
+    if len(set(found)) != 1:
+        raise _KitError(f"{path}: {len(set(found))} values of {what}, expected one")
+    return float(found[0])
+
+
+def _lna_magic_limits(device):
+    """The Magic generator's wmin, wmax, lmin, lmax of a device (its *_defaults proc)."""
+    with open(_LNA_MAGIC_TCL) as f:
+        body = _re.search(rf"proc sky130::{device}_defaults \{{\}} \{{(.*?)\n\}}", f.read(), _re.S)
+    if not body:
+        raise _KitError(f"{_LNA_MAGIC_TCL}: no proc sky130::{device}_defaults")
+    pairs = dict(_re.findall(r"\b(wmin|wmax|lmin|lmax)\s+([\d.]+)", body[1]))
+    return {k: float(v) for k, v in pairs.items()}
+
+
+# The MOS fingers of the LNA: the width at which characterisation/sky130_nmos.csv was swept (10 fingers x 2 um),
+# so that the per-um tables that size the LNA hold for its drawn devices.
+LNA_FINGER_W_UM = 2.0
+
+# MIM: models_capacitors.spice, sky130_fd_pr__cap_mim_m3_1: C = sw_cap_mim_ca (w + dw) (l + dw), dw = sw_cap_mim_dw
+# (parameters_cap_nom.spice, tt); the area term alone, no perimeter term. Top plate (capm) is c0, the first pin.
+LNA_MIM = {
+    "device": "sky130_fd_pr__cap_mim_m3_1", "model": "cap_mim_m3_1", "symbol": "sky130_fd_pr/cap_mim_m3_1.sym",
+    "c_area_f_um2": _continuous(_LNA_CAP_PARAMS, "sw_cap_mim_ca", _corner_factor()),
+    "c_perimeter_f_um": 0.0,
+    "dw_um": _continuous(_LNA_CAP_PARAMS, "sw_cap_mim_dw", _corner_factor()) * 1e6,
+    "side_min_um": _lna_magic_limits("sky130_fd_pr__cap_mim_m3_1")["wmin"],
+    "side_max_um": _lna_magic_limits("sky130_fd_pr__cap_mim_m3_1")["wmax"],
+}
+
+# Poly resistor: the 1.41 um P+ poly (about 325 ohm/sq), whose width makes its mismatch (1/sqrt(w l)) small at bias
+# currents' values. models_resistors.spice, sky130_fd_pr__res_high_po: R = rhead_ps sw_poly_head_res / (weff + 0.1558)
+# + rsh (l + dl) / weff, weff = w + rbody_dw (+ 2 sw_polycd, zero at tt), rsh = sw_sky130_fd_pr__res_high_po_rs
+# (parameters_res_nom.spice); one head term, as the model has one. Third pin (B): the body, to ground.
+LNA_RES = {
+    "device": "sky130_fd_pr__res_high_po_1p41", "model": "res_high_po_1p41", "symbol": "sky130_fd_pr/res_high_po_1p41.sym",
+    "w_um": 1.41,
+    "rsh_ohm": _continuous(_LNA_RES_PARAMS, "sw_sky130_fd_pr__res_high_po_rs", _corner_factor()),
+    "dw_um": _lna_model_number(_SPIRAL_RES_MODELS, r"rbody_dw = \{(-?[\d.]+)\+sw_polycd", "rbody_dw")
+    + 2 * _continuous(_LNA_FET_PARAMS, "sw_polycd", _corner_factor()) * 1e6,
+    "dl_um": _lna_model_number(_SPIRAL_RES_MODELS, r"\+ leff = \{l\+([\d.]+)\}", "leff"),
+    "l_min_um": _lna_magic_limits("sky130_fd_pr__res_high_po_1p41")["lmin"],
+}
+# The head: rhead_ps sw_poly_head_res over a width of weff + 0.1558 um, one square long.
+LNA_RES["head_ohm"] = (_lna_model_number(_SPIRAL_RES_MODELS, r"\+\s*rhead_ps\s*=\s*([\d.]+)", "rhead_ps")
+                       * _continuous(_LNA_RES_PARAMS, "sw_poly_head_res", _corner_factor())
+                       / (LNA_RES["w_um"] + LNA_RES["dw_um"]
+                          + _lna_model_number(_SPIRAL_RES_MODELS, r"rhead r0 rb rhead_model w = \{weff\+([\d.]+)\}",
+                                              "the head's width")))
+
+LNA_SOURCES = {
+    "LNA_MIM": "libs.tech/combined/continuous/models_capacitors.spice (sky130_fd_pr__cap_mim_m3_1) and "
+               "parameters_cap_nom.spice (sw_cap_mim_ca, sw_cap_mim_dw); side limits: libs.tech/magic/sky130A.tcl, "
+               "sky130::sky130_fd_pr__cap_mim_m3_1_defaults",
+    "LNA_RES": "libs.tech/combined/continuous/models_resistors.spice (sky130_fd_pr__res_high_po: rhead_ps, "
+               "rbody_dw, leff), parameters_res_nom.spice (sw_sky130_fd_pr__res_high_po_rs, sw_poly_head_res), "
+               "parameters_fet_tt.spice (sw_polycd); lmin: sky130A.tcl, sky130::sky130_fd_pr__res_high_po_1p41_defaults",
+    "LNA_FINGER_W_UM": "characterisation/sky130_nmos.csv, its header: 10 fingers x 2 um",
+}
+
+
+def lna_mim_side_um(c_f):
+    """The side of a square MIM of capacitance c_f at tt, by the kit's model."""
+    m = LNA_MIM
+    return (c_f / m["c_area_f_um2"]) ** 0.5 - m["dw_um"]
+
+
+def lna_res_l_um(r_ohm):
+    """The length of the LNA's poly resistor of r_ohm at tt, by the kit's model."""
+    m = LNA_RES
+    weff = m["w_um"] + m["dw_um"]
+    return (r_ohm - m["head_ohm"]) * weff / m["rsh_ohm"] - m["dl_um"]
+
+
+# Characterisation (characterisation/sweep.py): the MOS corner library and its sections, ngspice's init file, the
+# BSIM4 element's path inside the kit's subcircuit, and which operating-point values add up to each capacitance
+# (BSIM4 keeps the overlaps cgso, cgdo, cgbo out of its intrinsic cgg, cgs, cgd, and signs cgs, cgd as dQg/dV).
+CHARACTERISATION = {
+    "lib": ("libs.tech", "combined", "sky130.lib.spice"),
+    "section": {"tt": "tt", "ss": "ss", "ff": "ff"},
+    "init": ("libs.tech", "combined", "spinit"),
+    "element": "m.{x}.m{device}",
+    "family": "BSIM4",
+    "cap": {"cgg": ("cgg", "cgso", "cgdo", "cgbo"), "cgs": ("-cgs", "cgso"), "cgd": ("-cgd", "cgdo")},
+}

@@ -1,0 +1,392 @@
+"""Sizes of the LNA for one kit, from the design description (hayfet/lna/design.py), the reference paper's
+equations and the kit's characterisation tables (characterisation/KIT_DEVICE.csv).
+
+    python -m hayfet.lna.sizing KIT [--out build]     writes build/KIT/lna_sizes.json and lna_sizes.tcl, prints a table
+
+The steps (docs/sizing.md gives the derivations):
+1. M1's transconductance from the input match, equation (10) with its output-load correction: the common-gate
+   input admittance with M1's output resistance ro1 and drain load ZL1 is (1 + gm1 ro1) / (ro1 + ZL1), whose real
+   part must be 1 / Rs at the band centre: gm1 = 1 / Rs + (Re ZL1 - Rs) / (Rs ro1).
+2. M1's width among inversion levels of equal gm1 (so of equal centre noise factor, equation (8)): the least width
+   whose input capacitance makes the halved-width fault miss the S11 limit by design.FAULT_S11_MISS_DB at a band
+   edge at every corner (DR-5), if the nominal S11 keeps its margin there.
+3. Ls resonant with Cgs1 and the pad at the band centre (equation (10)'s imaginary part).
+4. The cascode pair at design.GM_ID_CS and the CS budget; Ld1 resonant with the CG drain's capacitance at
+   F_LD1_HZ; the output L-section (Ld2, Cout) that presents R_OUT_OHM at the cascode drain at F_LD2_HZ (DR-9).
+5. Spirals: a square spiral for each inductance, its outer size found for 3 turns of 8 um at 2 um spacing.
+6. Bias: mirrors of ratio MIRROR_N, bypass capacitors BYPASS x the gate capacitance (DR-2), the wake budget.
+Predictions: S11 (nominal and M1 halved) and S21 over the band at each corner, from the same small-signal model.
+"""
+
+import argparse
+import cmath
+import json
+import math
+import os
+import sys
+
+from hayfet import kits, spiral_model
+from hayfet.lna import design
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, os.path.join(ROOT, "characterisation"))
+import tables  # noqa: E402  (characterisation/tables.py: the tables' reader)
+
+CORNERS = ["tt", "ss_hot", "ff_cold"]
+MIRROR_N = 10.0
+BYPASS = 6.0
+SPIRAL_TURNS, SPIRAL_W_UM, SPIRAL_S_UM = 3, 8.0, 2.0
+N_BAND = 39
+# The search: Ld1's outer size and tuning, and the output L-section's tuning (design.F_LD1_HZ, F_LD2_HZ start it).
+LD1_OUTER_UM = (140.0, 180.0, 220.0)
+LD1_TUNING_HZ = (3.3e9, 3.6e9, 3.9e9)
+LD2_TUNING_HZ = (4.3e9, 4.7e9, 5.1e9)
+# M1's width is set here, on one line (the fault input_width_halved patches it).
+W1_SCALE = 1.0
+
+
+class SizingError(RuntimeError):
+    """A design that the kit's devices cannot meet as described, or a table that is missing."""
+
+
+_TABLES = {}
+
+
+def table(kit, kind):
+    path = os.path.join(ROOT, "characterisation", f"{kit.NAME}_{kind}.csv")
+    if path not in _TABLES:
+        _TABLES[path] = tables.read_table(path)
+    return _TABLES[path]
+
+
+def device(kit, kind, corner, vds, gm_id):
+    """Per-um figures of the kit's device at an inversion level, from its characterisation table; vds is "vdd"
+    (the common-gate device: drain at VDD through Ld1, source at 0 V) or "half" (the cascode pair), at the
+    corner's own supply."""
+    vdd = corner_vdd(kit, corner)
+    return tables.at_gm_id(table(kit, kind), corner, round(vdd if vds == "vdd" else vdd / 2, 6), gm_id)
+
+
+def device_holding(kit, kind, corner, vds, key, per_um):
+    """The device at the corner where figure `key` per um equals per_um (bisection on gm/Id): M1's gm, which the
+    constant-gm reference holds, or M2's current, which the bounded-spread reference holds."""
+    lo, hi = 5.0, 19.5
+    f_lo = device(kit, kind, corner, vds, lo)[key] - per_um
+    f_hi = device(kit, kind, corner, vds, hi)[key] - per_um
+    if f_lo * f_hi > 0:
+        raise SizingError(f"{kit.NAME} {kind} at {corner}: {key} {per_um:.4g} per um lies outside gm/Id 5 to 19.5")
+    for _ in range(40):
+        mid = (lo + hi) / 2
+        f_mid = device(kit, kind, corner, vds, mid)[key] - per_um
+        if (f_mid > 0) == (f_lo > 0):
+            lo, f_lo = mid, f_mid
+        else:
+            hi = mid
+    return device(kit, kind, corner, vds, (lo + hi) / 2)
+
+
+def corner_vdd(kit, corner):
+    return {"tt": 1.0, "ss_hot": 0.9, "ff_cold": 1.1}[corner] * kit.VDD_V
+
+
+def spiral_for(kit, l_nh, corner="tt"):
+    """The outer size of a spiral of SPIRAL_TURNS turns whose segment-sum inductance is l_nh (bisection)."""
+    lo, hi = 40.0, 600.0
+    for _ in range(60):
+        d = (lo + hi) / 2
+        rec = spiral_model.spiral_record(kit, SPIRAL_TURNS, SPIRAL_W_UM, SPIRAL_S_UM, round(d, 1))
+        if spiral_model.greenhouse_nh(kit, rec) < l_nh:
+            lo = d
+        else:
+            hi = d
+    d = round(hi / (2 * kit.GRID_UM)) * 2 * kit.GRID_UM
+    if d >= 599.0:
+        raise SizingError(f"no spiral of {SPIRAL_TURNS} turns reaches {l_nh:.2f} nH under 600 um")
+    rec = spiral_model.spiral_record(kit, SPIRAL_TURNS, SPIRAL_W_UM, SPIRAL_S_UM, d)
+    return rec
+
+
+_SPIRALS = {}
+
+
+def spiral_z(kit, rec, corner, f_hz):
+    """Series impedance of the spiral (L and R with skin effect) and its oxide capacitance to ground, per end."""
+    key = (kit.NAME, rec["turns"], rec["w_um"], rec["s_um"], rec["d_um"], corner, f_hz)
+    if key not in _SPIRALS:
+        m = spiral_model.model(kit, rec, corner, f_hz=f_hz)
+        _SPIRALS[key] = (complex(m["r_f_ohm"], 2 * math.pi * f_hz * m["l_nh"] * 1e-9), m["cox_ff"] * 1e-15 / 2)
+    return _SPIRALS[key]
+
+
+def spiral_l_nh(kit, rec):
+    return spiral_model.greenhouse_nh(kit, rec)
+
+
+def parallel(*zs):
+    return 1 / sum(1 / z for z in zs)
+
+
+_HELD = {}
+
+
+def held(kit, corner, s, stage, w1_scale=1.0):
+    """M1 or M2 at a corner as its reference holds it (cached)."""
+    if stage == 1:
+        key = (kit.NAME, corner, 1, round(s["gm1_s"] / (s["w1_um"]), 12))
+        args = ("nmos", corner, s["vds1"], "gm_s_per_um", s["gm1_s"] / s["w1_um"])
+    else:
+        key = (kit.NAME, corner, 2, round(s["i2_a"] / s["w2_um"], 15))
+        args = ("nmos", corner, s["vds2"], "id_a_per_um", s["i2_a"] / s["w2_um"])
+    if key not in _HELD:
+        _HELD[key] = device_holding(kit, *args)
+    return _HELD[key]
+
+
+def stage_models(kit, s, corner, f_hz, w1_scale=1.0):
+    """Small-signal elements at one corner and frequency: Yin, the CG drain load, the output load, S21's parts.
+
+    The constant-gm reference holds gm1 at every corner (DR-11) and the CS reference M2's current. Halving M1 (the
+    fault) halves gm1 and Cgs1 at the density the reference sets."""
+    w = 2 * math.pi * f_hz
+    d1, d2 = held(kit, corner, s, 1), held(kit, corner, s, 2)
+    w1 = s["w1_um"] * w1_scale
+    gm1, ro1 = d1["gm_s_per_um"] * w1, 1 / (d1["gds_s_per_um"] * w1)
+    cgs1, cgd1 = d1["cgs_f_per_um"] * w1, d1["cgd_f_per_um"] * w1
+    gm2 = d2["gm_s_per_um"] * s["w2_um"]
+    cgs2, cgd2 = d2["cgs_f_per_um"] * s["w2_um"], d2["cgd_f_per_um"] * s["w2_um"]
+    zls, cls = spiral_z(kit, s["spirals"]["ls"], corner, f_hz)
+    zld1, cld1 = spiral_z(kit, s["spirals"]["ld1"], corner, f_hz)
+    zld2, cld2 = spiral_z(kit, s["spirals"]["ld2"], corner, f_hz)
+    # CG drain: Ld1; M1's Cgd and drain junction (taken as Cgd again); Cc1 in series with Cgs2; Ld1's oxide; Cn1.
+    c_n1 = 2 * cgd1 + cld1 + 1 / (1 / s["cc1_f"] + 1 / cgs2) + s["cn1_f"]
+    zl1 = parallel(zld1, 1 / (1j * w * c_n1))
+    y_cg = (1 + gm1 * ro1) / (ro1 + zl1)
+    y_in = y_cg + 1 / zls + 1j * w * (cgs1 + design.C_PAD_F + cls)
+    # Cascode drain: Ld2, M3's Cgd and junction (as 2 Cgd2), Ld2's oxide, Cout in series with the 50-ohm load.
+    c_n2 = 2 * cgd2 + cld2
+    z_out_branch = 1 / (1j * w * s["cout_f"]) + design.RS_OHM
+    zl2 = parallel(zld2, 1 / (1j * w * c_n2), z_out_branch)
+    return {"y_in": y_in, "y_cg": y_cg, "zl1": zl1, "zl2": zl2, "gm2": gm2, "cgs2": cgs2,
+            "z_out_branch": z_out_branch, "gm1": gm1}
+
+
+def s11_db(kit, s, corner, f_hz, w1_scale=1.0):
+    g = stage_models(kit, s, corner, f_hz, w1_scale)["y_in"] * design.RS_OHM
+    return 20 * math.log10(abs((1 - g) / (1 + g)))
+
+
+def s21_db(kit, s, corner, f_hz):
+    m = stage_models(kit, s, corner, f_hz)
+    rs = design.RS_OHM
+    v_in = 2 / (1 + rs * m["y_in"])               # RFIN for an EMF of 2 V (1 V into a matched load)
+    v1 = v_in * m["y_cg"] * m["zl1"]
+    w = 2 * math.pi * f_hz
+    v_g2 = v1 * (1 / (1j * w * m["cgs2"])) / (1 / (1j * w * s["cc1_f"]) + 1 / (1j * w * m["cgs2"]))
+    v_n2 = -m["gm2"] * v_g2 * m["zl2"]
+    v_out = v_n2 * rs / m["z_out_branch"]
+    return 20 * math.log10(abs(v_out))
+
+
+def band(points=N_BAND):
+    return [design.F_LOW_HZ + i * (design.F_HIGH_HZ - design.F_LOW_HZ) / (points - 1) for i in range(points)]
+
+
+def spiral_of(kit, d_um):
+    return spiral_model.spiral_record(kit, SPIRAL_TURNS, SPIRAL_W_UM, SPIRAL_S_UM, d_um)
+
+
+def trial(kit, gm_id1, f_ld1_hz, ld1_d_um, f_ld2_hz):
+    """One candidate design: M1 at gm_id1, Ld1 of outer size ld1_d_um tuned to f_ld1_hz with a MIM at n1, the
+    output L-section tuned to f_ld2_hz. None where it cannot be built (a negative capacitance to add)."""
+    rs, w0 = design.RS_OHM, 2 * math.pi * design.F_CENTRE_HZ
+    s = {"kit": kit.NAME, "vds1": "vdd", "vds2": "half", "gm_id1": gm_id1, "f_ld1_hz": f_ld1_hz,
+         "f_ld2_hz": f_ld2_hz, "i2_a": design.BUDGET_MA["cs"] * 1e-3}
+    d2 = device(kit, "nmos", "tt", "half", design.GM_ID_CS)
+    s["w2_um"] = s["i2_a"] / d2["id_a_per_um"]
+    cgs2, cgd2 = d2["cgs_f_per_um"] * s["w2_um"], d2["cgd_f_per_um"] * s["w2_um"]
+    s["cc1_f"] = 8 * cgs2
+    d1 = device(kit, "nmos", "tt", "vdd", gm_id1)
+    # Ld1 and the capacitance at n1 that tunes it.
+    rec1 = spiral_of(kit, ld1_d_um)
+    l1 = spiral_l_nh(kit, rec1) * 1e-9
+    # Step 1: gm1 from the match with the load correction, Re ZL1 at the band centre; two passes on W1.
+    r_load = 300.0
+    for _ in range(3):
+        w1 = (1 / rs) / (d1["gm_s_per_um"] - (r_load - rs) * d1["gds_s_per_um"] / rs)
+        if w1 <= 0:
+            return None
+        cgd1 = d1["cgd_f_per_um"] * w1
+        c_have = 2 * cgd1 + spiral_z(kit, rec1, "tt", f_ld1_hz)[1] + 1 / (1 / s["cc1_f"] + 1 / cgs2)
+        c_add = 1 / ((2 * math.pi * f_ld1_hz) ** 2 * l1) - c_have
+        if c_add < 0:
+            return None
+        s.update(w1_um=w1, gm1_s=d1["gm_s_per_um"] * w1, i1_a=d1["id_a_per_um"] * w1, cn1_f=c_add,
+                 spirals={"ld1": rec1})
+        # Ls against Cin and its own oxide capacitance.
+        c_in = d1["cgs_f_per_um"] * w1 + design.C_PAD_F
+        c_extra = 0.0
+        for _ in range(3):
+            ls_nh = 1e9 / (w0 ** 2 * (c_in + c_extra))
+            rec = spiral_for(kit, ls_nh)
+            c_extra = spiral_z(kit, rec, "tt", design.F_CENTRE_HZ)[1]
+        s["spirals"]["ls"] = rec
+        # The output L-section: series Cout to 50 ohm seen in parallel as R_OUT, tuned by Ld2 at f_ld2_hz.
+        w2 = 2 * math.pi * f_ld2_hz
+        q = math.sqrt(design.R_OUT_OHM / rs - 1)
+        s["cout_f"] = 1 / (w2 * q * rs)
+        c_n2 = 2 * cgd2 + s["cout_f"] * q * q / (1 + q * q)
+        c_extra = 0.0
+        for _ in range(3):
+            rec2 = spiral_for(kit, 1e9 / (w2 ** 2 * (c_n2 + c_extra)))
+            c_extra = spiral_z(kit, rec2, "tt", f_ld2_hz)[1]
+        s["spirals"]["ld2"] = rec2
+        r_load = stage_models(kit, s, "tt", design.F_CENTRE_HZ)["zl1"].real
+    return s
+
+
+def evaluate(kit, s, points=13):
+    fs = band(points)
+    out = {}
+    for c in CORNERS:
+        out[c] = {"s11_max_db": max(s11_db(kit, s, c, f) for f in fs),
+                  "s11_half_max_db": max(s11_db(kit, s, c, f, 0.5) for f in fs),
+                  "s21_min_db": min(s21_db(kit, s, c, f) for f in fs)}
+    return out
+
+
+def margin(kit, s, ev):
+    """The least margin (dB) of S21 and S11 over the corners, with sizing's own margins taken off."""
+    t, m = design.TARGET, design.MARGIN
+    s21 = min(e["s21_min_db"] for e in ev.values()) - t["s21_min_db"] - m["s21_db"]
+    s11 = t["s11_max_db"] - m["s11_db"] - max(e["s11_max_db"] for e in ev.values())
+    return min(s21, s11)
+
+
+def fault_caught(ev):
+    return min(e["s11_half_max_db"] for e in ev.values()) >= design.TARGET["s11_max_db"] + design.FAULT_S11_MISS_DB
+
+
+def size(kit):
+    """Every size of the LNA for the kit, chosen by a search over M1's inversion level and the two tunings, with
+    the predictions; a design that meets no margin is still returned, with its shortfall."""
+    results = []
+    lo, hi = design.GM_ID_CG_RANGE
+    for gm_id1 in [lo + 2.0 * k for k in range(int((hi - lo) / 2.0) + 1)]:
+        for f1 in LD1_TUNING_HZ:
+            for d1 in LD1_OUTER_UM:
+                for f2 in LD2_TUNING_HZ:
+                    try:
+                        s = trial(kit, gm_id1, f1, d1, f2)
+                        if s is None or s["i1_a"] * 1e3 > design.BUDGET_MA["cg"] * 1.2:
+                            continue
+                        ev = evaluate(kit, s)
+                    except SizingError:
+                        continue  # a bias that the references cannot hold at some corner
+                    results.append((margin(kit, s, ev), fault_caught(ev), s, ev))
+    if not results:
+        raise SizingError(f"{kit.NAME}: no candidate design can be built")
+    # DR-5: among designs that keep their margins, the one that catches the fault; else the best margin.
+    keeping = [r for r in results if r[0] >= 0]
+    caught = [r for r in keeping if r[1]]
+    pool = caught or keeping or results
+    best = max(pool, key=lambda r: r[0])
+    s = best[2]
+    s["dr5"] = ("caught" if best[1] else
+                "not caught: no candidate that keeps the S11 and S21 margins misses S11 by 1 dB with M1 halved")
+    s["search"] = {"candidates": len(results), "keeping_margins": len(keeping), "catching_fault": len(caught),
+                   "margin_db": best[0]}
+    s["w1_um"] *= W1_SCALE
+    finish(kit, s)
+    return s
+
+
+def finish(kit, s):
+    """Bias, bypass, the wake budget and the full-band predictions of the chosen design."""
+    d1 = device(kit, "nmos", "tt", "vdd", s["gm_id1"])
+    d2 = device(kit, "nmos", "tt", "half", design.GM_ID_CS)
+    s["ls_nh"] = spiral_l_nh(kit, s["spirals"]["ls"])
+    s["ld1_nh"] = spiral_l_nh(kit, s["spirals"]["ld1"])
+    s["ld2_nh"] = spiral_l_nh(kit, s["spirals"]["ld2"])
+    s["gm2_s"] = d2["gm_s_per_um"] * s["w2_um"]
+    s["wb1_um"] = s["w1_um"] / MIRROR_N
+    s["wb2_um"] = s["w2_um"] / MIRROR_N
+    s["iref1_a"] = s["i1_a"] / MIRROR_N
+    s["iref2_a"] = s["i2_a"] / MIRROR_N
+    s["cg1_f"] = BYPASS * d1["cgs_f_per_um"] * s["w1_um"]
+    s["cb2_f"] = BYPASS * d2["cgs_f_per_um"] * s["wb2_um"] * MIRROR_N
+    s["rb2_ohm"] = 4000.0
+    cgs2 = d2["cgs_f_per_um"] * s["w2_um"]
+    tau1 = s["cg1_f"] / (d1["gm_s_per_um"] * s["wb1_um"])
+    tau2 = s["cb2_f"] / (d2["gm_s_per_um"] * s["wb2_um"]) + s["rb2_ohm"] * (s["cc1_f"] + cgs2)
+    budget = design.WAKE_BUDGET_NS
+    s["wake_ns"] = {"tau_cg_ns": tau1 * 1e9, "tau_cs_ns": tau2 * 1e9,
+                    "total_ns": budget["reference_start"] + budget["slew"]
+                    + budget["time_constants_x"] * max(tau1, tau2) * 1e9}
+    s["idd_ma_tt"] = (s["i1_a"] + s["i2_a"] + s["iref1_a"] + s["iref2_a"]) * 1e3
+    s["predicted"] = predict(kit, s)
+
+
+def predict(kit, s):
+    out = evaluate(kit, s, N_BAND)
+    for c in CORNERS:
+        out[c]["nf_cg_db"] = nf_cg_db(kit, s, c)
+    return out
+
+
+def nf_cg_db(kit, s, corner):
+    """The common-gate stage's noise factor at the band centre, the corrected equation (17):
+    F = 1 + gamma / (gm1 Rs) |1 + Rs Ys|^2, Ys = 1 / (j w Ls) + j w Cin (docs/sizing.md), Ls's loss added."""
+    f0 = design.F_CENTRE_HZ
+    w = 2 * math.pi * f0
+    d1 = held(kit, corner, s, 1)
+    gm1 = d1["gm_s_per_um"] * s["w1_um"]
+    gamma = d1["gamma"]
+    zls, cls = spiral_z(kit, s["spirals"]["ls"], corner, f0)
+    ys = 1 / zls + 1j * w * (d1["cgs_f_per_um"] * s["w1_um"] + design.C_PAD_F + cls)
+    rs = design.RS_OHM
+    # Ls's series loss appears as the real part of Ys: its noise adds Re(Ys) Rs to F.
+    f = 1 + gamma / (gm1 * rs) * abs(1 + rs * ys) ** 2 + ys.real * rs
+    return 10 * math.log10(f)
+
+
+def sizes_tcl(s):
+    keys = ["w1_um", "w2_um", "wb1_um", "wb2_um", "cg1_f", "cc1_f", "cn1_f", "cout_f", "cb2_f", "rb2_ohm",
+            "iref1_a", "iref2_a"]
+    lines = [f"# Written by python -m hayfet.lna.sizing {s['kit']}: the LNA's sizes, for xschem."]
+    lines += [f"set hayfet(lna.{k}) {s[k]:.6g}" for k in keys]
+    for name, rec in s["spirals"].items():
+        for k in ("turns", "w_um", "s_um", "d_um"):
+            lines.append(f"set hayfet(lna.{name}.{k}) {rec[k]:g}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hayfet.lna.sizing")
+    parser.add_argument("kit")
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    try:
+        kit = kits.load(args.kit)
+        s = size(kit)
+    except (SizingError, kits.KitError, tables.TableError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    folder = os.path.join(args.out, args.kit)
+    os.makedirs(folder, exist_ok=True)
+    record = dict(s, spirals={k: {x: v[x] for x in ("turns", "w_um", "s_um", "d_um")} for k, v in s["spirals"].items()})
+    with open(os.path.join(folder, "lna_sizes.json"), "w") as f:
+        json.dump(record, f, indent=1, default=float)
+    with open(os.path.join(folder, "lna_sizes.tcl"), "w") as f:
+        f.write(sizes_tcl(s))
+    # The spirals' models for the schematics, each following the corner by the kit's own parameters.
+    with open(os.path.join(folder, "lna_spirals.spice"), "w") as f:
+        f.write(f"* The LNA's spirals on {kit.NAME}: written by python -m hayfet.lna.sizing {kit.NAME}\n")
+        for name, rec in s["spirals"].items():
+            f.write(spiral_model.corner_subckt(kit, rec, f"lna_{name}"))
+    print(json.dumps(record, indent=1, default=float))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
