@@ -123,6 +123,18 @@ def spiral_l_nh(kit, rec):
     return spiral_model.greenhouse_nh(kit, rec)
 
 
+def gm1_for_match(rs_ohm, r_load_ohm, ro_ohm):
+    """Equation (10) with its output-load correction: the gm1 for which Re (1 + gm1 ro1) / (ro1 + R_L) = 1 / Rs."""
+    return 1 / rs_ohm + (r_load_ohm - rs_ohm) / (rs_ohm * ro_ohm)
+
+
+def cg_noise_factor(gamma, gm1_s, rs_ohm, ys_s, go_s=0.0):
+    """The corrected equation (17): F = 1 + gamma gm1 / (gm1 + go)^2 / Rs |1 + Rs Ys|^2 + Re(Ys) Rs, Ys the source
+    node's admittance besides Rs and M1 (Ls and Cin), go M1's output conductance (docs/sizing.md); equation (8) at
+    resonance with go = 0."""
+    return 1 + gamma * gm1_s / (gm1_s + go_s) ** 2 / rs_ohm * abs(1 + rs_ohm * ys_s) ** 2 + ys_s.real * rs_ohm
+
+
 def parallel(*zs):
     return 1 / sum(1 / z for z in zs)
 
@@ -213,6 +225,7 @@ def trial(kit, gm_id1, f_ld1_hz, ld1_d_um, f_ld2_hz):
     # Step 1: gm1 from the match with the load correction, Re ZL1 at the band centre; two passes on W1.
     r_load = 300.0
     for _ in range(3):
+        # gm1 = gm1_for_match(rs, r_load, ro1) with gm1 = gm W1 and ro1 = 1 / (gds W1), solved for W1.
         w1 = (1 / rs) / (d1["gm_s_per_um"] - (r_load - rs) * d1["gds_s_per_um"] / rs)
         if w1 <= 0:
             return None
@@ -344,10 +357,8 @@ def nf_cg_db(kit, s, corner):
     gamma = d1["gamma"]
     zls, cls = spiral_z(kit, s["spirals"]["ls"], corner, f0)
     ys = 1 / zls + 1j * w * (d1["cgs_f_per_um"] * s["w1_um"] + design.C_PAD_F + cls)
-    rs = design.RS_OHM
-    # Ls's series loss appears as the real part of Ys: its noise adds Re(Ys) Rs to F.
-    f = 1 + gamma / (gm1 * rs) * abs(1 + rs * ys) ** 2 + ys.real * rs
-    return 10 * math.log10(f)
+    go1 = d1["gds_s_per_um"] * s["w1_um"]
+    return 10 * math.log10(cg_noise_factor(gamma, gm1, design.RS_OHM, ys, go1))
 
 
 def sizes_tcl(s):

@@ -42,6 +42,15 @@ At resonance (w^2 Ls Cin = 1) the bracket is 1 and F = 1 + gamma / (gm1 Rs): the
 Ls adds Re(Ys) Rs to F (its parallel resistance is a second noisy conductance at the source). The printed (17) is cited,
 not used.
 
+M1's output conductance go1 carries the same argument one step further: with a drain load GL, KCL at both nodes gives
+the drain current's signal part (gm1 + go1) is / (Gs + Ys) against its noise part in, so
+
+    F = 1 + gamma gm1 / (gm1 + go1)^2 / Rs |1 + Rs Ys|^2 + Re(Ys) Rs
+
+which is what hayfet/lna/sizing.py computes (cg_noise_factor). tests/test_sizing.py holds it against ngspice's
+`.noise` on a bare common-gate stage at about the matched 25 mS on each kit (an ideal Ls resonant with the table's Cgs,
+the source resistor at 290 K, a noiseless load), within 0.5 dB; without go1 the IHP case read 0.56 dB high.
+
 ## Width of M1 (DR-5)
 
 The match fixes gm1, so every inversion level gives the same centre noise factor to first order (gamma varies a
