@@ -8,16 +8,17 @@ KIT ?= sky130
 PRIMS := rf_mos_n rf_mos_p cascode guard_ring spiral
 # The instances whose ring carries the net B (the spiral's, where it has one, is SUB).
 RINGED := rf_mos_n rf_mos_p cascode guard_ring
-CONFIGS := prims_sky130 prims_ihp
+CONFIGS := prims_sky130 prims_ihp lna_sky130 lna_ihp
 JOBS ?= $(shell nproc)
 SOURCES := $(shell find hayfet -name '*.py')
 
-.PHONY: all deps prims test check check-rings check-spirals signoff figures spec-table clean
+.PHONY: all deps lna prims test check check-rings check-spirals signoff figures spec-table clean
 .DELETE_ON_ERROR:
 
 all: deps
 	$(MAKE) KIT=sky130 prims
 	$(MAKE) KIT=ihp prims
+	$(MAKE) lna
 
 # The Python dependencies (klayout, pytest) and hayfet itself, once per change of pyproject.toml.
 deps: build/.deps
@@ -26,6 +27,9 @@ build/.deps: pyproject.toml
 	$(PYTHON) -m pip install --quiet --editable '.[test]'
 	touch $@
 
+# The LNA's schematic level on both kits: sizes, spiral models, xschem netlists of the cell and its benches.
+lna: deps build/sky130/lna_spirals.spice build/ihp/lna_inductor2.spice lna-netlists
+
 # One kit's instances: layout, the primitive's own subcircuit, and xschem's netlist for LVS.
 prims: $(foreach c,$(PRIMS),build/$(KIT)/$(c).gds build/$(KIT)/$(c).spice)
 
@@ -33,7 +37,7 @@ build/%.gds: $(SOURCES)
 	$(PYTHON) -m hayfet build $(*D) $(*F) --out build
 
 # The LNA's sizes and its spirals' models, from the sizing code and the characterisation tables.
-build/%/lna_sizes.tcl build/%/lna_sizes.json build/%/lna_spirals.spice: $(SOURCES) $(wildcard characterisation/*.csv)
+build/%/lna_sizes.tcl build/%/lna_sizes.json build/%/lna_spirals.spice build/%/lna_inductor2.spice: $(SOURCES) $(wildcard characterisation/*.csv)
 	$(PYTHON) -m hayfet.lna.sizing $* --out build > /dev/null
 
 # xschem's netlists for LVS, and the sizes file that the schematics read.

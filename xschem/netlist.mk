@@ -21,7 +21,7 @@ $(patsubst xschem/%.sch,build/%.spice,$(wildcard xschem/ihp/*.sch)): xschem/ihp/
 build/%.spice: xschem/%.sch
 	@mkdir -p $(@D)
 	@rm -f $@ $@.new $(@:.spice=.xschem.log)
-	$(XSCHEM) -n -s -q -x -l $(@:.spice=.xschem.log) --rcfile xschem/$(*D)/xschemrc --tcl 'set lvs_netlist 1' \
+	$(XSCHEM) -n -s -q -x -l $(@:.spice=.xschem.log) --rcfile xschem/$(*D)/xschemrc --tcl 'set lvs_netlist 1$(XSCHEM_TCL)' \
 	  -o $(@D) -N $(@F).new $< < /dev/null
 	@test -f $(@:.spice=.xschem.log) || { echo "$@: xschem wrote no log" >&2; exit 1; }
 	@if grep -i -E 'error|not found|missing|warning' $(@:.spice=.xschem.log); then \
@@ -31,3 +31,37 @@ build/%.spice: xschem/%.sch
 	@grep -q '^\.ends' $@.new || { echo "$@: no .ends line in $@.new" >&2; exit 1; }
 	@if grep -n -i -E '\?|missing' $@.new; then echo "$@: unresolved values above, in $@.new" >&2; exit 1; fi
 	@mv $@.new $@
+
+# The LNA: its sizes come from hayfet.lna.sizing (build/KIT/lna_sizes.tcl, the main Makefile's rule), which the
+# kit rc does not source, so its netlisting sources them too (XSCHEM_TCL, read before xschem starts).
+LNA_KITS := sky130 ihp
+$(foreach k,$(LNA_KITS),build/$(k)/lna.spice): build/%/lna.spice: build/%/lna_sizes.tcl
+build/sky130/lna.spice: xschem/symbols/spiral.sym
+build/sky130/lna.spice build/ihp/lna.spice: XSCHEM_TCL = ; source $(@D)/lna_sizes.tcl
+
+# The LNA's test benches: xschem/KIT/tb_NAME.sch to the plain ngspice deck build/KIT/benches/NAME.sp that
+# signoff/lna_KIT.toml runs. No sizes: a bench names the cell lna (xschem/symbols/lna.sym), which signoff supplies.
+LNA_BENCHES := op off sp noise
+lna-benches: $(foreach k,$(LNA_KITS),$(foreach b,$(LNA_BENCHES),build/$(k)/benches/$(b).sp))
+lna-netlists: $(foreach k,$(LNA_KITS),build/$(k)/lna.spice) lna-benches
+.PHONY: lna-benches lna-netlists
+
+# One rule per kit, as a pattern rule has one stem; the recipe is shared.
+define netlist_bench
+	@mkdir -p $(@D)
+	@rm -f $@ $@.new $(@:.sp=.xschem.log)
+	$(XSCHEM) -n -s -q -x -l $(@:.sp=.xschem.log) --rcfile $(word 2,$^) -o $(@D) -N $(@F).new $< < /dev/null
+	@test -f $(@:.sp=.xschem.log) || { echo "$@: xschem wrote no log" >&2; exit 1; }
+	@if grep -i -E 'error|not found|missing|warning' $(@:.sp=.xschem.log); then \
+	  echo "$@: xschem reported the lines above (log $(@:.sp=.xschem.log))" >&2; exit 1; fi
+	@test -s $@.new || { echo "$@: xschem wrote no deck" >&2; exit 1; }
+	@grep -q -E '^X\S* .* lna$$' $@.new || { echo "$@: no instance of lna in $@.new" >&2; exit 1; }
+	@grep -q '^\.end$$' $@.new || { echo "$@: no .end line in $@.new" >&2; exit 1; }
+	@if grep -n -E '\?|^\.subckt' $@.new; then \
+	  echo "$@: unresolved values or a subcircuit above, in $@.new" >&2; exit 1; fi
+	@mv $@.new $@
+endef
+build/sky130/benches/%.sp: xschem/sky130/tb_%.sch xschem/sky130/xschemrc xschem/symbols/lna.sym
+	$(netlist_bench)
+build/ihp/benches/%.sp: xschem/ihp/tb_%.sch xschem/ihp/xschemrc xschem/symbols/lna.sym
+	$(netlist_bench)

@@ -14,6 +14,6 @@ let dtemp_src = 16.85 - @rsrc[temp]
 alter rsrc dtemp = dtemp_src
 noise v(out) vsrc lin 1 4.05g 4.05g 1
 set wr_vecnames
-wrdata $SIGNOFF_DIR/noise.txt onoise_spectrum inoise_spectrum onoise_rsrc
+wrdata noise.txt onoise_spectrum inoise_spectrum onoise_rsrc
 .endc
 .end

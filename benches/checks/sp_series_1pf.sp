@@ -7,6 +7,6 @@ Cseries in out 1p
 .control
 sp lin 20 3.1g 5g
 set wr_vecnames
-wrdata $SIGNOFF_DIR/sp.txt s_1_1 s_2_1
+wrdata sp.txt s_1_1 s_2_1
 .endc
 .end

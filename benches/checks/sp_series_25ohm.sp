@@ -7,6 +7,6 @@ Rseries in out 25
 .control
 sp lin 20 3.1g 5g
 set wr_vecnames
-wrdata $SIGNOFF_DIR/sp.txt s_1_1 s_2_1 s_1_2 s_2_2
+wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end

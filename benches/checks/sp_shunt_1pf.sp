@@ -9,6 +9,6 @@ Cshunt in 0 1p
 sp lin 39 3.1g 5g
 set wr_vecnames
 set wr_singlescale
-wrdata $SIGNOFF_DIR/sp.txt s_2_1 s_1_1
+wrdata sp.txt s_2_1 s_1_1
 .endc
 .end

@@ -393,11 +393,13 @@ LNA_RES = {
     "l_min_um": _lna_magic_limits("res", "rppd")["lmin"],
 }
 # The two ends: rzspec (ohm m) over the drawn width each.
-LNA_RES["head_ohm"] = 2 * _lna_subckt_number(_LNA_RES_MOD, "rppd", r"\+rzspec=([-+\d.eE]+)", "rzspec") * 1e6 / LNA_RES["w_um"]
+LNA_RES["head_ohm"] = (2 * _lna_subckt_number(_LNA_RES_MOD, "rppd", r"\+rzspec=([-+\d.eE]+)", "rzspec") * 1e6
+                       / LNA_RES["w_um"])
 
 LNA_SOURCES = {
     "LNA_MIM": "libs.tech/ngspice/models/capacitors_mod.lib (cap_cmim, .model cmim_core CJSW) and cornerCAP.lib "
-               "(cap_carea of .LIB cap_typ); side limits: libs.tech/magic/ihp-sg13g2-cap.tcl, sg13g2::cap_cmim_defaults",
+               "(cap_carea of .LIB cap_typ); side limits: libs.tech/magic/ihp-sg13g2-cap.tcl, "
+               "sg13g2::cap_cmim_defaults",
     "LNA_RES": "libs.tech/ngspice/models/resistors_mod.lib (subcircuit rppd: rzspec, weff; .model res_rppd: xw) and "
                "cornerRES.lib (rsh_rppd of .LIB res_typ); lmin: libs.tech/magic/ihp-sg13g2-res.tcl, "
                "sg13g2::rppd_defaults",

@@ -361,7 +361,8 @@ LNA_MIM = {
 # + rsh (l + dl) / weff, weff = w + rbody_dw (+ 2 sw_polycd, zero at tt), rsh = sw_sky130_fd_pr__res_high_po_rs
 # (parameters_res_nom.spice); one head term, as the model has one. Third pin (B): the body, to ground.
 LNA_RES = {
-    "device": "sky130_fd_pr__res_high_po_1p41", "model": "res_high_po_1p41", "symbol": "sky130_fd_pr/res_high_po_1p41.sym",
+    "device": "sky130_fd_pr__res_high_po_1p41", "model": "res_high_po_1p41",
+    "symbol": "sky130_fd_pr/res_high_po_1p41.sym",
     "w_um": 1.41,
     "rsh_ohm": _continuous(_LNA_RES_PARAMS, "sw_sky130_fd_pr__res_high_po_rs", _corner_factor()),
     "dw_um": _lna_model_number(_SPIRAL_RES_MODELS, r"rbody_dw = \{(-?[\d.]+)\+sw_polycd", "rbody_dw")
@@ -382,7 +383,8 @@ LNA_SOURCES = {
                "sky130::sky130_fd_pr__cap_mim_m3_1_defaults",
     "LNA_RES": "libs.tech/combined/continuous/models_resistors.spice (sky130_fd_pr__res_high_po: rhead_ps, "
                "rbody_dw, leff), parameters_res_nom.spice (sw_sky130_fd_pr__res_high_po_rs, sw_poly_head_res), "
-               "parameters_fet_tt.spice (sw_polycd); lmin: sky130A.tcl, sky130::sky130_fd_pr__res_high_po_1p41_defaults",
+               "parameters_fet_tt.spice (sw_polycd); lmin: sky130A.tcl, "
+               "sky130::sky130_fd_pr__res_high_po_1p41_defaults",
     "LNA_FINGER_W_UM": "characterisation/sky130_nmos.csv, its header: 10 fingers x 2 um",
 }
 

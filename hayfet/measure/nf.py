@@ -21,8 +21,11 @@ The deck's lines (the source resistor named Rsrc, 50 ohm; the 50-ohm load noisel
     alter rsrc dtemp = dtemp_src
     noise v(out) vsrc lin 1 4.05g 4.05g 1
     set wr_vecnames
-    wrdata $SIGNOFF_DIR/noise.txt onoise_spectrum inoise_spectrum onoise_rsrc
+    wrdata noise.txt onoise_spectrum inoise_spectrum onoise_rsrc
     .endc
+
+noise.txt is written into ngspice's working folder, the run's own, which signoff gives the post script as
+$SIGNOFF_DIR (signoff does not pass $SIGNOFF_DIR to ngspice: a deck naming it is voided).
 
 Why dtemp and not temp: ngspice 45's resistor noise takes an instance `temp=` plus the nominal temperature in
 Celsius, so `temp=16.85` makes the source 317.0 K at every corner; `dtemp` is added to the circuit's temperature as

@@ -14,8 +14,11 @@ The deck's lines (two 50-ohm ports; the grid must hold both band edges, so a lin
     .control
     sp lin 39 3.1g 5g
     set wr_vecnames
-    wrdata $SIGNOFF_DIR/sp.txt s_1_1 s_2_1
+    wrdata sp.txt s_1_1 s_2_1
     .endc
+
+sp.txt is written into ngspice's working folder, the run's own, which signoff gives the post script as
+$SIGNOFF_DIR (signoff does not pass $SIGNOFF_DIR to ngspice: a deck naming it is voided).
 
 ngspice 45's wrdata writes a complex vector as two columns, real then imaginary, both headed by the vector's name;
 without wr_singlescale each vector is preceded by its own frequency column. Both forms are read. The header
