@@ -10,13 +10,12 @@ outer size is the width of the coil's bounding box (the leads leave downward). A
 cell or model file fails; a model is matched to the spiral whose centre lies within one pitch of its own.
 """
 
-import json
 import os
 import sys
 
 import klayout.db as db
 
-from hayfet import kits
+from hayfet import kits, spiral_model
 from hayfet.checks.rings import RingError, read_cell, region
 
 
@@ -25,16 +24,14 @@ class SpiralError(RuntimeError):
 
 
 def read_model(path):
+    """The model's record, read and checked by the model's own reader (hayfet.spiral_model.read_spiral)."""
     if not os.path.isfile(path):
         raise SpiralError(f"no model file at {path}")
     try:
-        with open(path) as f:
-            model = json.load(f)
-        for key in ("turns", "w_um", "s_um", "d_um"):
-            float(model[key])
-        model.setdefault("origin_um", [0.0, 0.0])
-    except (ValueError, KeyError, TypeError) as error:
+        model = spiral_model.read_spiral(path)
+    except spiral_model.SpiralModelError as error:
         raise SpiralError(f"model file {path} is garbled: {error}") from error
+    model.setdefault("origin_um", [0.0, 0.0])
     return model
 
 
@@ -120,7 +117,7 @@ def main(argv=None):
         print(f"spiral: FAIL {fault}")
     if faults:
         return 1
-    print(f"spiral: PASS {args[2]}: {len(args) - 3} spiral(s) as their models, within one grid step")
+    print(f"spiral: PASS {args[2]}: {len(args) - 3} spiral(s) as their models, to less than one grid step")
     return 0
 
 

@@ -69,3 +69,35 @@ def pick(table, keys, source):
     if missing:
         raise KitError(f"{source} lacks {', '.join(missing)}")
     return {k: table[k] for k in keys}
+
+
+def read_magic_extract(path, variant):
+    """The lines (split in words) of Magic's extract style ngspice that hold for one variant of it."""
+    lines, inside, on = [], False, True
+    with open(path) as f:
+        for raw in f:
+            words = raw.split("#")[0].split()
+            if not words:
+                continue
+            if words[0] == "style":
+                if inside:
+                    break
+                inside, on = words[1:2] == ["ngspice"], True
+                continue
+            if inside and words[0] == "variants":
+                spec = " ".join(words[1:])
+                on = spec == "*" or variant in re.findall(r"\(([^)]*)\)", spec)
+            elif inside and on:
+                lines.append(words)
+    if not lines:
+        raise KitError(f"{path}: no extract style ngspice")
+    return lines
+
+
+def magic_extract_value(lines, key, path, variant, index=0):
+    """The number after the words `key` in a Magic extract line; exactly one such line must hold."""
+    words = key.split()
+    found = [line[len(words):] for line in lines if line[:len(words)] == words]
+    if len(found) != 1:
+        raise KitError(f"{path}: {len(found)} lines '{key}' in variant ({variant}), expected one")
+    return float(found[0][index])

@@ -145,6 +145,7 @@ INSTANCES = {
 import re as _re
 
 from hayfet.kits import KitError as _KitError
+from hayfet.kits import magic_extract_value, read_magic_extract
 
 _SPIRAL_MAGIC = kit_file(PDK, "libs.tech", "magic", "ihp-sg13g2-extract.tech")
 _SPIRAL_ITF = kit_file(PDK, "libs.tech", "parasitics", "itf", "sg13g2_typ.itf")
@@ -172,38 +173,6 @@ _SPIRAL_DOC_TV2_OHM = {"low": 0.5, "typ": 1.1, "high": 2.2}
 # Section 2.13: RSBLK, substrate resistivity, ohm cm, min / target / max. No thickness is stated (section 2.16
 # gives none for the wafer).
 _SPIRAL_DOC_RHO_OHM_CM = {"low": 37.5, "typ": 50.0, "high": 62.5}
-
-
-def _magic_extract(path, variant):
-    """The lines (split in words) of Magic's extract style ngspice that hold for one variant of it."""
-    lines, inside, on = [], False, True
-    with open(path) as f:
-        for raw in f:
-            words = raw.split("#")[0].split()
-            if not words:
-                continue
-            if words[0] == "style":
-                if inside:
-                    break
-                inside, on = words[1:2] == ["ngspice"], True
-                continue
-            if inside and words[0] == "variants":
-                spec = " ".join(words[1:])
-                on = spec == "*" or variant in _re.findall(r"\(([^)]*)\)", spec)
-            elif inside and on:
-                lines.append(words)
-    if not lines:
-        raise _KitError(f"{path}: no extract style ngspice")
-    return lines
-
-
-def _magic_value(lines, key, path, variant, index=0):
-    """The number after the words `key` in a Magic extract line; exactly one such line must hold."""
-    words = key.split()
-    found = [line[len(words):] for line in lines if line[:len(words)] == words]
-    if len(found) != 1:
-        raise _KitError(f"{path}: {len(found)} lines '{key}' in variant ({variant}), expected one")
-    return float(found[0][index])
 
 
 def _itf_stack(path):
@@ -238,12 +207,12 @@ def _lib_param(path, section, name):
 
 def _spiral_facts():
     stack = _itf_stack(_SPIRAL_ITF)
-    lines = {corner: _magic_extract(_SPIRAL_MAGIC, variant) for corner, variant in _SPIRAL_CAP_VARIANT.items()}
+    lines = {corner: read_magic_extract(_SPIRAL_MAGIC, variant) for corner, variant in _SPIRAL_CAP_VARIANT.items()}
     metals = {}
     for name, (types, plane) in _SPIRAL_MAGIC_NAME.items():
         doc = _SPIRAL_DOC_METAL[name]
         # Magic's nominal sheet resistance (mohm/sq) is the specification's target: hold the constants to it.
-        magic_rsh = _magic_value(lines["typ"], f"resist ({types})/{plane}", _SPIRAL_MAGIC, "") / 1000
+        magic_rsh = magic_extract_value(lines["typ"], f"resist ({types})/{plane}", _SPIRAL_MAGIC, "") / 1000
         if abs(magic_rsh / doc["rsh_ohm"]["typ"] - 1) > 0.01:
             raise _KitError(f"{_SPIRAL_MAGIC}: {plane} {magic_rsh} ohm/sq, the specification's {doc['rsh_ohm']['typ']}")
         if _SPIRAL_ITF_NAME[name] not in stack:
@@ -253,20 +222,20 @@ def _spiral_facts():
             "rsh_ohm": dict(doc["rsh_ohm"]), "dw_um": dict.fromkeys(("typ", "high", "low"), doc["dw_um"]),
             "tc1": doc["tc1"], "tc2": 0.0, "tref_c": _SPIRAL_DOC_T0_C, "t_um": thickness,
             "z_um": bottom + thickness / 2,
-            "c_area_af_um2": {c: _magic_value(l, f"defaultareacap {types} {plane}", _SPIRAL_MAGIC, c)
+            "c_area_af_um2": {c: magic_extract_value(l, f"defaultareacap {types} {plane}", _SPIRAL_MAGIC, c)
                               for c, l in lines.items()},
-            "c_fringe_af_um": {c: _magic_value(l, f"defaultperimeter {types} {plane}", _SPIRAL_MAGIC, c)
+            "c_fringe_af_um": {c: magic_extract_value(l, f"defaultperimeter {types} {plane}", _SPIRAL_MAGIC, c)
                                for c, l in lines.items()},
         }
     overlap = {
-        "c_area_af_um2": {c: _magic_value(l, "defaultoverlap allm7 metal7 allm6 metal6", _SPIRAL_MAGIC, c)
+        "c_area_af_um2": {c: magic_extract_value(l, "defaultoverlap allm7 metal7 allm6 metal6", _SPIRAL_MAGIC, c)
                           for c, l in lines.items()},
-        "c_edge_upper_af_um": {c: _magic_value(l, "defaultsideoverlap allm7 metal7 allm6 metal6", _SPIRAL_MAGIC, c)
+        "c_edge_upper_af_um": {c: magic_extract_value(l, "defaultsideoverlap allm7 metal7 allm6 metal6", _SPIRAL_MAGIC, c)
                                for c, l in lines.items()},
-        "c_edge_lower_af_um": {c: _magic_value(l, "defaultsideoverlap allm6 metal6 allm7 metal7", _SPIRAL_MAGIC, c)
+        "c_edge_lower_af_um": {c: magic_extract_value(l, "defaultsideoverlap allm6 metal6 allm7 metal7", _SPIRAL_MAGIC, c)
                                for c, l in lines.items()},
     }
-    magic_via = _magic_value(lines["typ"], "contact via6", _SPIRAL_MAGIC, "") / 1000
+    magic_via = magic_extract_value(lines["typ"], "contact via6", _SPIRAL_MAGIC, "") / 1000
     if abs(magic_via / _SPIRAL_DOC_TV2_OHM["typ"] - 1) > 0.01:
         raise _KitError(f"{_SPIRAL_MAGIC}: via6 {magic_via} ohm, the specification's {_SPIRAL_DOC_TV2_OHM['typ']}")
     via = {"r_ohm": dict(_SPIRAL_DOC_TV2_OHM), "tc1": 0.0, "tc2": 0.0, "tref_c": _SPIRAL_DOC_T0_C}
@@ -277,7 +246,7 @@ def _spiral_facts():
         "cap_cpara": {c: _lib_param(_SPIRAL_CORNER_CAP, f"cap_{s}", "cap_cpara") for c, s in _SPIRAL_SECTION.items()},
     }
     return {"metals": metals, "vias": {"tv2": via}, "overlap": {("tm2", "tm1"): overlap},
-            "shield_um": _magic_value(lines["typ"], "sidehalo", _SPIRAL_MAGIC, ""),
+            "shield_um": magic_extract_value(lines["typ"], "sidehalo", _SPIRAL_MAGIC, ""),
             "substrate": {"rho_ohm_cm": _SPIRAL_DOC_RHO_OHM_CM["typ"]}, "corner_params": corner_params}
 
 

@@ -134,6 +134,7 @@ INSTANCES = {
 import re as _re
 
 from hayfet.kits import KitError as _KitError
+from hayfet.kits import magic_extract_value, read_magic_extract
 
 _COMBINED = os.path.join(PDK, "libs.tech", "combined")
 _SPIRAL_RES = {corner: kit_file(_COMBINED, "continuous", f"parameters_res_{word}.spice")
@@ -192,38 +193,6 @@ def _param(path, name):
     return _spice_number(value, f"{path}: {name}")
 
 
-def _magic_extract(path, variant):
-    """The lines (split in words) of Magic's extract style ngspice that hold for one variant of it."""
-    lines, inside, on = [], False, True
-    with open(path) as f:
-        for raw in f:
-            words = raw.split("#")[0].split()
-            if not words:
-                continue
-            if words[0] == "style":
-                if inside:
-                    break
-                inside, on = words[1:2] == ["ngspice"], True
-                continue
-            if inside and words[0] == "variants":
-                spec = " ".join(words[1:])
-                on = spec == "*" or variant in _re.findall(r"\(([^)]*)\)", spec)
-            elif inside and on:
-                lines.append(words)
-    if not lines:
-        raise _KitError(f"{path}: no extract style ngspice")
-    return lines
-
-
-def _magic_value(lines, key, path, variant, index=0):
-    """The number after the words `key` in a Magic extract line; exactly one such line must hold."""
-    words = key.split()
-    found = [line[len(words):] for line in lines if line[:len(words)] == words]
-    if len(found) != 1:
-        raise _KitError(f"{path}: {len(found)} lines '{key}' in variant ({variant}), expected one")
-    return float(found[0][index])
-
-
 def _spiral_facts():
     factor = _corner_factor()
     metals = {}
@@ -243,25 +212,25 @@ def _spiral_facts():
             "tc1": _param(_SPIRAL_RES_MODELS, f"tc1{model}"), "tc2": _param(_SPIRAL_RES_MODELS, f"tc2{model}"),
             "tref_c": _spice_number(tref[1], _SPIRAL_RES_MODELS),
         }
-        nominal = _magic_extract(_SPIRAL_MAGIC, "")
-        bottom = _magic_value(nominal, f"height all{name}", _SPIRAL_MAGIC, "", 0)
-        metals[name]["t_um"] = _magic_value(nominal, f"height all{name}", _SPIRAL_MAGIC, "", 1)
+        nominal = read_magic_extract(_SPIRAL_MAGIC, "")
+        bottom = magic_extract_value(nominal, f"height all{name}", _SPIRAL_MAGIC, "", 0)
+        metals[name]["t_um"] = magic_extract_value(nominal, f"height all{name}", _SPIRAL_MAGIC, "", 1)
         metals[name]["z_um"] = bottom + metals[name]["t_um"] / 2
         metals[name]["c_area_af_um2"], metals[name]["c_fringe_af_um"] = {}, {}
         for corner, variant in _SPIRAL_CAP_VARIANT.items():
-            lines = _magic_extract(_SPIRAL_MAGIC, variant)
-            metals[name]["c_area_af_um2"][corner] = _magic_value(lines, f"defaultareacap all{name} {magic}",
+            lines = read_magic_extract(_SPIRAL_MAGIC, variant)
+            metals[name]["c_area_af_um2"][corner] = magic_extract_value(lines, f"defaultareacap all{name} {magic}",
                                                                  _SPIRAL_MAGIC, variant)
-            metals[name]["c_fringe_af_um"][corner] = _magic_value(lines, f"defaultperimeter all{name} {magic}",
+            metals[name]["c_fringe_af_um"][corner] = magic_extract_value(lines, f"defaultperimeter all{name} {magic}",
                                                                   _SPIRAL_MAGIC, variant)
     overlap = {"c_area_af_um2": {}, "c_edge_upper_af_um": {}, "c_edge_lower_af_um": {}}
     for corner, variant in _SPIRAL_CAP_VARIANT.items():
-        lines = _magic_extract(_SPIRAL_MAGIC, variant)
-        overlap["c_area_af_um2"][corner] = _magic_value(lines, "defaultoverlap allm5 metal5 allm4 metal4",
+        lines = read_magic_extract(_SPIRAL_MAGIC, variant)
+        overlap["c_area_af_um2"][corner] = magic_extract_value(lines, "defaultoverlap allm5 metal5 allm4 metal4",
                                                         _SPIRAL_MAGIC, variant)
-        overlap["c_edge_upper_af_um"][corner] = _magic_value(lines, "defaultsideoverlap allm5 metal5 allm4 metal4",
+        overlap["c_edge_upper_af_um"][corner] = magic_extract_value(lines, "defaultsideoverlap allm5 metal5 allm4 metal4",
                                                              _SPIRAL_MAGIC, variant)
-        overlap["c_edge_lower_af_um"][corner] = _magic_value(lines, "defaultsideoverlap allm4 metal4 allm5 metal5",
+        overlap["c_edge_lower_af_um"][corner] = magic_extract_value(lines, "defaultsideoverlap allm4 metal4 allm5 metal5",
                                                              _SPIRAL_MAGIC, variant)
     with open(_SPIRAL_RES_MODELS) as f:
         via_model = next((l for l in f if l.startswith(".model mrcvia4 ")), "")
@@ -271,7 +240,7 @@ def _spiral_facts():
     via = {"r_ohm": {c: _param(p, "rcvia4") for c, p in _SPIRAL_RESCAP.items()},
            "tc1": _param(_SPIRAL_RES_MODELS, "tc1rvia4"), "tc2": _param(_SPIRAL_RES_MODELS, "tc2rvia4"),
            "tref_c": _spice_number(via_tref[1], _SPIRAL_RES_MODELS)}
-    halo = _magic_value(_magic_extract(_SPIRAL_MAGIC, ""), "sidehalo", _SPIRAL_MAGIC, "")
+    halo = magic_extract_value(read_magic_extract(_SPIRAL_MAGIC, ""), "sidehalo", _SPIRAL_MAGIC, "")
     return {"metals": metals, "vias": {"via4": via}, "overlap": {("m5", "m4"): overlap}, "shield_um": halo}
 
 
