@@ -14,8 +14,9 @@ import sys
 KITS = {"sky130": "SKY130", "ihp": "IHP SG13G2"}
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 BEGIN, END = "<!-- sizing results: begin -->", "<!-- sizing results: end -->"
-# The specification's rows with a bench on the schematic, and their limits (the locked limits files).
-ROWS = [("s21", "min", 12.0, "dB"), ("s11", "max", -9.0, "dB"), ("nf", "max", 5.0, "dB"),
+# The specification's rows with a bench on the schematic, and their limits (the locked limits files; s21_corners is
+# the project's own stretch row, S21 at every corner). s21 and supply_current are judged on 30 mismatch samples at tt.
+ROWS = [("s21", "min", 12.0, "dB"), ("s21_corners", "min", 12.0, "dB"), ("s11", "max", -9.0, "dB"), ("nf", "max", 5.0, "dB"),
         ("supply_current", "max", 10.0, "mA"), ("disabled_current", "max", 1.0, "uA")]
 
 
