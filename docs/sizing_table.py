@@ -17,7 +17,8 @@ BEGIN, END = "<!-- sizing results: begin -->", "<!-- sizing results: end -->"
 # The specification's rows with a bench on the schematic, and their limits (the locked limits files; s21_corners is
 # the project's own stretch row, S21 at every corner). s21 and supply_current are judged on 30 mismatch samples at tt.
 ROWS = [("s21", "min", 12.0, "dB"), ("s21_corners", "min", 12.0, "dB"), ("s11", "max", -9.0, "dB"), ("nf", "max", 5.0, "dB"),
-        ("supply_current", "max", 10.0, "mA"), ("disabled_current", "max", 1.0, "uA")]
+        ("supply_current", "max", 10.0, "mA"), ("supply_current_temps", "max", 10.0, "mA"),
+        ("disabled_current", "max", 1.0, "uA")]
 
 
 def sizes_table(sizes):
@@ -61,20 +62,25 @@ def predicted_table(sizes):
 
 
 def simulated_table():
-    lines = ["| row | kit | tt | ss_hot | ff_cold | limit | margin (least) |", "|---|---|---|---|---|---|---|"]
+    """Each row's worst value at each corner (over its mismatch samples or temperatures there), and its margin; a
+    row judged at tt only (its mismatch samples) reads 'not judged here' at the other corners."""
+    lines = ["| row | kit | tt | ss_hot | ff_cold | limit | margin (worst) |", "|---|---|---|---|---|---|---|"]
     for kit, title in KITS.items():
         path = f"build/signoff/lna_{kit}/spec/values.csv"
         values = {}
         if os.path.exists(path):
             with open(path) as f:
                 for rec in csv.DictReader(f):
-                    values.setdefault(rec["row"], {})[rec["where"]] = float(rec["value"])
+                    values.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
         for row, sense, limit, unit in ROWS:
-            got = values.get(row, {})
-            cells = [f"{got[c]:.2f}" if c in got else "not run" for c in CORNERS]
-            if all(c in got for c in CORNERS):
-                worst = min(got.values()) if sense == "min" else max(got.values())
-                m = worst - limit if sense == "min" else limit - worst
+            pick = min if sense == "min" else max
+            cells, worst = [], []
+            for c in CORNERS:
+                here = [v for where, v in values.get(row, []) if where.split()[0] == c]
+                cells.append(f"{pick(here):.2f}" if here else "not judged here")
+                worst += here
+            if worst:
+                m = pick(worst) - limit if sense == "min" else limit - pick(worst)
                 margin = f"{m:+.2f} {unit}"
             else:
                 margin = "not run"

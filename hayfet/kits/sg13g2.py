@@ -328,6 +328,10 @@ def _lna_magic_limits(kind, device):
 # so that the per-um tables that size the LNA hold for its drawn devices.
 LNA_FINGER_W_UM = 2.0
 
+# The body effect of the LNA's beta-multiplier twin (gm/Id about 18, source about 0.06 V above the body): gmb / gm
+# at tt, 27 C, from the kit's model by ngspice's op (the characterisation tables hold the body at the source).
+LNA_GMB_GM = 0.11
+
 # MIM: capacitors_mod.lib, cap_cmim: C = cap_carea w l + CJSW 2 (w + l) (.model cmim_core; cap_carea of .LIB cap_typ
 # in cornerCAP.lib, in F/um2 as the subcircuit passes w and l in um), plus 55 mohm in series. PLUS (c0) is the top.
 with open(_SPIRAL_CORNER_CAP) as _f:

@@ -314,6 +314,10 @@ def _lna_magic_limits(device):
 # so that the per-um tables that size the LNA hold for its drawn devices.
 LNA_FINGER_W_UM = 2.0
 
+# The body effect of the LNA's beta-multiplier twin (gm/Id about 18, source about 0.06 V above the body): gmb / gm
+# at tt, 27 C, from the kit's model by ngspice's op (the characterisation tables hold the body at the source).
+LNA_GMB_GM = 0.17
+
 # MIM: models_capacitors.spice, sky130_fd_pr__cap_mim_m3_1: C = sw_cap_mim_ca (w + dw) (l + dw), dw = sw_cap_mim_dw
 # (parameters_cap_nom.spice, tt); the area term alone, no perimeter term. Top plate (capm) is c0, the first pin.
 LNA_MIM = {

@@ -40,8 +40,9 @@ BUDGET_MA = {"cg": 2.5, "cs": 4.0, "bias": 0.5}
 GM_ID_CS = 8.0
 GM_ID_CG_RANGE = (6.0, 20.0)
 
-# RFIN's capacitance besides Cgs1: pad, ESD and wiring, an estimate until the layout exists.
-C_PAD_F = 80e-15
+# RFIN's capacitance besides Cgs1 and Ls's own: pad, ESD and wiring. The schematic holds none of them, so none is
+# counted until the layout exists (the sizing then counts its extracted capacitance here).
+C_PAD_F = 0.0
 
 # Resonances: Ld1's tank and Ld2's L-section are stagger-tuned about the band centre.
 F_LD1_HZ = 3.5e9
@@ -54,6 +55,25 @@ FAULT_S11_MISS_DB = 1.0
 # DR-2: bias bypass capacitors are 5 to 8 times the gate capacitance they hold; the wake budget.
 BYPASS_RATIO = (5.0, 8.0)
 WAKE_BUDGET_NS = {"reference_start": 8.0, "slew": 10.0, "time_constants_x": 3.5, "total": 40.0}
+
+# Bias (architecture, section 7; DR-11). The CG stage: a beta multiplier (constant-gm) whose diode Mb1 is M1's
+# mirror at M1's VGS, its K-times-wider twin over a poly resistor Rgm, a PMOS mirror on top; gm(Mb1) = gm1 / CG_N.
+# The CS stage: a VGS/R reference (Ma's VGS across the poly resistor Rvr, supply-free, its spread that of VGS and R
+# alone), whose common-source device Mb2 is M2's mirror. Each reference has a start-up that senses its diode's
+# gate and draws nothing while enable is low; enable low cuts the PMOS mirrors and pulls every bias node to ground.
+BIAS = {
+    "cg_n": 20.0,            # M1 : Mb1, so the reference current is i1 / cg_n
+    "cg_k": 3.0,             # the beta multiplier's twin is cg_k times Mb1
+    "cg_sink": 0.25,         # Msk, a diode at g1 of this fraction of Mb1, draws the level shift's current through Rsh
+    "mb1_vds_x": 0.7,        # Mb1's drain at this fraction of VDD (Rsh above g1), nearer M1's VDS for DIBL at corners
+    "cs_n": 40.0,            # M2 : Mb2
+    "cs_core": 2.0,          # Mb2's current : each of the VGS/R core branches (Ma's and Rvr's)
+    "gm_id_ma": 12.0,        # Ma's inversion level, which sets VGS and so Rvr
+    "gm_id_pmos": 10.0,      # the PMOS mirrors' inversion level at minimum length, scaled by pmos_l_x
+    "pmos_l_x": 3.0,         # the PMOS mirrors' length over the kit's least, for matching and output resistance
+    "startup_l_x": 40.0,     # the start-ups' PMOS load: the kit's least width, this many least lengths (a few uA)
+    "logic_w_x": 1.0,        # switches, pull-downs and start-up NMOS: this many of the kit's finger widths
+}
 
 # DR-8: the guard rings that the layout must hold, one per RF device, each around its device.
 RINGS = {"m1": "B", "m2m3": "B", "mb1": "B", "mb2": "B"}

@@ -14,7 +14,9 @@ The steps (docs/sizing.md gives the derivations):
 4. The cascode pair at design.GM_ID_CS and the CS budget; Ld1 resonant with the CG drain's capacitance at
    F_LD1_HZ; the output L-section (Ld2, Cout) that presents R_OUT_OHM at the cascode drain at F_LD2_HZ (DR-9).
 5. Spirals: a square spiral for each inductance, its outer size found for 3 turns of 8 um at 2 um spacing.
-6. Bias: mirrors of ratio MIRROR_N, bypass capacitors BYPASS x the gate capacitance (DR-2), the wake budget.
+6. Bias (design.BIAS): a beta multiplier for M1 (constant gm, set by a poly resistor) and a VGS/R reference for
+   M2 (bounded spread), bypass capacitors BYPASS x the gate capacitance (DR-2), the wake budget; leaf_sizes turns
+   every size into the schematic's fingers, MIM sides and resistor lengths.
 Predictions: S11 (nominal and M1 halved) and S21 over the band at each corner, from the same small-signal model.
 """
 
@@ -34,7 +36,6 @@ sys.path.insert(0, os.path.join(ROOT, "characterisation"))
 import tables  # noqa: E402  (characterisation/tables.py: the tables' reader)
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
-MIRROR_N = 10.0
 BYPASS = 6.0
 SPIRAL_TURNS, SPIRAL_W_UM, SPIRAL_S_UM = 3, 8.0, 2.0
 N_BAND = 39
@@ -322,21 +323,14 @@ def finish(kit, s):
     s["ld1_nh"] = spiral_l_nh(kit, s["spirals"]["ld1"])
     s["ld2_nh"] = spiral_l_nh(kit, s["spirals"]["ld2"])
     s["gm2_s"] = d2["gm_s_per_um"] * s["w2_um"]
-    s["wb1_um"] = s["w1_um"] / MIRROR_N
-    s["wb2_um"] = s["w2_um"] / MIRROR_N
-    s["iref1_a"] = s["i1_a"] / MIRROR_N
-    s["iref2_a"] = s["i2_a"] / MIRROR_N
+    s["bias"] = bias(kit, s)
+    b = s["bias"]
+    s["wb1_um"], s["wb2_um"], s["iref1_a"], s["iref2_a"] = b["wb1_um"], b["wb2_um"], b["iref1_a"], b["iref2_a"]
     s["cg1_f"] = BYPASS * d1["cgs_f_per_um"] * s["w1_um"]
-    s["cb2_f"] = BYPASS * d2["cgs_f_per_um"] * s["wb2_um"] * MIRROR_N
+    s["cb2_f"] = BYPASS * d2["cgs_f_per_um"] * s["w2_um"]
     s["rb2_ohm"] = 4000.0
-    cgs2 = d2["cgs_f_per_um"] * s["w2_um"]
-    tau1 = s["cg1_f"] / (d1["gm_s_per_um"] * s["wb1_um"])
-    tau2 = s["cb2_f"] / (d2["gm_s_per_um"] * s["wb2_um"]) + s["rb2_ohm"] * (s["cc1_f"] + cgs2)
-    budget = design.WAKE_BUDGET_NS
-    s["wake_ns"] = {"tau_cg_ns": tau1 * 1e9, "tau_cs_ns": tau2 * 1e9,
-                    "total_ns": budget["reference_start"] + budget["slew"]
-                    + budget["time_constants_x"] * max(tau1, tau2) * 1e9}
-    s["idd_ma_tt"] = (s["i1_a"] + s["i2_a"] + s["iref1_a"] + s["iref2_a"]) * 1e3
+    s["wake_ns"] = wake(kit, s)
+    s["idd_ma_tt"] = (s["i1_a"] + s["i2_a"] + b["i_bias_a"]) * 1e3
     s["predicted"] = predict(kit, s)
 
 
@@ -361,14 +355,117 @@ def nf_cg_db(kit, s, corner):
     return 10 * math.log10(cg_noise_factor(gamma, gm1, design.RS_OHM, ys, go1))
 
 
-def sizes_tcl(s):
-    keys = ["w1_um", "w2_um", "wb1_um", "wb2_um", "cg1_f", "cc1_f", "cn1_f", "cout_f", "cb2_f", "rb2_ohm",
-            "iref1_a", "iref2_a"]
-    lines = [f"# Written by python -m hayfet.lna.sizing {s['kit']}: the LNA's sizes, for xschem."]
-    lines += [f"set hayfet(lna.{k}) {s[k]:.6g}" for k in keys]
+def bias(kit, s):
+    """The two references at tt (design.BIAS; docs/sizing.md): currents, widths and resistors.
+
+    CG: Mb1, a diode at M1's VGS, carries i1 / cg_n; its twin, cg_k times wider at the same current, sits on Rgm, so
+    that Rgm = (VGS(Mb1) - VGS(twin)) / Iref1 from the tables and gm(Mb1) Rgm is a fixed number: gm1 follows 1 / Rgm.
+    CS: Mb2 (M2 / cs_n) sets the mirror current; Ma at gm_id_ma carries Mb2's current / cs_core, and Rvr carries the
+    same, with Ma's VGS across it: Rvr = VGS(Ma) / Ia."""
+    b_ = design.BIAS
+    d1 = device(kit, "nmos", "tt", "vdd", s["gm_id1"])
+    # M1's source sits i1 times Ls's DC resistance above ground, so g1 is that much above M1's VGS; Mb1 takes the
+    # tables' VDD/2 rows, as its twin does (Rsh lifts its drain toward M1's VDS, which the tables do not follow).
+    vs1 = s["i1_a"] * spiral_model.model(kit, s["spirals"]["ls"], "tt")["r_dc_ohm"]
+    mb1 = device_holding(kit, "nmos", "tt", "half", "vgs_v", d1["vgs_v"] + vs1)
+    iref1 = s["i1_a"] / b_["cg_n"]
+    wb1 = iref1 / mb1["id_a_per_um"]
+    # The PMOS mirror gives Mb1's branch Iref1 and Msk's share; the twin carries the same.
+    i_pair = iref1 * (1 + b_["cg_sink"])
+    twin = device_holding(kit, "nmos", "tt", "half", "id_a_per_um", i_pair / (b_["cg_k"] * wb1))
+    # The twin's source is Rgm's drop above its body: its threshold rises by gmb / gm of that drop.
+    rgm = (mb1["vgs_v"] - twin["vgs_v"]) / i_pair / (1 + kit.LNA_GMB_GM)
+    rsh = (b_["mb1_vds_x"] * kit.VDD_V - mb1["vgs_v"]) / (b_["cg_sink"] * iref1)
+    d2 = device(kit, "nmos", "tt", "half", design.GM_ID_CS)
+    iref2 = s["i2_a"] / b_["cs_n"]
+    ia = iref2 / b_["cs_core"]
+    ma = device(kit, "nmos", "tt", "half", b_["gm_id_ma"])
+    p = device(kit, "pmos", "tt", "half", b_["gm_id_pmos"])
+    per_a = b_["pmos_l_x"] / p["id_a_per_um"]    # PMOS width per ampere at pmos_l_x times the least length
+    return {"iref1_a": iref1, "wb1_um": wb1, "wt_um": b_["cg_k"] * wb1, "rgm_ohm": rgm, "rsh_ohm": rsh,
+            "wsk_um": b_["cg_sink"] * wb1,
+            "gm_b1_s": mb1["gm_s_per_um"] * wb1, "gm_t_s": twin["gm_s_per_um"] * b_["cg_k"] * wb1,
+            "vg1_v": mb1["vgs_v"], "wp_cg_um": i_pair * per_a,
+            "iref2_a": iref2, "wb2_um": s["w2_um"] / b_["cs_n"], "gm_b2_s": d2["gm_s_per_um"] * s["w2_um"] / b_["cs_n"],
+            "vb2_v": d2["vgs_v"], "ia_a": ia, "wa_um": ia / ma["id_a_per_um"], "gm_a_s": ma["gm_s_per_um"] * ia
+            / ma["id_a_per_um"], "rvr_ohm": ma["vgs_v"] / ia, "wp3_um": iref2 * per_a, "wp_core_um": ia * per_a,
+            "i_bias_a": 2 * i_pair + iref2 + 2 * ia}
+
+
+def wake(kit, s):
+    """The wake budget (DR-2) at tt: each chain's time constants and the slew of its bypass by its reference.
+
+    g1: Cg1 and M1's Cgs against Mb1's gm less the beta multiplier's positive loop (the twin's degenerated gm).
+    vb2: Cb2 against the VGS/R loop's gm_b2 (gm_a Rvr - 1) / cs_core, then Rb2 into Cc1 and Cgs2."""
+    b = s["bias"]
+    d1 = device(kit, "nmos", "tt", "vdd", s["gm_id1"])
+    d2 = device(kit, "nmos", "tt", "half", design.GM_ID_CS)
+    c_g1 = s["cg1_f"] + d1["cgs_f_per_um"] * s["w1_um"]
+    loop = b["gm_t_s"] / (1 + b["gm_t_s"] * b["rgm_ohm"]) / b["gm_b1_s"]
+    tau1 = c_g1 / (b["gm_b1_s"] * (1 - loop))
+    cgs2 = d2["cgs_f_per_um"] * s["w2_um"]
+    g_vb2 = b["gm_b2_s"] * (b["gm_a_s"] * b["rvr_ohm"] - 1) / design.BIAS["cs_core"]
+    tau2 = s["cb2_f"] / g_vb2 + s["rb2_ohm"] * (s["cc1_f"] + cgs2)
+    slew1 = c_g1 * b["vg1_v"] / b["iref1_a"]
+    slew2 = s["cb2_f"] * b["vb2_v"] / b["ia_a"]
+    budget = design.WAKE_BUDGET_NS
+    return {"tau_cg_ns": tau1 * 1e9, "tau_cs_ns": tau2 * 1e9, "slew_cg_ns": slew1 * 1e9, "slew_cs_ns": slew2 * 1e9,
+            "total_ns": budget["reference_start"] + max(slew1, slew2) * 1e9
+            + budget["time_constants_x"] * max(tau1, tau2) * 1e9}
+
+
+def leaf_sizes(kit, s):
+    """Every number of the schematic: MOS widths, finger counts (of kit.LNA_FINGER_W_UM) and lengths, square MIM
+    sides and poly-resistor lengths by the kit's models (hayfet.kits: LNA_MIM, LNA_RES), the spirals' inner
+    diameters; on the kit's grid. Raises SizingError for a size outside the generators' ranges."""
+    b_, b = design.BIAS, s["bias"]
+    grid = kit.GRID_UM
+
+    def on_grid(x):
+        return round(x / grid) * grid
+
+    l_n, l_p = kit.L_MIN_UM["nmos"], kit.L_MIN_UM["pmos"]
+    logic_w = b_["logic_w_x"] * kit.LNA_FINGER_W_UM
+    mos = {  # name: (width, length)
+        "m1": (s["w1_um"], l_n), "m2": (s["w2_um"], l_n), "mb1": (b["wb1_um"], l_n), "mt": (b["wt_um"], l_n), "msk": (b["wsk_um"], l_n),
+        "mp_cg": (b["wp_cg_um"], l_p * b_["pmos_l_x"]),
+        "mb2": (b["wb2_um"], l_n), "ma": (b["wa_um"], l_n),
+        "mp3": (b["wp3_um"], l_p * b_["pmos_l_x"]), "mp_core": (b["wp_core_um"], l_p * b_["pmos_l_x"]),
+        "logic_n": (logic_w, l_n), "logic_p": (2 * logic_w, l_p),
+        "startup_p": (kit.W_MIN_UM["pmos"], l_p * b_["startup_l_x"]),
+    }
+    out = {}
+    for name, (w, l) in mos.items():
+        fingers = max(1, round(w / kit.LNA_FINGER_W_UM))
+        out[f"{name}.w_um"] = on_grid(w)
+        out[f"{name}.l_um"] = on_grid(l)
+        out[f"{name}.fingers"] = fingers
+    for cap in ("cg1", "cn1", "cc1", "cout", "cb2"):
+        side = kit.lna_mim_side_um(s[f"{cap}_f"])
+        if not kit.LNA_MIM["side_min_um"] <= side <= kit.LNA_MIM["side_max_um"]:
+            raise SizingError(f"{kit.NAME}: {cap} needs a MIM side of {side:.2f} um, outside the generator's range")
+        out[f"{cap}.side_um"] = on_grid(side)
+    out["res.w_um"] = kit.LNA_RES["w_um"]
+    for res, r in (("rb2", s["rb2_ohm"]), ("rgm", b["rgm_ohm"]), ("rsh", b["rsh_ohm"]), ("rvr", b["rvr_ohm"])):
+        length = kit.lna_res_l_um(r)
+        if length < kit.LNA_RES["l_min_um"]:
+            raise SizingError(f"{kit.NAME}: {res} of {r:.0f} ohm is {length:.2f} um long, under the generator's least")
+        out[f"{res}.l_um"] = on_grid(length)
+        out[f"{res}.ohm"] = r
     for name, rec in s["spirals"].items():
         for k in ("turns", "w_um", "s_um", "d_um"):
-            lines.append(f"set hayfet(lna.{name}.{k}) {rec[k]:g}")
+            out[f"{name}.{k}"] = rec[k]
+        out[f"{name}.d_inner_um"] = on_grid(rec["d_um"] - 2 * rec["turns"] * rec["w_um"]
+                                           - 2 * (rec["turns"] - 1) * rec["s_um"])
+    return out
+
+
+def sizes_tcl(s):
+    """The schematic's sizes as xschem's Tcl array hayfet(lna.KEY): every number the schematic uses."""
+    kit = kits.load(s["kit"])
+    lines = [f"# Written by python -m hayfet.lna.sizing {s['kit']}: the LNA's sizes, for xschem."]
+    for k, v in leaf_sizes(kit, s).items():
+        lines.append(f"set hayfet(lna.{k}) {v:.6g}" if isinstance(v, float) else f"set hayfet(lna.{k}) {v}")
     return "\n".join(lines) + "\n"
 
 
@@ -390,6 +487,11 @@ def main(argv=None):
         json.dump(record, f, indent=1, default=float)
     with open(os.path.join(folder, "lna_sizes.tcl"), "w") as f:
         f.write(sizes_tcl(s))
+    # On a kit whose spirals are its inductor device, the LNA's schematic names that device: its whole model
+    # (the primitives' configuration takes the variant whose shunt branches stand in the own extracted netlist).
+    if kit.SPIRAL["lvs"] == "inductor":
+        with open(os.path.join(folder, f"lna_{kit.SPIRAL['device']}.spice"), "w") as f:
+            f.write(spiral_model.device_subckt(kit))
     # The spirals' models for the schematics, each following the corner by the kit's own parameters.
     with open(os.path.join(folder, "lna_spirals.spice"), "w") as f:
         f.write(f"* The LNA's spirals on {kit.NAME}: written by python -m hayfet.lna.sizing {kit.NAME}\n")

@@ -24,9 +24,6 @@ The deck's lines (the source resistor named Rsrc, 50 ohm; the 50-ohm load noisel
     wrdata noise.txt onoise_spectrum inoise_spectrum onoise_rsrc
     .endc
 
-noise.txt is written into ngspice's working folder, the run's own, which signoff gives the post script as
-$SIGNOFF_DIR (signoff does not pass $SIGNOFF_DIR to ngspice: a deck naming it is voided).
-
 Why dtemp and not temp: ngspice 45's resistor noise takes an instance `temp=` plus the nominal temperature in
 Celsius, so `temp=16.85` makes the source 317.0 K at every corner; `dtemp` is added to the circuit's temperature as
 it should be. `op` must come first: before it, @rsrc[temp] reads -273.15.
@@ -37,6 +34,9 @@ A second method guards the share: the source's noise temperature is onoise_rsrc^
 offset above, alter before op, and V^2/Hz vectors (sqrnoise). It fails, exiting 1 with the reason, on a missing or
 garbled file, a NaN, no point at 4.05 GHz, a missing column, a zero source share, a source not at 290 K, or
 F below 1.
+
+noise.txt is written into ngspice's working folder, the run's own, which signoff gives the post script as
+$SIGNOFF_DIR (signoff does not pass $SIGNOFF_DIR to ngspice: a deck naming it is voided).
 """
 
 import math

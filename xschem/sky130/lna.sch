@@ -1,0 +1,549 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lna: wideband LNA on SKY130 (its low-voltage devices): common-gate M1 (Ls, Ld1 tuned by Cn1), cascode M2/M3 (Ld2, Cout); M1 biased by a beta multiplier (constant gm), M2 by a VGS/R reference (bounded spread); enable EN} -400 -480 0 0 0.4 0.4 {}
+T {sizes: build/sky130/lna_sizes.tcl (python3 -m hayfet.lna.sizing sky130); spirals: hayfet's lumped models lna_ls, lna_ld1, lna_ld2 (no inductor device on this kit)} -400 -440 0 0 0.3 0.3 {}
+T {every size is hayfet(lna.KEY) from hayfet.lna.sizing.leaf_sizes: MOS widths, lengths and fingers; MIM sides; resistor lengths; the spirals' inner diameters} -400 -410 0 0 0.25 0.25 {}
+T {input stage} -140 -120 0 0 0.3 0.3 {}
+T {cascode gain stage} 460 -330 0 0 0.3 0.3 {}
+T {CG reference: beta multiplier; gm(Mb1) = gm1 / N by Rgm; Mb1's gate is M1's; Rsh and Msk lift Mb1's drain toward M1's VDS} 1000 -500 0 0 0.3 0.3 {}
+T {CS reference: VGS/R; Ma's VGS across Rvr, Mb2 mirrors M2} 1000 160 0 0 0.3 0.3 {}
+T {start-ups: a load that enable turns on, sensed off by the reference's own diode gate; enable low: PMOS gates to VDD, bias nodes to ground} 1000 -540 0 0 0.25 0.25 {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=RFIN sim_pinnumber=1}
+C {iopin.sym} -400 -240 0 0 {name=p2 lab=RFOUT sim_pinnumber=2}
+C {iopin.sym} -400 -180 0 0 {name=p3 lab=VDD sim_pinnumber=3}
+C {iopin.sym} -400 -120 0 0 {name=p4 lab=GND sim_pinnumber=4}
+C {ipin.sym} -400 -60 0 0 {name=p5 lab=EN sim_pinnumber=5}
+C {../symbols/spiral.sym} -100 0 0 0 {name=Ls
+model=lna_ls
+spiceprefix=X
+}
+N -100 -30 -100 -60 {lab=RFIN}
+C {lab_pin.sym} -100 -60 3 0 {name=l1 sig_type=std_logic lab=RFIN}
+N -100 30 -100 60 {lab=GND}
+C {lab_pin.sym} -100 60 1 0 {name=l2 sig_type=std_logic lab=GND}
+N -70 30 -40 30 {lab=GND}
+C {lab_pin.sym} -40 30 0 1 {name=l3 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M1
+L="tcleval($hayfet(lna.m1.l_um))"
+W="tcleval($hayfet(lna.m1.w_um))"
+nf="tcleval($hayfet(lna.m1.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+N 120 -30 120 -60 {lab=n1}
+C {lab_pin.sym} 120 -60 3 0 {name=l4 sig_type=std_logic lab=n1}
+N 80 0 50 0 {lab=g1}
+C {lab_pin.sym} 50 0 0 0 {name=l5 sig_type=std_logic lab=g1}
+N 120 30 120 60 {lab=RFIN}
+C {lab_pin.sym} 120 60 1 0 {name=l6 sig_type=std_logic lab=RFIN}
+N 120 0 150 0 {lab=GND}
+C {lab_pin.sym} 150 0 0 1 {name=l7 sig_type=std_logic lab=GND}
+C {../symbols/spiral.sym} 300 -250 0 0 {name=Ld1
+model=lna_ld1
+spiceprefix=X
+}
+N 300 -280 300 -310 {lab=VDD}
+C {lab_pin.sym} 300 -310 3 0 {name=l8 sig_type=std_logic lab=VDD}
+N 300 -220 300 -190 {lab=n1}
+C {lab_pin.sym} 300 -190 1 0 {name=l9 sig_type=std_logic lab=n1}
+N 330 -220 360 -220 {lab=GND}
+C {lab_pin.sym} 360 -220 0 1 {name=l10 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 300 0 0 {name=Cg1
+model=cap_mim_m3_1
+W="tcleval($hayfet(lna.cg1.side_um))"
+L="tcleval($hayfet(lna.cg1.side_um))"
+spiceprefix=X
+}
+N -100 270 -100 240 {lab=g1}
+C {lab_pin.sym} -100 240 3 0 {name=l11 sig_type=std_logic lab=g1}
+N -100 330 -100 360 {lab=GND}
+C {lab_pin.sym} -100 360 1 0 {name=l12 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -250 0 0 {name=Cn1
+model=cap_mim_m3_1
+W="tcleval($hayfet(lna.cn1.side_um))"
+L="tcleval($hayfet(lna.cn1.side_um))"
+spiceprefix=X
+}
+N 150 -280 150 -310 {lab=n1}
+C {lab_pin.sym} 150 -310 3 0 {name=l13 sig_type=std_logic lab=n1}
+N 150 -220 150 -190 {lab=GND}
+C {lab_pin.sym} 150 -190 1 0 {name=l14 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=Cc1
+model=cap_mim_m3_1
+W="tcleval($hayfet(lna.cc1.side_um))"
+L="tcleval($hayfet(lna.cc1.side_um))"
+spiceprefix=X
+}
+N 300 -30 300 -60 {lab=g2}
+C {lab_pin.sym} 300 -60 3 0 {name=l15 sig_type=std_logic lab=g2}
+N 300 30 300 60 {lab=n1}
+C {lab_pin.sym} 300 60 1 0 {name=l16 sig_type=std_logic lab=n1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -150 0 0 {name=M3
+L="tcleval($hayfet(lna.m2.l_um))"
+W="tcleval($hayfet(lna.m2.w_um))"
+nf="tcleval($hayfet(lna.m2.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+N 520 -180 520 -210 {lab=n2}
+C {lab_pin.sym} 520 -210 3 0 {name=l17 sig_type=std_logic lab=n2}
+N 480 -150 450 -150 {lab=VDD}
+C {lab_pin.sym} 450 -150 0 0 {name=l18 sig_type=std_logic lab=VDD}
+N 520 -120 520 -90 {lab=x}
+C {lab_pin.sym} 520 -90 1 0 {name=l19 sig_type=std_logic lab=x}
+N 520 -150 550 -150 {lab=GND}
+C {lab_pin.sym} 550 -150 0 1 {name=l20 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=M2
+L="tcleval($hayfet(lna.m2.l_um))"
+W="tcleval($hayfet(lna.m2.w_um))"
+nf="tcleval($hayfet(lna.m2.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+N 520 120 520 90 {lab=x}
+C {lab_pin.sym} 520 90 3 0 {name=l21 sig_type=std_logic lab=x}
+N 480 150 450 150 {lab=g2}
+C {lab_pin.sym} 450 150 0 0 {name=l22 sig_type=std_logic lab=g2}
+N 520 180 520 210 {lab=GND}
+C {lab_pin.sym} 520 210 1 0 {name=l23 sig_type=std_logic lab=GND}
+N 520 150 550 150 {lab=GND}
+C {lab_pin.sym} 550 150 0 1 {name=l24 sig_type=std_logic lab=GND}
+C {../symbols/spiral.sym} 700 -250 0 0 {name=Ld2
+model=lna_ld2
+spiceprefix=X
+}
+N 700 -280 700 -310 {lab=VDD}
+C {lab_pin.sym} 700 -310 3 0 {name=l25 sig_type=std_logic lab=VDD}
+N 700 -220 700 -190 {lab=n2}
+C {lab_pin.sym} 700 -190 1 0 {name=l26 sig_type=std_logic lab=n2}
+N 730 -220 760 -220 {lab=GND}
+C {lab_pin.sym} 760 -220 0 1 {name=l27 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=Cout
+model=cap_mim_m3_1
+W="tcleval($hayfet(lna.cout.side_um))"
+L="tcleval($hayfet(lna.cout.side_um))"
+spiceprefix=X
+}
+N 700 -30 700 -60 {lab=RFOUT}
+C {lab_pin.sym} 700 -60 3 0 {name=l28 sig_type=std_logic lab=RFOUT}
+N 700 30 700 60 {lab=n2}
+C {lab_pin.sym} 700 60 1 0 {name=l29 sig_type=std_logic lab=n2}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 300 0 0 {name=Rb2
+L="tcleval($hayfet(lna.rb2.l_um))"
+model=res_high_po_1p41
+spiceprefix=X
+}
+N 300 270 300 240 {lab=vb2}
+C {lab_pin.sym} 300 240 3 0 {name=l30 sig_type=std_logic lab=vb2}
+N 300 330 300 360 {lab=g2}
+C {lab_pin.sym} 300 360 1 0 {name=l31 sig_type=std_logic lab=g2}
+N 280 300 250 300 {lab=GND}
+C {lab_pin.sym} 250 300 0 0 {name=l32 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=Cb2
+model=cap_mim_m3_1
+W="tcleval($hayfet(lna.cb2.side_um))"
+L="tcleval($hayfet(lna.cb2.side_um))"
+spiceprefix=X
+}
+N 700 270 700 240 {lab=vb2}
+C {lab_pin.sym} 700 240 3 0 {name=l33 sig_type=std_logic lab=vb2}
+N 700 330 700 360 {lab=GND}
+C {lab_pin.sym} 700 360 1 0 {name=l34 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=Minvp
+L="tcleval($hayfet(lna.logic_p.l_um))"
+W="tcleval($hayfet(lna.logic_p.w_um))"
+nf="tcleval($hayfet(lna.logic_p.fingers))"
+model=pfet_01v8
+spiceprefix=X
+}
+N 1020 -670 1020 -640 {lab=enb}
+C {lab_pin.sym} 1020 -640 1 0 {name=l35 sig_type=std_logic lab=enb}
+N 980 -700 950 -700 {lab=EN}
+C {lab_pin.sym} 950 -700 0 0 {name=l36 sig_type=std_logic lab=EN}
+N 1020 -730 1020 -760 {lab=VDD}
+C {lab_pin.sym} 1020 -760 3 0 {name=l37 sig_type=std_logic lab=VDD}
+N 1020 -700 1050 -700 {lab=VDD}
+C {lab_pin.sym} 1050 -700 0 1 {name=l38 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -600 0 0 {name=Minvn
+L="tcleval($hayfet(lna.logic_n.l_um))"
+W="tcleval($hayfet(lna.logic_n.w_um))"
+nf="tcleval($hayfet(lna.logic_n.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+N 1020 -630 1020 -660 {lab=enb}
+C {lab_pin.sym} 1020 -660 3 0 {name=l39 sig_type=std_logic lab=enb}
+N 980 -600 950 -600 {lab=EN}
+C {lab_pin.sym} 950 -600 0 0 {name=l40 sig_type=std_logic lab=EN}
+N 1020 -570 1020 -540 {lab=GND}
+C {lab_pin.sym} 1020 -540 1 0 {name=l41 sig_type=std_logic lab=GND}
+N 1020 -600 1050 -600 {lab=GND}
+C {lab_pin.sym} 1050 -600 0 1 {name=l42 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -350 0 0 {name=Mp1
+L="tcleval($hayfet(lna.mp_cg.l_um))"
+W="tcleval($hayfet(lna.mp_cg.w_um))"
+nf="tcleval($hayfet(lna.mp_cg.fingers))"
+model=pfet_01v8
+spiceprefix=X
+}
+N 1020 -320 1020 -290 {lab=vp1}
+C {lab_pin.sym} 1020 -290 1 0 {name=l43 sig_type=std_logic lab=vp1}
+N 980 -350 950 -350 {lab=vp1}
+C {lab_pin.sym} 950 -350 0 0 {name=l44 sig_type=std_logic lab=vp1}
+N 1020 -380 1020 -410 {lab=VDD}
+C {lab_pin.sym} 1020 -410 3 0 {name=l45 sig_type=std_logic lab=VDD}
+N 1020 -350 1050 -350 {lab=VDD}
+C {lab_pin.sym} 1050 -350 0 1 {name=l46 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -350 0 0 {name=Mp2
+L="tcleval($hayfet(lna.mp_cg.l_um))"
+W="tcleval($hayfet(lna.mp_cg.w_um))"
+nf="tcleval($hayfet(lna.mp_cg.fingers))"
+model=pfet_01v8
+spiceprefix=X
+}
+N 1220 -320 1220 -290 {lab=d1}
+C {lab_pin.sym} 1220 -290 1 0 {name=l47 sig_type=std_logic lab=d1}
+N 1180 -350 1150 -350 {lab=vp1}
+C {lab_pin.sym} 1150 -350 0 0 {name=l48 sig_type=std_logic lab=vp1}
+N 1220 -380 1220 -410 {lab=VDD}
+C {lab_pin.sym} 1220 -410 3 0 {name=l49 sig_type=std_logic lab=VDD}
+N 1220 -350 1250 -350 {lab=VDD}
+C {lab_pin.sym} 1250 -350 0 1 {name=l50 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=Mt
+L="tcleval($hayfet(lna.mt.l_um))"
+W="tcleval($hayfet(lna.mt.w_um))"
+nf="tcleval($hayfet(lna.mt.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+N 1020 -230 1020 -260 {lab=vp1}
+C {lab_pin.sym} 1020 -260 3 0 {name=l51 sig_type=std_logic lab=vp1}
+N 980 -200 950 -200 {lab=g1}
+C {lab_pin.sym} 950 -200 0 0 {name=l52 sig_type=std_logic lab=g1}
+N 1020 -170 1020 -140 {lab=vr}
+C {lab_pin.sym} 1020 -140 1 0 {name=l53 sig_type=std_logic lab=vr}
+N 1020 -200 1050 -200 {lab=GND}
+C {lab_pin.sym} 1050 -200 0 1 {name=l54 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=Mb1
+L="tcleval($hayfet(lna.mb1.l_um))"
+W="tcleval($hayfet(lna.mb1.w_um))"
+nf="tcleval($hayfet(lna.mb1.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+N 1220 -230 1220 -260 {lab=d1}
+C {lab_pin.sym} 1220 -260 3 0 {name=l55 sig_type=std_logic lab=d1}
+N 1180 -200 1150 -200 {lab=g1}
+C {lab_pin.sym} 1150 -200 0 0 {name=l56 sig_type=std_logic lab=g1}
+N 1220 -170 1220 -140 {lab=GND}
+C {lab_pin.sym} 1220 -140 1 0 {name=l57 sig_type=std_logic lab=GND}
+N 1220 -200 1250 -200 {lab=GND}
+C {lab_pin.sym} 1250 -200 0 1 {name=l58 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1200 -50 0 0 {name=Rsh
+L="tcleval($hayfet(lna.rsh.l_um))"
+model=res_high_po_1p41
+spiceprefix=X
+}
+N 1200 -80 1200 -110 {lab=d1}
+C {lab_pin.sym} 1200 -110 3 0 {name=l59 sig_type=std_logic lab=d1}
+N 1200 -20 1200 10 {lab=g1}
+C {lab_pin.sym} 1200 10 1 0 {name=l60 sig_type=std_logic lab=g1}
+N 1180 -50 1150 -50 {lab=GND}
+C {lab_pin.sym} 1150 -50 0 0 {name=l61 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -50 0 0 {name=Msk
+L="tcleval($hayfet(lna.msk.l_um))"
+W="tcleval($hayfet(lna.msk.w_um))"
+nf="tcleval($hayfet(lna.msk.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+N 1420 -80 1420 -110 {lab=g1}
+C {lab_pin.sym} 1420 -110 3 0 {name=l62 sig_type=std_logic lab=g1}
+N 1380 -50 1350 -50 {lab=g1}
+C {lab_pin.sym} 1350 -50 0 0 {name=l63 sig_type=std_logic lab=g1}
+N 1420 -20 1420 10 {lab=GND}
+C {lab_pin.sym} 1420 10 1 0 {name=l64 sig_type=std_logic lab=GND}
+N 1420 -50 1450 -50 {lab=GND}
+C {lab_pin.sym} 1450 -50 0 1 {name=l65 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1000 -50 0 0 {name=Rgm
+L="tcleval($hayfet(lna.rgm.l_um))"
+model=res_high_po_1p41
+spiceprefix=X
+}
+N 1000 -80 1000 -110 {lab=vr}
+C {lab_pin.sym} 1000 -110 3 0 {name=l66 sig_type=std_logic lab=vr}
+N 1000 -20 1000 10 {lab=GND}
+C {lab_pin.sym} 1000 10 1 0 {name=l67 sig_type=std_logic lab=GND}
+N 980 -50 950 -50 {lab=GND}
+C {lab_pin.sym} 950 -50 0 0 {name=l68 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -350 0 0 {name=Msw1
+L="tcleval($hayfet(lna.logic_n.l_um))"
+W="tcleval($hayfet(lna.logic_n.w_um))"
+nf="tcleval($hayfet(lna.logic_n.fingers))"
+model=pfet_01v8
+spiceprefix=X
+}
+N 1420 -320 1420 -290 {lab=vp1}
+C {lab_pin.sym} 1420 -290 1 0 {name=l69 sig_type=std_logic lab=vp1}
+N 1380 -350 1350 -350 {lab=EN}
+C {lab_pin.sym} 1350 -350 0 0 {name=l70 sig_type=std_logic lab=EN}
+N 1420 -380 1420 -410 {lab=VDD}
+C {lab_pin.sym} 1420 -410 3 0 {name=l71 sig_type=std_logic lab=VDD}
+N 1420 -350 1450 -350 {lab=VDD}
+C {lab_pin.sym} 1450 -350 0 1 {name=l72 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=Mpd1
+L="tcleval($hayfet(lna.logic_n.l_um))"
+W="tcleval($hayfet(lna.logic_n.w_um))"
+nf="tcleval($hayfet(lna.logic_n.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+N 1420 -230 1420 -260 {lab=g1}
+C {lab_pin.sym} 1420 -260 3 0 {name=l73 sig_type=std_logic lab=g1}
+N 1380 -200 1350 -200 {lab=enb}
+C {lab_pin.sym} 1350 -200 0 0 {name=l74 sig_type=std_logic lab=enb}
+N 1420 -170 1420 -140 {lab=GND}
+C {lab_pin.sym} 1420 -140 1 0 {name=l75 sig_type=std_logic lab=GND}
+N 1420 -200 1450 -200 {lab=GND}
+C {lab_pin.sym} 1450 -200 0 1 {name=l76 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -350 0 0 {name=Mst1
+L="tcleval($hayfet(lna.startup_p.l_um))"
+W="tcleval($hayfet(lna.startup_p.w_um))"
+nf="tcleval($hayfet(lna.startup_p.fingers))"
+model=pfet_01v8
+spiceprefix=X
+}
+N 1620 -320 1620 -290 {lab=st1}
+C {lab_pin.sym} 1620 -290 1 0 {name=l77 sig_type=std_logic lab=st1}
+N 1580 -350 1550 -350 {lab=enb}
+C {lab_pin.sym} 1550 -350 0 0 {name=l78 sig_type=std_logic lab=enb}
+N 1620 -380 1620 -410 {lab=VDD}
+C {lab_pin.sym} 1620 -410 3 0 {name=l79 sig_type=std_logic lab=VDD}
+N 1620 -350 1650 -350 {lab=VDD}
+C {lab_pin.sym} 1650 -350 0 1 {name=l80 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=Msn1
+L="tcleval($hayfet(lna.logic_n.l_um))"
+W="tcleval($hayfet(lna.logic_n.w_um))"
+nf="tcleval($hayfet(lna.logic_n.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+N 1620 -230 1620 -260 {lab=st1}
+C {lab_pin.sym} 1620 -260 3 0 {name=l81 sig_type=std_logic lab=st1}
+N 1580 -200 1550 -200 {lab=g1}
+C {lab_pin.sym} 1550 -200 0 0 {name=l82 sig_type=std_logic lab=g1}
+N 1620 -170 1620 -140 {lab=GND}
+C {lab_pin.sym} 1620 -140 1 0 {name=l83 sig_type=std_logic lab=GND}
+N 1620 -200 1650 -200 {lab=GND}
+C {lab_pin.sym} 1650 -200 0 1 {name=l84 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=Msi1
+L="tcleval($hayfet(lna.logic_n.l_um))"
+W="tcleval($hayfet(lna.logic_n.w_um))"
+nf="tcleval($hayfet(lna.logic_n.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+N 1820 -230 1820 -260 {lab=vp1}
+C {lab_pin.sym} 1820 -260 3 0 {name=l85 sig_type=std_logic lab=vp1}
+N 1780 -200 1750 -200 {lab=st1}
+C {lab_pin.sym} 1750 -200 0 0 {name=l86 sig_type=std_logic lab=st1}
+N 1820 -170 1820 -140 {lab=GND}
+C {lab_pin.sym} 1820 -140 1 0 {name=l87 sig_type=std_logic lab=GND}
+N 1820 -200 1850 -200 {lab=GND}
+C {lab_pin.sym} 1850 -200 0 1 {name=l88 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -350 0 0 {name=Mspd1
+L="tcleval($hayfet(lna.logic_n.l_um))"
+W="tcleval($hayfet(lna.logic_n.w_um))"
+nf="tcleval($hayfet(lna.logic_n.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+N 1820 -380 1820 -410 {lab=st1}
+C {lab_pin.sym} 1820 -410 3 0 {name=l89 sig_type=std_logic lab=st1}
+N 1780 -350 1750 -350 {lab=enb}
+C {lab_pin.sym} 1750 -350 0 0 {name=l90 sig_type=std_logic lab=enb}
+N 1820 -320 1820 -290 {lab=GND}
+C {lab_pin.sym} 1820 -290 1 0 {name=l91 sig_type=std_logic lab=GND}
+N 1820 -350 1850 -350 {lab=GND}
+C {lab_pin.sym} 1850 -350 0 1 {name=l92 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 250 0 0 {name=Mp3
+L="tcleval($hayfet(lna.mp3.l_um))"
+W="tcleval($hayfet(lna.mp3.w_um))"
+nf="tcleval($hayfet(lna.mp3.fingers))"
+model=pfet_01v8
+spiceprefix=X
+}
+N 1020 280 1020 310 {lab=vp2}
+C {lab_pin.sym} 1020 310 1 0 {name=l93 sig_type=std_logic lab=vp2}
+N 980 250 950 250 {lab=vp2}
+C {lab_pin.sym} 950 250 0 0 {name=l94 sig_type=std_logic lab=vp2}
+N 1020 220 1020 190 {lab=VDD}
+C {lab_pin.sym} 1020 190 3 0 {name=l95 sig_type=std_logic lab=VDD}
+N 1020 250 1050 250 {lab=VDD}
+C {lab_pin.sym} 1050 250 0 1 {name=l96 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=Mp4
+L="tcleval($hayfet(lna.mp_core.l_um))"
+W="tcleval($hayfet(lna.mp_core.w_um))"
+nf="tcleval($hayfet(lna.mp_core.fingers))"
+model=pfet_01v8
+spiceprefix=X
+}
+N 1220 280 1220 310 {lab=vb2}
+C {lab_pin.sym} 1220 310 1 0 {name=l97 sig_type=std_logic lab=vb2}
+N 1180 250 1150 250 {lab=vp2}
+C {lab_pin.sym} 1150 250 0 0 {name=l98 sig_type=std_logic lab=vp2}
+N 1220 220 1220 190 {lab=VDD}
+C {lab_pin.sym} 1220 190 3 0 {name=l99 sig_type=std_logic lab=VDD}
+N 1220 250 1250 250 {lab=VDD}
+C {lab_pin.sym} 1250 250 0 1 {name=l100 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 250 0 0 {name=Mp5
+L="tcleval($hayfet(lna.mp_core.l_um))"
+W="tcleval($hayfet(lna.mp_core.w_um))"
+nf="tcleval($hayfet(lna.mp_core.fingers))"
+model=pfet_01v8
+spiceprefix=X
+}
+N 1420 280 1420 310 {lab=vr2}
+C {lab_pin.sym} 1420 310 1 0 {name=l101 sig_type=std_logic lab=vr2}
+N 1380 250 1350 250 {lab=vp2}
+C {lab_pin.sym} 1350 250 0 0 {name=l102 sig_type=std_logic lab=vp2}
+N 1420 220 1420 190 {lab=VDD}
+C {lab_pin.sym} 1420 190 3 0 {name=l103 sig_type=std_logic lab=VDD}
+N 1420 250 1450 250 {lab=VDD}
+C {lab_pin.sym} 1450 250 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=Mb2
+L="tcleval($hayfet(lna.mb2.l_um))"
+W="tcleval($hayfet(lna.mb2.w_um))"
+nf="tcleval($hayfet(lna.mb2.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+N 1020 370 1020 340 {lab=vp2}
+C {lab_pin.sym} 1020 340 3 0 {name=l105 sig_type=std_logic lab=vp2}
+N 980 400 950 400 {lab=vb2}
+C {lab_pin.sym} 950 400 0 0 {name=l106 sig_type=std_logic lab=vb2}
+N 1020 430 1020 460 {lab=GND}
+C {lab_pin.sym} 1020 460 1 0 {name=l107 sig_type=std_logic lab=GND}
+N 1020 400 1050 400 {lab=GND}
+C {lab_pin.sym} 1050 400 0 1 {name=l108 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=Ma
+L="tcleval($hayfet(lna.ma.l_um))"
+W="tcleval($hayfet(lna.ma.w_um))"
+nf="tcleval($hayfet(lna.ma.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+N 1220 370 1220 340 {lab=vb2}
+C {lab_pin.sym} 1220 340 3 0 {name=l109 sig_type=std_logic lab=vb2}
+N 1180 400 1150 400 {lab=vr2}
+C {lab_pin.sym} 1150 400 0 0 {name=l110 sig_type=std_logic lab=vr2}
+N 1220 430 1220 460 {lab=GND}
+C {lab_pin.sym} 1220 460 1 0 {name=l111 sig_type=std_logic lab=GND}
+N 1220 400 1250 400 {lab=GND}
+C {lab_pin.sym} 1250 400 0 1 {name=l112 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1400 400 0 0 {name=Rvr
+L="tcleval($hayfet(lna.rvr.l_um))"
+model=res_high_po_1p41
+spiceprefix=X
+}
+N 1400 370 1400 340 {lab=vr2}
+C {lab_pin.sym} 1400 340 3 0 {name=l113 sig_type=std_logic lab=vr2}
+N 1400 430 1400 460 {lab=GND}
+C {lab_pin.sym} 1400 460 1 0 {name=l114 sig_type=std_logic lab=GND}
+N 1380 400 1350 400 {lab=GND}
+C {lab_pin.sym} 1350 400 0 0 {name=l115 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 250 0 0 {name=Msw2
+L="tcleval($hayfet(lna.logic_n.l_um))"
+W="tcleval($hayfet(lna.logic_n.w_um))"
+nf="tcleval($hayfet(lna.logic_n.fingers))"
+model=pfet_01v8
+spiceprefix=X
+}
+N 1620 280 1620 310 {lab=vp2}
+C {lab_pin.sym} 1620 310 1 0 {name=l116 sig_type=std_logic lab=vp2}
+N 1580 250 1550 250 {lab=EN}
+C {lab_pin.sym} 1550 250 0 0 {name=l117 sig_type=std_logic lab=EN}
+N 1620 220 1620 190 {lab=VDD}
+C {lab_pin.sym} 1620 190 3 0 {name=l118 sig_type=std_logic lab=VDD}
+N 1620 250 1650 250 {lab=VDD}
+C {lab_pin.sym} 1650 250 0 1 {name=l119 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=Mpd2
+L="tcleval($hayfet(lna.logic_n.l_um))"
+W="tcleval($hayfet(lna.logic_n.w_um))"
+nf="tcleval($hayfet(lna.logic_n.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+N 1620 370 1620 340 {lab=vb2}
+C {lab_pin.sym} 1620 340 3 0 {name=l120 sig_type=std_logic lab=vb2}
+N 1580 400 1550 400 {lab=enb}
+C {lab_pin.sym} 1550 400 0 0 {name=l121 sig_type=std_logic lab=enb}
+N 1620 430 1620 460 {lab=GND}
+C {lab_pin.sym} 1620 460 1 0 {name=l122 sig_type=std_logic lab=GND}
+N 1620 400 1650 400 {lab=GND}
+C {lab_pin.sym} 1650 400 0 1 {name=l123 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 250 0 0 {name=Mst2
+L="tcleval($hayfet(lna.startup_p.l_um))"
+W="tcleval($hayfet(lna.startup_p.w_um))"
+nf="tcleval($hayfet(lna.startup_p.fingers))"
+model=pfet_01v8
+spiceprefix=X
+}
+N 1820 280 1820 310 {lab=st2}
+C {lab_pin.sym} 1820 310 1 0 {name=l124 sig_type=std_logic lab=st2}
+N 1780 250 1750 250 {lab=enb}
+C {lab_pin.sym} 1750 250 0 0 {name=l125 sig_type=std_logic lab=enb}
+N 1820 220 1820 190 {lab=VDD}
+C {lab_pin.sym} 1820 190 3 0 {name=l126 sig_type=std_logic lab=VDD}
+N 1820 250 1850 250 {lab=VDD}
+C {lab_pin.sym} 1850 250 0 1 {name=l127 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=Msn2
+L="tcleval($hayfet(lna.logic_n.l_um))"
+W="tcleval($hayfet(lna.logic_n.w_um))"
+nf="tcleval($hayfet(lna.logic_n.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+N 1820 370 1820 340 {lab=st2}
+C {lab_pin.sym} 1820 340 3 0 {name=l128 sig_type=std_logic lab=st2}
+N 1780 400 1750 400 {lab=vb2}
+C {lab_pin.sym} 1750 400 0 0 {name=l129 sig_type=std_logic lab=vb2}
+N 1820 430 1820 460 {lab=GND}
+C {lab_pin.sym} 1820 460 1 0 {name=l130 sig_type=std_logic lab=GND}
+N 1820 400 1850 400 {lab=GND}
+C {lab_pin.sym} 1850 400 0 1 {name=l131 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=Msi2
+L="tcleval($hayfet(lna.logic_n.l_um))"
+W="tcleval($hayfet(lna.logic_n.w_um))"
+nf="tcleval($hayfet(lna.logic_n.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+N 2020 370 2020 340 {lab=VDD}
+C {lab_pin.sym} 2020 340 3 0 {name=l132 sig_type=std_logic lab=VDD}
+N 1980 400 1950 400 {lab=st2}
+C {lab_pin.sym} 1950 400 0 0 {name=l133 sig_type=std_logic lab=st2}
+N 2020 430 2020 460 {lab=vb2}
+C {lab_pin.sym} 2020 460 1 0 {name=l134 sig_type=std_logic lab=vb2}
+N 2020 400 2050 400 {lab=GND}
+C {lab_pin.sym} 2050 400 0 1 {name=l135 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=Mspd2
+L="tcleval($hayfet(lna.logic_n.l_um))"
+W="tcleval($hayfet(lna.logic_n.w_um))"
+nf="tcleval($hayfet(lna.logic_n.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+N 2020 220 2020 190 {lab=st2}
+C {lab_pin.sym} 2020 190 3 0 {name=l136 sig_type=std_logic lab=st2}
+N 1980 250 1950 250 {lab=enb}
+C {lab_pin.sym} 1950 250 0 0 {name=l137 sig_type=std_logic lab=enb}
+N 2020 280 2020 310 {lab=GND}
+C {lab_pin.sym} 2020 310 1 0 {name=l138 sig_type=std_logic lab=GND}
+N 2020 250 2050 250 {lab=GND}
+C {lab_pin.sym} 2050 250 0 1 {name=l139 sig_type=std_logic lab=GND}

@@ -11,7 +11,7 @@ does not exist), **open**, **closed** (the named test or run passed).
 | DR-3 | settling judged against the run's own end | settle.py takes the settled gain from a run held enabled from .op; tests: RC envelopes crossing 1 dB at 49 and 51 ns, a flat -40 dB envelope that must fail | not built yet | — |
 | DR-4 | spiral model fixed at typical sheet resistance | the spiral model's resistance follows the corner's sheet resistance and temperature coefficient, and its capacitance the cap corner; tests/test_spiral_model.py: resistance at 85 C and high R and at -40 C and low R against hand values on both kits, and the subcircuit in ngspice against the Python model at each corner | closed for the spiral primitive (IHP's metal spread follows the kit's resistor corner index, as hayfet/spiral_model.py says) | pytest tests/test_spiral_model.py, 2026-12-23: SKY130 R 7.636 ohm at ss_hot against 7.636 by hand, 3.171 at ff_cold; IHP 3.724 and 1.169 ohm |
 | DR-5 | the halved input width need not fail S11 | sizing predicts S11 with W1 halved at every corner; the fault input_width_halved fails spec:s11 on each kit, or stands as a listed miss with its analysis | not built yet | — |
-| DR-6 | NF referred to the wrong temperature | noise bench with the source at 290 K; tests: a 3 dB pad at 85 C reads 3.49 dB, at -40 C 2.56 dB, a noiseless through 0.00 dB | not built yet | — |
+| DR-6 | NF referred to the wrong temperature | the noise bench holds its source resistor at 290 K and hayfet/measure/nf.py takes F as the total output noise over the source's share, refusing a source that does not read 290 K within 1 K; tests/test_measure_nf.py: a 3 dB (loss 2) pad at -40, 27 and 85 C and a noiseless through, and the wrong forms (no instance temperature, temp=16.85, the alter before op) each refused. ngspice 45 adds 27 C to an instance temp= in its resistor noise (temp=16.85 reads 317.0 K), so the deck sets dtemp after op instead | closed | pytest tests/test_measure_nf.py, 2026-12-23: 2.5623, 3.0856 and 3.4928 dB at -40, 27 and 85 C against the same by hand calculation (F = 1 + (L - 1) T / 290 K); the through 0.0000 dB |
 | DR-7 | stability grid too coarse; spirals uncoupled | stab bench at 400 points a decade with exact ends and rollett.py's refusals (not built yet); mutual inductance of spiral pairs from their drawn segments (hayfet.spiral_model.mutual_nh), tested against Grover's formula for two coaxial squares | open: the mutual inductance is built and tested; the stability bench is not built yet | pytest tests/test_spiral_model.py, 2026-12-23: two 100 um squares 20 um apart, 82.68 pH by the segment method and by Grover's formula |
 | DR-8 | the ring fault caught on the wrong kit or not at all | per-kit fault entries, expected rings from lna/design.py; ring-check tests: inner ring gone with the outer kept, a one-grid gap, a missing GDS | not built yet (the ring check exists for the primitives: tests/test_rings.py covers a gap, an uncontacted side, an open strap, a missing label, a missing or garbled GDS) | — |
 | DR-9 | SKY130 S21 short at the band edges | output L-section presenting about 150 ohm at the cascode drain; S21 on the schematic at every corner on both kits before layout | not built yet | — |
