@@ -3,7 +3,7 @@
 A Python library of RF layout primitives, and one wideband LNA built from them (3.1 to 5 GHz, common-gate input,
 cascode common-source gain, enable pin), on SKY130 with its 1.8 V devices and IHP SG13G2 with its 1.2 V CMOS, from one
 design description. The plan is in the architecture document; the review table is docs/review.md; the primitives'
-API is docs/api.md.
+API is docs/api.md; the LNA's sizing, and its figures on the schematic at every corner, are in docs/sizing.md.
 
 ## The two commands
 
@@ -26,7 +26,10 @@ item that failed stands in signoff/pending with its reason, and `make check` pri
 |---|---|
 | hayfet/kits | every kit fact the code uses: layers, drawing rules, devices, generators, supply, grid, read from the kits' files |
 | hayfet/prims | the primitives, each a function (kit, sizes) -> cell plus its SPICE subcircuit |
-| hayfet/checks | own layout checks (guard rings) |
+| hayfet/checks | own layout checks (guard rings, spirals) |
+| hayfet/lna | the LNA's design description and its sizing |
+| hayfet/measure | the figures that benches derive (S-parameters, noise figure, the spiral bench) |
+| characterisation | device tables per kit, with their generator |
 | xschem | schematics of the instances, per kit, netlisted by xschem for LVS |
 | benches | ngspice decks that signoff runs on the extracted netlists |
 | signoff | the configurations, the locked limits (copied unchanged) and the open items |

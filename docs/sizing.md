@@ -91,6 +91,14 @@ effect. The sizing's small-signal model also reads S21 3 to 5 dB above the schem
 either. The supply current (7.2 mA at most over corners and temperatures) and the disabled current (0.82 uA at most)
 now hold.
 
+## Rows with no bench yet
+
+| row | limit | status on both kits |
+|---|---|---|
+| enable_settle | 50 ns, at -40 and 85 C at every corner | no enable bench yet; the wake budget (sizes table) is 30.8 ns on SKY130 and 29.9 ns on IHP, estimated at tt |
+| stability_k, stability_delta | K above 1, abs(det S) below 1, 0.1 to 20 GHz | no stab bench yet |
+| iip3 (stretch) | -10 dBm or better | no two-tone bench yet |
+
 ## Results
 
 <!-- sizing results: begin -->
