@@ -44,7 +44,7 @@ def test_grid_snapping():
 
 
 def test_layers_read_from_the_kits_files():
-    """Layer numbers by hand from the kits' layer tables: SKY130 met1 68/20, IHP Metal1 8/0, TopMetal2 134/0."""
+    """Layer numbers as the kits' layer tables give them: SKY130 met1 68/20, IHP Metal1 8/0, TopMetal2 134/0."""
     assert kits.load("sky130").LAYER["m1"] == (68, 20)
     assert kits.load("sky130").LAYER["m1.label"] == (68, 5)
     assert kits.load("ihp").LAYER["m1"] == (8, 0)

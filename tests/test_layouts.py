@@ -75,7 +75,7 @@ def test_every_finger_is_contacted_at_both_ends(kit_name, cell_name, tmp_path):
 
 
 def test_subcircuit_lines(tmp_path):
-    """The primitive's subcircuit in the kit's device syntax, by hand for one size on each kit."""
+    """The primitive's subcircuit in the kit's device syntax, written out for one size on each kit."""
     sky130, ihp = kits.load("sky130"), kits.load("ihp")
     assert rf_mos.subckt(sky130, "m", "nmos", 4.0, 0.15, 20).splitlines()[1] == \
         "X1 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 m=1"

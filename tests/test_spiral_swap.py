@@ -27,7 +27,7 @@ def test_differs_only_at_the_spiral():
                     "R0 LB LA sky130_fd_pr__res_generic_m5 w=8 l=4"]
     assert added == ["XR0_model LA LB 0 spiral_model_tt"]
     assert nodes == ("LA", "LB")
-    # 0.69558 + 132.37 fF by hand.
+    # The two removed capacitors: 0.69558 + 132.37 fF (a hand calculation).
     assert removed_f == pytest.approx(133.06558e-15)
 
 
