@@ -22,6 +22,8 @@ def allowed_models(kit):
     models = set(kit.DEVICE.values()) | {kit.LNA_MIM["device"], kit.LNA_MIM.get("model", ""),
                                           kit.LNA_RES["device"], kit.LNA_RES.get("model", "")}
     models |= {"lna_ls", "lna_ld1", "lna_ld2"}
+    if getattr(kit, "LNA_RSB", None):
+        models |= {kit.LNA_RSB["device"], kit.LNA_RSB.get("model", "")}
     if kit.SPIRAL["lvs"] == "inductor":
         models.add(kit.SPIRAL["device"])
     return {m for m in models if m}

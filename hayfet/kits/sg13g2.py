@@ -332,6 +332,12 @@ LNA_FINGER_W_UM = 2.0
 # at tt, 27 C, from the kit's model by ngspice's op (the characterisation tables hold the body at the source).
 LNA_GMB_GM = 0.11
 
+# The LNA's junction capacitances per um of width, which the characterisation tables leave out (body at the source):
+# ngspice's in-circuit Y of the schematic's M1, M2, M3 at tt, 27 C (drain at VDD or at the cascode's midpoint,
+# source at 0 V or at the midpoint), as the sizing's small-signal model takes them.
+LNA_JUNCTION_F_PER_UM = {"drain_vdd": 0.165e-15, "drain_half": 0.194e-15, "source_0": 0.248e-15,
+                         "source_half": 0.22e-15}
+
 # MIM: capacitors_mod.lib, cap_cmim: C = cap_carea w l + CJSW 2 (w + l) (.model cmim_core; cap_carea of .LIB cap_typ
 # in cornerCAP.lib, in F/um2 as the subcircuit passes w and l in um), plus 55 mohm in series. PLUS (c0) is the top.
 with open(_SPIRAL_CORNER_CAP) as _f:
@@ -392,6 +398,14 @@ def lna_res_l_um(r_ohm):
     m = LNA_RES
     weff = m["w_um"] + m["dw_um"]
     return (r_ohm - m["head_ohm"]) * weff / m["rsh_ohm"] - m["dl_um"]
+
+
+# No Rsb on this kit: M1's source drop (Ls's TopMetal2, a few mV) leaves M1 : Mb1 within 2 % over corners by ngspice.
+LNA_RSB = None
+
+# Rgm's trim: the drawn Rgm over the tables' estimate (sizing.bias), which reads Mb1 and its twin at VDS = VDD / 2 with
+# their sources at ground; ngspice's op of the schematic at tt puts gm1 at the sizing's value with it.
+LNA_RGM_TRIM = 0.858
 
 
 # Characterisation (characterisation/sweep.py): the MOS corner library and its sections, ngspice's init file (it

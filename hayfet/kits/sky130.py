@@ -318,6 +318,12 @@ LNA_FINGER_W_UM = 2.0
 # at tt, 27 C, from the kit's model by ngspice's op (the characterisation tables hold the body at the source).
 LNA_GMB_GM = 0.17
 
+# The LNA's junction capacitances per um of width, which the characterisation tables leave out (body at the source):
+# ngspice's in-circuit Y of the schematic's M1, M2, M3 at tt, 27 C (drain at VDD or at the cascode's midpoint,
+# source at 0 V or at the midpoint), as the sizing's small-signal model takes them.
+LNA_JUNCTION_F_PER_UM = {"drain_vdd": 0.102e-15, "drain_half": 0.146e-15, "source_0": 0.356e-15,
+                         "source_half": 0.225e-15}
+
 # MIM: models_capacitors.spice, sky130_fd_pr__cap_mim_m3_1: C = sw_cap_mim_ca (w + dw) (l + dw), dw = sw_cap_mim_dw
 # (parameters_cap_nom.spice, tt); the area term alone, no perimeter term. Top plate (capm) is c0, the first pin.
 LNA_MIM = {
@@ -373,6 +379,36 @@ def lna_res_l_um(r_ohm):
     m = LNA_RES
     weff = m["w_um"] + m["dw_um"]
     return (r_ohm - m["head_ohm"]) * weff / m["rsh_ohm"] - m["dl_um"]
+
+
+# Rsb: the metal-1 lines under Mb1 (with Msk) and under Rgm. M1's source sits i1 times Ls's metal-5 resistance above
+# ground; Rsb lifts Mb1's source LNA_RSB["x"] times as far (at Mb1's current), so that M1's gate voltage follows the
+# metal's corner and temperature (+57 % at ss_hot, -45 % at ff_cold for Ls) against the poly Rgm's (+16 %, -16 %);
+# its twin under Rgm keeps the beta multiplier's drop It Rgm. models_resistors.spice, sky130_fd_pr__res_generic_m1:
+# R = rsh l / (w - m1_dw) (ngspice's dw takes both edges; sw_m1_dw is zero at tt), rsh =
+# sw_sky130_fd_pr__res_generic_m1_rs (parameters_res_nom.spice); the least width is Magic's (sky130A.tcl). The
+# narrow line's width loss adds to its spread (+82 %, -46 % by ngspice at ss_hot and ff_cold at 0.14 um).
+LNA_RSB = {
+    "device": "sky130_fd_pr__res_generic_m1", "model": "res_generic_m1", "symbol": "sky130_fd_pr/res_generic_m1.sym",
+    "w_um": _lna_magic_limits("sky130_fd_pr__res_generic_m1")["wmin"],
+    "rsh_ohm": _continuous(_LNA_RES_PARAMS, "sw_sky130_fd_pr__res_generic_m1_rs", _corner_factor()),
+    "dw_um": -_lna_model_number(_SPIRAL_RES_MODELS, r"\+ m1_dw = (-?[\d.]+)u", "m1_dw")
+    + 1e6 * _continuous(_LNA_RES_PARAMS, "sw_m1_dw", _corner_factor()),
+    "x": 2.5,
+}
+LNA_SOURCES["LNA_RSB"] = ("libs.tech/combined/continuous/models_resistors.spice (sky130_fd_pr__res_generic_m1, m1_dw), "
+                          "parameters_res_nom.spice (sw_sky130_fd_pr__res_generic_m1_rs, sw_m1_dw); wmin: sky130A.tcl, "
+                          "sky130::sky130_fd_pr__res_generic_m1_defaults")
+
+# Rgm's trim: the drawn Rgm over the tables' estimate (sizing.bias), which reads Mb1 and its twin at VDS = VDD / 2 with
+# their sources at ground; ngspice's op of the schematic at tt puts gm1 at the sizing's value with it.
+LNA_RGM_TRIM = 0.745
+
+
+def lna_rsb_l_um(r_ohm):
+    """The length of the LNA's metal-1 line of r_ohm at tt, by the kit's model."""
+    m = LNA_RSB
+    return r_ohm * (m["w_um"] - m["dw_um"]) / m["rsh_ohm"]
 
 
 # Characterisation (characterisation/sweep.py): the MOS corner library and its sections, ngspice's init file, the

@@ -63,7 +63,9 @@ WAKE_BUDGET_NS = {"reference_start": 8.0, "slew": 10.0, "time_constants_x": 3.5,
 # gate and draws nothing while enable is low; enable low cuts the PMOS mirrors and pulls every bias node to ground.
 BIAS = {
     "cg_n": 20.0,            # M1 : Mb1, so the reference current is i1 / cg_n
-    "cg_k": 3.0,             # the beta multiplier's twin is cg_k times Mb1
+    "cg_k": 5.0,             # the beta multiplier's twin is cg_k times Mb1 (3 before attempt 4); the tables hold
+                             # the twin's density down to gm/Id 19.5, which bounds cg_k with Mb1 below M1's VGS
+    "rgm_parallel": 2,       # Rgm drawn as this many resistors in parallel
     "cg_sink": 0.25,         # Msk, a diode at g1 of this fraction of Mb1, draws the level shift's current through Rsh
     "mb1_vds_x": 0.7,        # Mb1's drain at this fraction of VDD (Rsh above g1), nearer M1's VDS for DIBL at corners
     "cs_n": 40.0,            # M2 : Mb2
@@ -71,6 +73,7 @@ BIAS = {
     "gm_id_ma": 12.0,        # Ma's inversion level, which sets VGS and so Rvr
     "gm_id_pmos": 10.0,      # the PMOS mirrors' inversion level at minimum length, scaled by pmos_l_x
     "pmos_l_x": 3.0,         # the PMOS mirrors' length over the kit's least, for matching and output resistance
+    "pmos_cg_l_x": 9.0,      # the beta multiplier's PMOS mirror: longer, as its two drains sit up to 0.3 V apart
     "startup_l_x": 40.0,     # the start-ups' PMOS load: the kit's least width, this many least lengths (a few uA)
     "logic_w_x": 1.0,        # switches, pull-downs and start-up NMOS: this many of the kit's finger widths
 }

@@ -37,6 +37,7 @@ import tables  # noqa: E402  (characterisation/tables.py: the tables' reader)
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 BYPASS = 6.0
+RB2_OHM = 4000.0   # M2's gate feed from the CS reference, as finish draws it
 SPIRAL_TURNS, SPIRAL_W_UM, SPIRAL_S_UM = 3, 8.0, 2.0
 N_BAND = 39
 # The search: Ld1's outer size and tuning, and the output L-section's tuning (design.F_LD1_HZ, F_LD2_HZ start it).
@@ -92,12 +93,12 @@ def corner_vdd(kit, corner):
 
 
 def spiral_for(kit, l_nh, corner="tt"):
-    """The outer size of a spiral of SPIRAL_TURNS turns whose segment-sum inductance is l_nh (bisection)."""
+    """The outer size of a spiral of SPIRAL_TURNS turns whose inductance (spiral_l_nh) is l_nh (bisection)."""
     lo, hi = 40.0, 600.0
     for _ in range(60):
         d = (lo + hi) / 2
         rec = spiral_model.spiral_record(kit, SPIRAL_TURNS, SPIRAL_W_UM, SPIRAL_S_UM, round(d, 1))
-        if spiral_model.greenhouse_nh(kit, rec) < l_nh:
+        if spiral_l_nh(kit, rec) < l_nh:
             lo = d
         else:
             hi = d
@@ -109,19 +110,46 @@ def spiral_for(kit, l_nh, corner="tt"):
 
 
 _SPIRALS = {}
+MU0_NH_PER_UM_2PI = 2e-4   # mu0 / 2 pi in nH per um
 
 
-def spiral_z(kit, rec, corner, f_hz):
-    """Series impedance of the spiral (L and R with skin effect) and its oxide capacitance to ground, per end."""
+def spiral_y(kit, rec, corner, f_hz):
+    """The spiral as the schematic's subcircuit holds it: the series branch (L, R with the skin ladder fitted at
+    spiral_model.F0_HZ, and Cunder across it) and the shunt at each end (Cox / 2, through the substrate's Rsub || Csub
+    where the kit states one), as admittances."""
     key = (kit.NAME, rec["turns"], rec["w_um"], rec["s_um"], rec["d_um"], corner, f_hz)
     if key not in _SPIRALS:
-        m = spiral_model.model(kit, rec, corner, f_hz=f_hz)
-        _SPIRALS[key] = (complex(m["r_f_ohm"], 2 * math.pi * f_hz * m["l_nh"] * 1e-9), m["cox_ff"] * 1e-15 / 2)
+        w = 2 * math.pi * f_hz
+        m = spiral_model.model(kit, rec, corner)
+        z_skin = 1 / (1 / m["r_skin_ohm"] + 1 / (1j * w * m["l_skin_nh"] * 1e-9))
+        z = 1j * w * (spiral_l_nh(kit, rec) - m["l_skin_nh"] / 2) * 1e-9 + m["r_dc_ohm"] + z_skin
+        # Cunder bridges the coil: L rises by 3 to 6 % at 4 GHz on SKY130 (13 fF), where the model had left it out.
+        y_series = 1 / z + 1j * w * m["cunder_ff"] * 1e-15
+        z_shunt = 1 / (1j * w * m["cox_ff"] / 2 * 1e-15)
+        if m["rsub_ohm"] is not None:
+            # Cox reaches ground through the substrate: on IHP 30 fF at the hot end, not the bare Cox / 2 of 90 fF.
+            z_shunt += 1 / (1 / (2 * m["rsub_ohm"]) + 1j * w * m["csub_ff"] / 2 * 1e-15)
+        _SPIRALS[key] = (y_series, 1 / z_shunt)
     return _SPIRALS[key]
 
 
+def spiral_c_f(kit, rec, corner, f_hz):
+    """The capacitance that a spiral's hot end adds to its node (its shunt branch's susceptance over omega)."""
+    return spiral_y(kit, rec, corner, f_hz)[1].imag / (2 * math.pi * f_hz)
+
+
 def spiral_l_nh(kit, rec):
-    return spiral_model.greenhouse_nh(kit, rec)
+    """The inductance that the schematic's model of the spiral holds: the segment sum where the spirals are written
+    per corner (spiral_model.corner_subckt), the current sheet less the strips' thickness where they are the kit's
+    inductor device (spiral_model.device_subckt: 2.5 % above the segment sum for Ls on IHP)."""
+    if kit.SPIRAL["lvs"] != "inductor":
+        return spiral_model.greenhouse_nh(kit, rec)
+    metals = kit.SPIRAL_MODEL["metals"]
+    thick = 0.0
+    for part, metal in (("segments", rec["metal"]), ("underpass", rec["underpass_metal"])):
+        length = sum(abs(g["x2"] - g["x1"]) + abs(g["y2"] - g["y1"]) for g in rec[part])
+        thick += MU0_NH_PER_UM_2PI * length * math.log((rec["w_um"] + metals[metal]["t_um"]) / rec["w_um"])
+    return spiral_model.current_sheet_nh(rec["turns"], rec["w_um"], rec["s_um"], rec["d_um"]) - thick
 
 
 def gm1_for_match(rs_ohm, r_load_ohm, ro_ohm):
@@ -156,49 +184,134 @@ def held(kit, corner, s, stage, w1_scale=1.0):
     return _HELD[key]
 
 
+# The model's nodes: RFIN, M1's gate, its drain, M2's gate, the cascode's midpoint, its drain.
+IN, G1, N1, G2, X, N2 = range(6)
+
+
+def solve(y, i):
+    """v from y v = i (Gaussian elimination with partial pivoting, complex)."""
+    n = len(i)
+    a = [row[:] + [i[k]] for k, row in enumerate(y)]
+    for c in range(n):
+        p = max(range(c, n), key=lambda r: abs(a[r][c]))
+        a[c], a[p] = a[p], a[c]
+        for r in range(c + 1, n):
+            k = a[r][c] / a[c][c]
+            for j in range(c, n + 1):
+                a[r][j] -= k * a[c][j]
+    v = [0j] * n
+    for r in range(n - 1, -1, -1):
+        v[r] = (a[r][n] - sum(a[r][j] * v[j] for j in range(r + 1, n))) / a[r][r]
+    return v
+
+
 def stage_models(kit, s, corner, f_hz, w1_scale=1.0):
-    """Small-signal elements at one corner and frequency: Yin, the CG drain load, the output load, S21's parts.
+    """The LNA's small-signal network at one corner and frequency, as a nodal admittance matrix over IN, G1, N1, G2,
+    X, N2 (the output branch Cout + 50 ohm included at N2), and the load at M1's drain.
 
     The constant-gm reference holds gm1 at every corner (DR-11) and the CS reference M2's current. Halving M1 (the
-    fault) halves gm1 and Cgs1 at the density the reference sets."""
+    fault) halves gm1 and its capacitances at the density the reference sets; Cg1 stays as drawn."""
     w = 2 * math.pi * f_hz
+    jw = 1j * w
     d1, d2 = held(kit, corner, s, 1), held(kit, corner, s, 2)
-    w1 = s["w1_um"] * w1_scale
-    gm1, ro1 = d1["gm_s_per_um"] * w1, 1 / (d1["gds_s_per_um"] * w1)
+    cj = kit.LNA_JUNCTION_F_PER_UM
+    w1, w2 = s["w1_um"] * w1_scale, s["w2_um"]
+    gm1, gds1 = d1["gm_s_per_um"] * w1, d1["gds_s_per_um"] * w1
     cgs1, cgd1 = d1["cgs_f_per_um"] * w1, d1["cgd_f_per_um"] * w1
-    gm2 = d2["gm_s_per_um"] * s["w2_um"]
-    cgs2, cgd2 = d2["cgs_f_per_um"] * s["w2_um"], d2["cgd_f_per_um"] * s["w2_um"]
-    zls, cls = spiral_z(kit, s["spirals"]["ls"], corner, f_hz)
-    zld1, cld1 = spiral_z(kit, s["spirals"]["ld1"], corner, f_hz)
-    zld2, cld2 = spiral_z(kit, s["spirals"]["ld2"], corner, f_hz)
-    # CG drain: Ld1; M1's Cgd and drain junction (taken as Cgd again); Cc1 in series with Cgs2; Ld1's oxide; Cn1.
-    c_n1 = 2 * cgd1 + cld1 + 1 / (1 / s["cc1_f"] + 1 / cgs2) + s["cn1_f"]
-    zl1 = parallel(zld1, 1 / (1j * w * c_n1))
-    y_cg = (1 + gm1 * ro1) / (ro1 + zl1)
-    y_in = y_cg + 1 / zls + 1j * w * (cgs1 + design.C_PAD_F + cls)
-    # Cascode drain: Ld2, M3's Cgd and junction (as 2 Cgd2), Ld2's oxide, Cout in series with the 50-ohm load.
-    c_n2 = 2 * cgd2 + cld2
-    z_out_branch = 1 / (1j * w * s["cout_f"]) + design.RS_OHM
-    zl2 = parallel(zld2, 1 / (1j * w * c_n2), z_out_branch)
-    return {"y_in": y_in, "y_cg": y_cg, "zl1": zl1, "zl2": zl2, "gm2": gm2, "cgs2": cgs2,
-            "z_out_branch": z_out_branch, "gm1": gm1}
+    cgb1 = (d1["cgg_f_per_um"] - d1["cgs_f_per_um"] - d1["cgd_f_per_um"]) * w1
+    gm2, gds2 = d2["gm_s_per_um"] * w2, d2["gds_s_per_um"] * w2
+    cgs2, cgd2 = d2["cgs_f_per_um"] * w2, d2["cgd_f_per_um"] * w2
+    tt1 = device(kit, "nmos", "tt", "vdd", s["gm_id1"])
+    tt2 = device(kit, "nmos", "tt", "half", design.GM_ID_CS)
+    cg1 = s.get("cg1_f", BYPASS * tt1["cgs_f_per_um"] * s["w1_um"])
+    cb2 = s.get("cb2_f", BYPASS * tt2["cgs_f_per_um"] * w2)
+    rb2 = s.get("rb2_ohm", RB2_OHM)
+    y = [[0j] * 6 for _ in range(6)]
+
+    def admit(a, b, g):
+        for p, q in ((a, b), (b, a)):
+            if p is not None:
+                y[p][p] += g
+                if q is not None:
+                    y[p][q] -= g
+
+    def vccs(d, src, ctrl_p, ctrl_n, g):
+        """g (v(ctrl_p) - v(ctrl_n)) from node d through the device into node src."""
+        for node, sign in ((d, 1), (src, -1)):
+            if node is None:
+                continue
+            if ctrl_p is not None:
+                y[node][ctrl_p] += sign * g
+            if ctrl_n is not None:
+                y[node][ctrl_n] -= sign * g
+
+    def spiral(name, node, f_node):
+        ys, ysh = spiral_y(kit, s["spirals"][name], corner, f_node)
+        admit(node, None, ys + ysh)
+
+    # M1: gate at G1, source at RFIN, body at ground. Its source moves against the body: gmb adds to gm at the input
+    # (kit.LNA_GMB_GM; 16 % on SKY130); the source junction (Csb) loads RFIN.
+    vccs(N1, IN, G1, IN, gm1)
+    vccs(N1, IN, None, IN, kit.LNA_GMB_GM * gm1)
+    admit(N1, IN, gds1)
+    admit(G1, IN, jw * cgs1)
+    admit(G1, N1, jw * cgd1)
+    admit(IN, None, jw * (cj["source_0"] * w1 + design.C_PAD_F))
+    # The drain junction: the kit's Cdb (0.4 x Cgd on SKY130), not Cgd again.
+    admit(N1, None, jw * cj["drain_vdd"] * w1)
+    # The gate is held by Cg1 (BYPASS x Cgs1), not by ground: Cgd1 lifts it with the drain (0.3 x v(RFIN) at 4 GHz).
+    admit(G1, None, jw * (cg1 + cgb1))
+    spiral("ls", IN, f_hz)
+    spiral("ld1", N1, f_hz)
+    admit(N1, None, jw * s["cn1_f"])
+    admit(N1, G2, jw * s["cc1_f"])
+    # Rb2 to the CS reference, whose node Cb2 holds: 4 kohm across g2, 0.4 to 0.9 dB of S21 at 4 GHz.
+    admit(G2, None, 1 / (rb2 + 1 / (jw * cb2)))
+    # M2 drives the midpoint X, not N2: its Cgd sees the midpoint's gain of about -gm2 / gm3 (Miller, 2 Cgd2 at G2,
+    # which detunes Ld1), and gds2 works against M3's 1 / gm3.
+    vccs(X, None, G2, None, gm2)
+    admit(X, None, gds2)
+    admit(G2, None, jw * cgs2)
+    admit(G2, X, jw * cgd2)
+    admit(X, None, jw * cj["drain_half"] * w2)
+    # M3 as M2 (same width and current), gate at VDD, source at X: finite gm3 + gmb3, gds3, Cgs3 and Csb3 at X.
+    vccs(N2, X, None, X, (1 + kit.LNA_GMB_GM) * gm2)
+    admit(N2, X, gds2)
+    admit(X, None, jw * (cgs2 + cj["source_half"] * w2))
+    admit(N2, None, jw * (cgd2 + cj["drain_vdd"] * w2))
+    spiral("ld2", N2, f_hz)
+    z_out_branch = 1 / (jw * s["cout_f"]) + design.RS_OHM
+    admit(N2, None, 1 / z_out_branch)
+    # The load at M1's drain: N1 with M1's drain terms taken out (the network beyond it, G2 and the cascode included).
+    y_load = [row[:] for row in y]
+    for a, b, g in ((N1, IN, gds1), (G1, N1, jw * cgd1), (N1, None, jw * cj["drain_vdd"] * w1)):
+        for p, q in ((a, b), (b, a)):
+            if p is not None:
+                y_load[p][p] -= g
+                if q is not None:
+                    y_load[p][q] += g
+    for col, g in ((G1, gm1), (IN, -(1 + kit.LNA_GMB_GM) * gm1)):
+        y_load[N1][col] -= g
+        y_load[IN][col] += g
+    keep = [N1, G2, X, N2]
+    zl1 = solve([[y_load[p][q] for q in keep] for p in keep], [1, 0, 0, 0])[0]
+    return {"y": y, "zl1": zl1, "z_out_branch": z_out_branch, "gm1": gm1, "gm2": gm2, "cgs2": cgs2}
 
 
 def s11_db(kit, s, corner, f_hz, w1_scale=1.0):
-    g = stage_models(kit, s, corner, f_hz, w1_scale)["y_in"] * design.RS_OHM
+    m = stage_models(kit, s, corner, f_hz, w1_scale)
+    z_in = solve(m["y"], [1, 0, 0, 0, 0, 0])[IN]
+    g = design.RS_OHM / z_in
     return 20 * math.log10(abs((1 - g) / (1 + g)))
 
 
 def s21_db(kit, s, corner, f_hz):
     m = stage_models(kit, s, corner, f_hz)
     rs = design.RS_OHM
-    v_in = 2 / (1 + rs * m["y_in"])               # RFIN for an EMF of 2 V (1 V into a matched load)
-    v1 = v_in * m["y_cg"] * m["zl1"]
-    w = 2 * math.pi * f_hz
-    v_g2 = v1 * (1 / (1j * w * m["cgs2"])) / (1 / (1j * w * s["cc1_f"]) + 1 / (1j * w * m["cgs2"]))
-    v_n2 = -m["gm2"] * v_g2 * m["zl2"]
-    v_out = v_n2 * rs / m["z_out_branch"]
-    return 20 * math.log10(abs(v_out))
+    y = [row[:] for row in m["y"]]
+    y[IN][IN] += 1 / rs
+    v = solve(y, [2 / rs, 0, 0, 0, 0, 0])     # an EMF of 2 V behind Rs (1 V into a matched load)
+    return 20 * math.log10(abs(v[N2] * rs / m["z_out_branch"]))
 
 
 def band(points=N_BAND):
@@ -231,29 +344,32 @@ def trial(kit, gm_id1, f_ld1_hz, ld1_d_um, f_ld2_hz):
         if w1 <= 0:
             return None
         cgd1 = d1["cgd_f_per_um"] * w1
-        c_have = 2 * cgd1 + spiral_z(kit, rec1, "tt", f_ld1_hz)[1] + 1 / (1 / s["cc1_f"] + 1 / cgs2)
+        # M1's Cgd and drain junction, Ld1's end, and Cc1 into Cgs2 with M2's Cgd doubled by the midpoint's gain.
+        c_g2 = cgs2 + cgd2 * (1 + 1 / (1 + kit.LNA_GMB_GM))
+        c_have = (cgd1 + kit.LNA_JUNCTION_F_PER_UM["drain_vdd"] * w1 + spiral_c_f(kit, rec1, "tt", f_ld1_hz)
+                  + 1 / (1 / s["cc1_f"] + 1 / c_g2))
         c_add = 1 / ((2 * math.pi * f_ld1_hz) ** 2 * l1) - c_have
         if c_add < 0:
             return None
         s.update(w1_um=w1, gm1_s=d1["gm_s_per_um"] * w1, i1_a=d1["id_a_per_um"] * w1, cn1_f=c_add,
                  spirals={"ld1": rec1})
         # Ls against Cin and its own oxide capacitance.
-        c_in = d1["cgs_f_per_um"] * w1 + design.C_PAD_F
+        c_in = (d1["cgs_f_per_um"] + kit.LNA_JUNCTION_F_PER_UM["source_0"]) * w1 + design.C_PAD_F
         c_extra = 0.0
         for _ in range(3):
             ls_nh = 1e9 / (w0 ** 2 * (c_in + c_extra))
             rec = spiral_for(kit, ls_nh)
-            c_extra = spiral_z(kit, rec, "tt", design.F_CENTRE_HZ)[1]
+            c_extra = spiral_c_f(kit, rec, "tt", design.F_CENTRE_HZ)
         s["spirals"]["ls"] = rec
         # The output L-section: series Cout to 50 ohm seen in parallel as R_OUT, tuned by Ld2 at f_ld2_hz.
         w2 = 2 * math.pi * f_ld2_hz
         q = math.sqrt(design.R_OUT_OHM / rs - 1)
         s["cout_f"] = 1 / (w2 * q * rs)
-        c_n2 = 2 * cgd2 + s["cout_f"] * q * q / (1 + q * q)
+        c_n2 = cgd2 + kit.LNA_JUNCTION_F_PER_UM["drain_vdd"] * s["w2_um"] + s["cout_f"] * q * q / (1 + q * q)
         c_extra = 0.0
         for _ in range(3):
             rec2 = spiral_for(kit, 1e9 / (w2 ** 2 * (c_n2 + c_extra)))
-            c_extra = spiral_z(kit, rec2, "tt", f_ld2_hz)[1]
+            c_extra = spiral_c_f(kit, rec2, "tt", f_ld2_hz)
         s["spirals"]["ld2"] = rec2
         r_load = stage_models(kit, s, "tt", design.F_CENTRE_HZ)["zl1"].real
     return s
@@ -304,14 +420,24 @@ def size(kit):
     keeping = [r for r in results if r[0] >= 0]
     caught = [r for r in keeping if r[1]]
     pool = caught or keeping or results
-    best = max(pool, key=lambda r: r[0])
-    s = best[2]
+    # The best that can also be drawn: its bias and leaf sizes within the kit's generators.
+    refused = []
+    for best in sorted(pool, key=lambda r: -r[0]):
+        s = dict(best[2])
+        s["w1_um"] *= W1_SCALE
+        try:
+            finish(kit, s)
+            leaf_sizes(kit, s)
+        except SizingError as error:
+            refused.append(str(error))
+            continue
+        break
+    else:
+        raise SizingError(f"{kit.NAME}: no candidate can be drawn: {refused[0]}")
     s["dr5"] = ("caught" if best[1] else
                 "not caught: no candidate that keeps the S11 and S21 margins misses S11 by 1 dB with M1 halved")
     s["search"] = {"candidates": len(results), "keeping_margins": len(keeping), "catching_fault": len(caught),
-                   "margin_db": best[0]}
-    s["w1_um"] *= W1_SCALE
-    finish(kit, s)
+                   "margin_db": best[0], "refused_to_draw": len(refused)}
     return s
 
 
@@ -349,8 +475,9 @@ def nf_cg_db(kit, s, corner):
     d1 = held(kit, corner, s, 1)
     gm1 = d1["gm_s_per_um"] * s["w1_um"]
     gamma = d1["gamma"]
-    zls, cls = spiral_z(kit, s["spirals"]["ls"], corner, f0)
-    ys = 1 / zls + 1j * w * (d1["cgs_f_per_um"] * s["w1_um"] + design.C_PAD_F + cls)
+    y_ls, y_sh = spiral_y(kit, s["spirals"]["ls"], corner, f0)
+    c_in = (d1["cgs_f_per_um"] + kit.LNA_JUNCTION_F_PER_UM["source_0"]) * s["w1_um"] + design.C_PAD_F
+    ys = y_ls + y_sh + 1j * w * c_in
     go1 = d1["gds_s_per_um"] * s["w1_um"]
     return 10 * math.log10(cg_noise_factor(gamma, gm1, design.RS_OHM, ys, go1))
 
@@ -360,6 +487,8 @@ def bias(kit, s):
 
     CG: Mb1, a diode at M1's VGS, carries i1 / cg_n; its twin, cg_k times wider at the same current, sits on Rgm, so
     that Rgm = (VGS(Mb1) - VGS(twin)) / Iref1 from the tables and gm(Mb1) Rgm is a fixed number: gm1 follows 1 / Rgm.
+    Where the kit names a metal line Rsb (kit.LNA_RSB), one under Mb1 and Msk and its twin under Rgm lift g1 by
+    x times M1's own source drop across Ls (attempt 4 of docs/sizing.md); kit.LNA_RGM_TRIM is Rgm's op correction.
     CS: Mb2 (M2 / cs_n) sets the mirror current; Ma at gm_id_ma carries Mb2's current / cs_core, and Rvr carries the
     same, with Ma's VGS across it: Rvr = VGS(Ma) / Ia."""
     b_ = design.BIAS
@@ -367,14 +496,17 @@ def bias(kit, s):
     # M1's source sits i1 times Ls's DC resistance above ground, so g1 is that much above M1's VGS; Mb1 takes the
     # tables' VDD/2 rows, as its twin does (Rsh lifts its drain toward M1's VDS, which the tables do not follow).
     vs1 = s["i1_a"] * spiral_model.model(kit, s["spirals"]["ls"], "tt")["r_dc_ohm"]
-    mb1 = device_holding(kit, "nmos", "tt", "half", "vgs_v", d1["vgs_v"] + vs1)
     iref1 = s["i1_a"] / b_["cg_n"]
-    wb1 = iref1 / mb1["id_a_per_um"]
     # The PMOS mirror gives Mb1's branch Iref1 and Msk's share; the twin carries the same.
     i_pair = iref1 * (1 + b_["cg_sink"])
+    # Rsb (kit.LNA_RSB) lifts Mb1's source x times M1's drop across Ls, so Mb1's VGS is (1 - x) vs1 above M1's.
+    rsb = kit.LNA_RSB["x"] * vs1 / i_pair if kit.LNA_RSB else 0.0
+    mb1 = device_holding(kit, "nmos", "tt", "half", "vgs_v", d1["vgs_v"] + vs1 - i_pair * rsb)
+    wb1 = iref1 / mb1["id_a_per_um"]
     twin = device_holding(kit, "nmos", "tt", "half", "id_a_per_um", i_pair / (b_["cg_k"] * wb1))
-    # The twin's source is Rgm's drop above its body: its threshold rises by gmb / gm of that drop.
-    rgm = (mb1["vgs_v"] - twin["vgs_v"]) / i_pair / (1 + kit.LNA_GMB_GM)
+    # The twin's source is Rgm's drop above its body: its threshold rises by gmb / gm of that drop. Rsb's twin under
+    # Rgm keeps the drop across Rgm alone at VGS(Mb1) - VGS(twin); kit.LNA_RGM_TRIM is the op's correction at tt.
+    rgm = (mb1["vgs_v"] - twin["vgs_v"]) / i_pair / (1 + kit.LNA_GMB_GM) * kit.LNA_RGM_TRIM
     rsh = (b_["mb1_vds_x"] * kit.VDD_V - mb1["vgs_v"]) / (b_["cg_sink"] * iref1)
     d2 = device(kit, "nmos", "tt", "half", design.GM_ID_CS)
     iref2 = s["i2_a"] / b_["cs_n"]
@@ -382,10 +514,12 @@ def bias(kit, s):
     ma = device(kit, "nmos", "tt", "half", b_["gm_id_ma"])
     p = device(kit, "pmos", "tt", "half", b_["gm_id_pmos"])
     per_a = b_["pmos_l_x"] / p["id_a_per_um"]    # PMOS width per ampere at pmos_l_x times the least length
+    per_a_cg = b_["pmos_cg_l_x"] / p["id_a_per_um"]
     return {"iref1_a": iref1, "wb1_um": wb1, "wt_um": b_["cg_k"] * wb1, "rgm_ohm": rgm, "rsh_ohm": rsh,
+            "rsb_ohm": rsb,
             "wsk_um": b_["cg_sink"] * wb1,
             "gm_b1_s": mb1["gm_s_per_um"] * wb1, "gm_t_s": twin["gm_s_per_um"] * b_["cg_k"] * wb1,
-            "vg1_v": mb1["vgs_v"], "wp_cg_um": i_pair * per_a,
+            "vg1_v": mb1["vgs_v"] + i_pair * rsb, "wp_cg_um": i_pair * per_a_cg,
             "iref2_a": iref2, "wb2_um": s["w2_um"] / b_["cs_n"], "gm_b2_s": d2["gm_s_per_um"] * s["w2_um"] / b_["cs_n"],
             "vb2_v": d2["vgs_v"], "ia_a": ia, "wa_um": ia / ma["id_a_per_um"], "gm_a_s": ma["gm_s_per_um"] * ia
             / ma["id_a_per_um"], "rvr_ohm": ma["vgs_v"] / ia, "wp3_um": iref2 * per_a, "wp_core_um": ia * per_a,
@@ -395,14 +529,16 @@ def bias(kit, s):
 def wake(kit, s):
     """The wake budget (DR-2) at tt: each chain's time constants and the slew of its bypass by its reference.
 
-    g1: Cg1 and M1's Cgs against Mb1's gm less the beta multiplier's positive loop (the twin's degenerated gm).
+    g1: Cg1 and M1's Cgs against Mb1's gm (degenerated by Rsb) less the beta multiplier's positive loop (the twin's
+    gm, degenerated by Rgm and Rsb's twin).
     vb2: Cb2 against the VGS/R loop's gm_b2 (gm_a Rvr - 1) / cs_core, then Rb2 into Cc1 and Cgs2."""
     b = s["bias"]
     d1 = device(kit, "nmos", "tt", "vdd", s["gm_id1"])
     d2 = device(kit, "nmos", "tt", "half", design.GM_ID_CS)
     c_g1 = s["cg1_f"] + d1["cgs_f_per_um"] * s["w1_um"]
-    loop = b["gm_t_s"] / (1 + b["gm_t_s"] * b["rgm_ohm"]) / b["gm_b1_s"]
-    tau1 = c_g1 / (b["gm_b1_s"] * (1 - loop))
+    g_b1 = b["gm_b1_s"] / (1 + b["gm_b1_s"] * b["rsb_ohm"])
+    loop = b["gm_t_s"] / (1 + b["gm_t_s"] * (b["rgm_ohm"] + b["rsb_ohm"])) / g_b1
+    tau1 = c_g1 / (g_b1 * (1 - loop))
     cgs2 = d2["cgs_f_per_um"] * s["w2_um"]
     g_vb2 = b["gm_b2_s"] * (b["gm_a_s"] * b["rvr_ohm"] - 1) / design.BIAS["cs_core"]
     tau2 = s["cb2_f"] / g_vb2 + s["rb2_ohm"] * (s["cc1_f"] + cgs2)
@@ -428,7 +564,7 @@ def leaf_sizes(kit, s):
     logic_w = b_["logic_w_x"] * kit.LNA_FINGER_W_UM
     mos = {  # name: (width, length)
         "m1": (s["w1_um"], l_n), "m2": (s["w2_um"], l_n), "mb1": (b["wb1_um"], l_n), "mt": (b["wt_um"], l_n), "msk": (b["wsk_um"], l_n),
-        "mp_cg": (b["wp_cg_um"], l_p * b_["pmos_l_x"]),
+        "mp_cg": (b["wp_cg_um"], l_p * b_["pmos_cg_l_x"]),
         "mb2": (b["wb2_um"], l_n), "ma": (b["wa_um"], l_n),
         "mp3": (b["wp3_um"], l_p * b_["pmos_l_x"]), "mp_core": (b["wp_core_um"], l_p * b_["pmos_l_x"]),
         "logic_n": (logic_w, l_n), "logic_p": (2 * logic_w, l_p),
@@ -446,12 +582,19 @@ def leaf_sizes(kit, s):
             raise SizingError(f"{kit.NAME}: {cap} needs a MIM side of {side:.2f} um, outside the generator's range")
         out[f"{cap}.side_um"] = on_grid(side)
     out["res.w_um"] = kit.LNA_RES["w_um"]
-    for res, r in (("rb2", s["rb2_ohm"]), ("rgm", b["rgm_ohm"]), ("rsh", b["rsh_ohm"]), ("rvr", b["rvr_ohm"])):
+    # Rgm: rgm_parallel resistors side by side, each that many times Rgm (a few hundred ohm is short of the generator's
+    # least length on SKY130's 1.41 um poly, whose head alone is 221 ohm).
+    for res, r in (("rb2", s["rb2_ohm"]), ("rgm", b["rgm_ohm"] * b_["rgm_parallel"]), ("rsh", b["rsh_ohm"]),
+                   ("rvr", b["rvr_ohm"])):
         length = kit.lna_res_l_um(r)
         if length < kit.LNA_RES["l_min_um"]:
             raise SizingError(f"{kit.NAME}: {res} of {r:.0f} ohm is {length:.2f} um long, under the generator's least")
         out[f"{res}.l_um"] = on_grid(length)
         out[f"{res}.ohm"] = r
+    if kit.LNA_RSB:
+        out["rsb.w_um"] = kit.LNA_RSB["w_um"]
+        out["rsb.l_um"] = on_grid(kit.lna_rsb_l_um(b["rsb_ohm"]))
+        out["rsb.ohm"] = b["rsb_ohm"]
     for name, rec in s["spirals"].items():
         for k in ("turns", "w_um", "s_um", "d_um"):
             out[f"{name}.{k}"] = rec[k]
@@ -477,6 +620,8 @@ def main(argv=None):
     try:
         kit = kits.load(args.kit)
         s = size(kit)
+        # Every text first, so that a size that cannot be drawn leaves no file half written.
+        tcl = sizes_tcl(s)
     except (SizingError, kits.KitError, tables.TableError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
@@ -486,7 +631,7 @@ def main(argv=None):
     with open(os.path.join(folder, "lna_sizes.json"), "w") as f:
         json.dump(record, f, indent=1, default=float)
     with open(os.path.join(folder, "lna_sizes.tcl"), "w") as f:
-        f.write(sizes_tcl(s))
+        f.write(tcl)
     # On a kit whose spirals are its inductor device, the LNA's schematic names that device: its whole model
     # (the primitives' configuration takes the variant whose shunt branches stand in the own extracted netlist).
     if kit.SPIRAL["lvs"] == "inductor":

@@ -10,7 +10,7 @@ T {sizes: build/ihp/lna_sizes.tcl (python3 -m hayfet.lna.sizing ihp); spirals: t
 T {every size is hayfet(lna.KEY) from hayfet.lna.sizing.leaf_sizes: MOS widths, lengths and fingers; MIM sides; resistor lengths; the spirals' inner diameters} -400 -410 0 0 0.25 0.25 {}
 T {input stage} -140 -120 0 0 0.3 0.3 {}
 T {cascode gain stage} 460 -330 0 0 0.3 0.3 {}
-T {CG reference: beta multiplier; gm(Mb1) = gm1 / N by Rgm; Mb1's gate is M1's; Rsh and Msk lift Mb1's drain toward M1's VDS} 1000 -500 0 0 0.3 0.3 {}
+T {CG reference: beta multiplier (twin Mt K x Mb1); gm(Mb1) = gm1 / N by Rgm (two in parallel); Mb1's gate is M1's; Rsh and Msk lift Mb1's drain toward M1's VDS} 1000 -500 0 0 0.3 0.3 {}
 T {CS reference: VGS/R; Ma's VGS across Rvr, Mb2 mirrors M2} 1000 160 0 0 0.3 0.3 {}
 T {start-ups: a load that enable turns on, sensed off by the reference's own diode gate; enable low: PMOS gates to VDD, bias nodes to ground} 1000 -540 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=RFIN sim_pinnumber=1}
@@ -563,3 +563,15 @@ N 2020 280 2020 310 {lab=GND}
 C {lab_pin.sym} 2020 310 1 0 {name=l134 sig_type=std_logic lab=GND}
 N 2020 250 2050 250 {lab=GND}
 C {lab_pin.sym} 2050 250 0 1 {name=l135 sig_type=std_logic lab=GND}
+C {sg13g2_pr/rppd.sym} 800 -50 0 0 {name=Rgm2
+w="tcleval($hayfet(lna.res.w_um)u)"
+l="tcleval($hayfet(lna.rgm.l_um)u)"
+model=rppd
+body=GND
+spiceprefix=X
+value="tcleval($hayfet(lna.rgm.ohm))"
+}
+N 800 -80 800 -110 {lab=vr}
+C {lab_pin.sym} 800 -110 3 0 {name=l200 sig_type=std_logic lab=vr}
+N 800 -20 800 10 {lab=GND}
+C {lab_pin.sym} 800 10 1 0 {name=l201 sig_type=std_logic lab=GND}

@@ -10,7 +10,7 @@ T {sizes: build/sky130/lna_sizes.tcl (python3 -m hayfet.lna.sizing sky130); spir
 T {every size is hayfet(lna.KEY) from hayfet.lna.sizing.leaf_sizes: MOS widths, lengths and fingers; MIM sides; resistor lengths; the spirals' inner diameters} -400 -410 0 0 0.25 0.25 {}
 T {input stage} -140 -120 0 0 0.3 0.3 {}
 T {cascode gain stage} 460 -330 0 0 0.3 0.3 {}
-T {CG reference: beta multiplier; gm(Mb1) = gm1 / N by Rgm; Mb1's gate is M1's; Rsh and Msk lift Mb1's drain toward M1's VDS} 1000 -500 0 0 0.3 0.3 {}
+T {CG reference: beta multiplier (twin Mt K x Mb1); gm(Mb1) = gm1 / N by Rgm (two in parallel); Mb1's gate is M1's; Rsh and Msk lift Mb1's drain toward M1's VDS; Rsb (metal 1) under Mb1 and under Rgm lifts g1 with Ls's metal} 1000 -500 0 0 0.3 0.3 {}
 T {CS reference: VGS/R; Ma's VGS across Rvr, Mb2 mirrors M2} 1000 160 0 0 0.3 0.3 {}
 T {start-ups: a load that enable turns on, sensed off by the reference's own diode gate; enable low: PMOS gates to VDD, bias nodes to ground} 1000 -540 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=RFIN sim_pinnumber=1}
@@ -240,8 +240,8 @@ N 1220 -230 1220 -260 {lab=d1}
 C {lab_pin.sym} 1220 -260 3 0 {name=l55 sig_type=std_logic lab=d1}
 N 1180 -200 1150 -200 {lab=g1}
 C {lab_pin.sym} 1150 -200 0 0 {name=l56 sig_type=std_logic lab=g1}
-N 1220 -170 1220 -140 {lab=GND}
-C {lab_pin.sym} 1220 -140 1 0 {name=l57 sig_type=std_logic lab=GND}
+N 1220 -170 1220 -140 {lab=s1}
+C {lab_pin.sym} 1220 -140 1 0 {name=l57 sig_type=std_logic lab=s1}
 N 1220 -200 1250 -200 {lab=GND}
 C {lab_pin.sym} 1250 -200 0 1 {name=l58 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1200 -50 0 0 {name=Rsh
@@ -266,8 +266,8 @@ N 1420 -80 1420 -110 {lab=g1}
 C {lab_pin.sym} 1420 -110 3 0 {name=l62 sig_type=std_logic lab=g1}
 N 1380 -50 1350 -50 {lab=g1}
 C {lab_pin.sym} 1350 -50 0 0 {name=l63 sig_type=std_logic lab=g1}
-N 1420 -20 1420 10 {lab=GND}
-C {lab_pin.sym} 1420 10 1 0 {name=l64 sig_type=std_logic lab=GND}
+N 1420 -20 1420 10 {lab=s1}
+C {lab_pin.sym} 1420 10 1 0 {name=l64 sig_type=std_logic lab=s1}
 N 1420 -50 1450 -50 {lab=GND}
 C {lab_pin.sym} 1450 -50 0 1 {name=l65 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1000 -50 0 0 {name=Rgm
@@ -277,8 +277,8 @@ spiceprefix=X
 }
 N 1000 -80 1000 -110 {lab=vr}
 C {lab_pin.sym} 1000 -110 3 0 {name=l66 sig_type=std_logic lab=vr}
-N 1000 -20 1000 10 {lab=GND}
-C {lab_pin.sym} 1000 10 1 0 {name=l67 sig_type=std_logic lab=GND}
+N 1000 -20 1000 10 {lab=vq}
+C {lab_pin.sym} 1000 10 1 0 {name=l67 sig_type=std_logic lab=vq}
 N 980 -50 950 -50 {lab=GND}
 C {lab_pin.sym} 950 -50 0 0 {name=l68 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -350 0 0 {name=Msw1
@@ -547,3 +547,32 @@ N 2020 280 2020 310 {lab=GND}
 C {lab_pin.sym} 2020 310 1 0 {name=l138 sig_type=std_logic lab=GND}
 N 2020 250 2050 250 {lab=GND}
 C {lab_pin.sym} 2050 250 0 1 {name=l139 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_generic_m1.sym} 1100 90 0 0 {name=Rsb1
+W="tcleval($hayfet(lna.rsb.w_um))"
+L="tcleval($hayfet(lna.rsb.l_um))"
+model=res_generic_m1
+mult=1}
+N 1100 60 1100 40 {lab=s1}
+C {lab_pin.sym} 1100 40 3 0 {name=l140 sig_type=std_logic lab=s1}
+N 1100 120 1100 140 {lab=GND}
+C {lab_pin.sym} 1100 140 1 0 {name=l141 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_generic_m1.sym} 900 90 0 0 {name=Rsb2
+W="tcleval($hayfet(lna.rsb.w_um))"
+L="tcleval($hayfet(lna.rsb.l_um))"
+model=res_generic_m1
+mult=1}
+N 900 60 900 40 {lab=vq}
+C {lab_pin.sym} 900 40 3 0 {name=l142 sig_type=std_logic lab=vq}
+N 900 120 900 140 {lab=GND}
+C {lab_pin.sym} 900 140 1 0 {name=l143 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 -50 0 0 {name=Rgm2
+L="tcleval($hayfet(lna.rgm.l_um))"
+model=res_high_po_1p41
+spiceprefix=X
+}
+N 800 -80 800 -110 {lab=vr}
+C {lab_pin.sym} 800 -110 3 0 {name=l144 sig_type=std_logic lab=vr}
+N 800 -20 800 10 {lab=vq}
+C {lab_pin.sym} 800 10 1 0 {name=l145 sig_type=std_logic lab=vq}
+N 780 -50 750 -50 {lab=GND}
+C {lab_pin.sym} 750 -50 0 0 {name=l146 sig_type=std_logic lab=GND}

@@ -66,8 +66,9 @@ Both kits draw the same bias, sized by hayfet/lna/sizing.py (bias, leaf_sizes) a
 
 | part | what | why |
 |---|---|---|
-| CG reference | a beta multiplier: Mb1 (M1's mirror, M1 : Mb1 = 20) and its 3x twin Mt on the gm-setting poly resistor Rgm, a PMOS mirror on top, a start-up | holds gm1, and so the match and the CG noise, over corners (architecture, section 7) |
+| CG reference | a beta multiplier: Mb1 (M1's mirror, M1 : Mb1 = 20) and its 5x twin Mt on the gm-setting poly resistor Rgm (two in parallel), a PMOS mirror at 9 x the least length on top, a start-up; Rgm trimmed at tt by LNA_RGM_TRIM (0.745 SKY130, 0.858 IHP, from an operating-point run) | holds gm1, and so the match and the CG noise, over corners (architecture, section 7); the long PMOS mirror and the ratio of 5 cut the spread that the twin's drain voltage brought |
 | Mb1's drain | lifted to 0.7 VDD by Rsh and Msk | nearer M1's own drain voltage, so the mirror copies at the VDS M1 sees |
+| Rsb (SKY130) | two met1 resistors, one under Mb1 and Msk, its twin under Rgm, lifting Mb1's source 2.5 x M1's own drop on Ls's met5 resistance | M1's source sits about 25 mV up on Ls, which moves +57 / -45 % with corner and temperature; the mirror follows it |
 | CS reference | VGS/R: Ma's VGS across Rvr, three branches of at most two devices (the stacked form does not fit 1.08 V), a PMOS mirror to Mb2 (M2 : Mb2 = 40), a start-up | a current of bounded spread, independent of the supply; a constant-gm current would grow with heat and low resistance (DR-11) |
 | enable | EN low turns the PMOS switches of both references off and pulls g1, the CS bias node and both start-up nodes to ground | the off state draws leakage only (disabled_current) |
 | bypass | Cg1 and Cb2 are 6 x the gate capacitance they hold | DR-2: 5 to 8 times, not "large" |
@@ -82,14 +83,32 @@ Each attempt ends with signoff run signoff/lna_KIT.toml on the schematic (2026-1
 | 1 | beta multiplier for the CG stage with Mb1 a plain diode, corrections for the DC drop across Ls and the body effect; VGS/R for the CS stage | s11 -8.12 dB, nf 5.73 dB, s21 13.16 dB, current 7.96 mA at most | s11 -6.98 dB, s21 10.65 dB, nf 3.90 dB, current 8.16 mA at most |
 | 2 (drawn now) | Rsh and Msk lift Mb1's drain to 0.7 VDD | s11 met (-10.82 dB at ff_cold); nf 6.30 dB (ss_hot); s21 11.24 dB on 1 of 30 tt samples | s11 -7.77 dB (ff_cold); s21 10.03 dB (all 30 tt samples under 12); nf met (4.15 dB) |
 | 3 | Mb1 sized from the tables' full-VDD rows | refused by the sizing: Rgm of 208 ohm needs a negative length | not simulated |
+| 4 (drawn now) | the sizing's small-signal model corrected (below), which moves the search's choice (SKY130 M1 144.3 um at gm/Id 12, IHP 134.8 um at gm/Id 10); twin ratio 5, PMOS mirror at 9 x least length, Rgm as two in parallel, Rsb on SKY130, Rgm trimmed at tt | s21 13.89 dB, met; nf 4.87 dB (ss_hot), met; s11 -8.28 dB (ff_cold), missed; current 8.44 mA at most; disabled 0.017 uA | s21 12.63 dB, met; nf 4.27 dB, met; s11 -8.36 dB (ff_cold), missed; current 7.89 mA at most; disabled 0.617 uA |
 
-What the attempts show: the beta multiplier as drawn does not hold M1's gm over corners. An operating-point run (signoff's
-settings) gives gm1 of 21.2 / 15.6 / 31.0 mS at tt / ss_hot / ff_cold on SKY130 (the sizing wants 26.6 mS) and
-28.0 / 21.7 / 35.6 mS on IHP (31.2 mS wanted); the reference device alone moves -19 % and +26 % on SKY130. Not yet
-traced: the poly resistor's spread, the 50 mV across Rgm with the pair in moderate inversion and a ratio of 3, the body
-effect. The sizing's small-signal model also reads S21 3 to 5 dB above the schematic at tt on IHP, which is not traced
-either. The supply current (7.2 mA at most over corners and temperatures) and the disabled current (0.82 uA at most)
-now hold.
+What the attempts show. The reference's gm1 spread is the binding trade: after attempt 4 gm1 is 31.36 / 27.60 /
+39.94 mS at tt / ss_hot / ff_cold on SKY130 (31.52 wanted) and 27.17 / 21.27 / 34.69 mS on IHP (27.34 wanted). Rgm
+itself moves +14 / -14 % on SKY130 (no poly or diffusion resistor of the kit does better at these corners: high_po
++16 / -16 %, xhigh_po +14 / -15 %, generic_nd +14 / -15 %, generic_po +25 / -19 %) and +8 / -7 % on IHP (rppd). On
+SKY130 the nf row at ss_hot (4.87 dB, 0.13 dB inside) and the s11 row at ff_cold pull gm1 in opposite directions: a
+probe with gm1 lowered to 33.5 mS at ff_cold met s11 (-9.6 dB) but read nf 5.29 dB at ss_hot; the window needs a gm1
+spread (ff_cold over ss_hot) of 1.3 or less, and attempt 4 reaches 1.45. On IHP, s11 at ff_cold stays between -7.3
+and -8.4 dB for any gm1 from 24 to 42 mS: the match, not the bias, sets it. Attempt 2 met SKY130's s11 on the schematic
+(-10.82 dB) and missed its s21 and nf; attempt 4 trades that s11 for those two rows on SKY130 and meets s21 and nf on
+IHP too (signoff/pending holds the two s11 items with these figures). Not tried at the ss-cold and ff-hot crossings:
+the Rsb compensation leans on signoff's pairing of resistance with temperature.
+
+### The sizing's small-signal model (attempt 4)
+
+The first model read S21 3 to 5 dB above the schematic. An element-by-element comparison with ngspice on the schematic's
+own devices (each element's Y matrix at its operating point, solved as a network; it reproduces the full simulation to
+4 digits) found: the cascode's M2 Cgd feeding back from the x node (-2.9 dB on SKY130), M1's gate held by Cg1 and the
+bias network rather than grounded (S21 -2.3 / -3.6 dB, S11 +7.5 / +8.0 dB), M1's drain junction taken as Cgd (+1.05 dB),
+M1's body effect (gmb 16 % of gm on SKY130), M1's Csb at RFIN, the spirals' Cunder and (IHP) the substrate network in
+series with Cox, Rb2, and M2's and M3's output conductances. stage_models is now a six-node admittance network (RFIN,
+g1, n1, g2, x, n2) with these elements; at the drawn sizes it reads S21 0.5 to 1.8 dB above the schematic at tt, most
+of it M1's bias at the time. The junction capacitances per um (LNA_JUNCTION_F_PER_UM in the kit modules) are in-circuit
+values at tt read off that comparison, not a characterisation sweep: they follow neither corner nor bias. The noise
+model still covers the common-gate stage only, 1.4 to 3 dB under the whole LNA's figure.
 
 ## Rows with no bench yet
 
@@ -102,56 +121,56 @@ now hold.
 ## Results
 
 <!-- sizing results: begin -->
-Generated by docs/sizing_table.py from make check on 2026-12-23 after the constant-gm and VGS/R references (attempt 2 of docs/sizing.md's record).
+Generated by docs/sizing_table.py from make check on 2026-12-24 with the bias of attempt 4 (docs/sizing.md's record).
 
 ### Sizes
 
 | size | SKY130 | IHP SG13G2 |
 |---|---|---|
-| M1 width (um), gm/Id (1/V) | 168.0, 14 | 229.0, 12 |
-| M1 gm (mS), current (mA) | 26.6, 1.90 | 31.2, 2.61 |
+| M1 width (um), gm/Id (1/V) | 144.3, 12 | 134.8, 10 |
+| M1 gm (mS), current (mA) | 31.5, 2.64 | 27.3, 2.74 |
 | M2 = M3 width (um), gm (mS), current (mA) | 106.2, 31.9, 4.00 | 98.1, 31.9, 4.00 |
-| Ls (nH), outer size (um) | 6.89, 339.25 | 6.54, 331.65 |
-| Ld1 (nH), outer size (um), tuned to (GHz) | 3.60, 220, 3.9 | 3.52, 220, 3.9 |
-| Cn1 at M1's drain (fF) | 209 | 167 |
-| Ld2 (nH), outer size (um), tuned to (GHz) | 2.85, 190.15, 4.3 | 2.82, 191.65, 4.3 |
+| Ls (nH), outer size (um) | 5.83, 302.25 | 9.09, 415.85 |
+| Ld1 (nH), outer size (um), tuned to (GHz) | 3.60, 220, 3.9 | 3.55, 220, 3.9 |
+| Cn1 at M1's drain (fF) | 206 | 244 |
+| Ld2 (nH), outer size (um), tuned to (GHz) | 2.94, 193.55, 4.3 | 3.21, 206.65, 4.3 |
 | Cout (fF): the L-section to 150 ohm (DR-9) | 523 | 523 |
 | Cc1 (fF), Rb2 (kohm) | 689, 4 | 655, 4 |
-| Cg1, Cb2 bypass (fF): 6 x the gate capacitance (DR-2) | 705, 517 | 933, 491 |
-| mirror references Iref1, Iref2 (uA) | 95, 100 | 130, 100 |
-| supply current at tt, predicted (mA) | 6.34 | 7.14 |
-| wake budget (DR-2): 8 + 10 + 3.5 x the longest time constant (ns) | 30.8 (3.25 ns CS chain) | 29.9 (3.17 ns CS chain) |
+| Cg1, Cb2 bypass (fF): 6 x the gate capacitance (DR-2) | 633, 517 | 599, 491 |
+| mirror references Iref1, Iref2 (uA) | 132, 100 | 137, 100 |
+| supply current at tt, predicted (mA) | 7.16 | 7.29 |
+| wake budget (DR-2): 8 + 10 + 3.5 x the longest time constant (ns) | 38.2 (3.25 ns CS chain) | 25.7 (3.17 ns CS chain) |
 | DR-5: M1 halved | not caught: no candidate that keeps the S11 and S21 margins misses S11 by 1 dB with M1 halved | not caught: no candidate that keeps the S11 and S21 margins misses S11 by 1 dB with M1 halved |
 
 ### Predicted by the sizing's small-signal model
 
 | figure | kit | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|
-| S21, least in band (dB) | SKY130 | 14.46 | 12.97 | 16.43 | min 12 |
-| S21, least in band (dB) | IHP SG13G2 | 15.41 | 14.16 | 16.46 | min 12 |
-| S11, greatest in band (dB) | SKY130 | -13.57 | -12.88 | -14.26 | max -9 |
-| S11, greatest in band (dB) | IHP SG13G2 | -11.35 | -11.24 | -11.49 | max -9 |
-| S11 with M1 halved, greatest in band (dB) | SKY130 | -11.10 | -12.12 | -10.11 | fault: -8 or more |
-| S11 with M1 halved, greatest in band (dB) | IHP SG13G2 | -9.65 | -10.86 | -8.48 | fault: -8 or more |
-| NF of the common-gate stage at 4.05 GHz (dB) | SKY130 | 2.71 | 3.15 | 2.30 | max 5 (whole LNA) |
-| NF of the common-gate stage at 4.05 GHz (dB) | IHP SG13G2 | 2.06 | 2.08 | 2.04 | max 5 (whole LNA) |
+| S21, least in band (dB) | SKY130 | 14.61 | 12.59 | 16.54 | min 12 |
+| S21, least in band (dB) | IHP SG13G2 | 14.16 | 12.67 | 15.44 | min 12 |
+| S11, greatest in band (dB) | SKY130 | -10.28 | -10.02 | -10.11 | max -9 |
+| S11, greatest in band (dB) | IHP SG13G2 | -9.70 | -11.55 | -8.00 | max -9 |
+| S11 with M1 halved, greatest in band (dB) | SKY130 | -12.47 | -14.66 | -10.50 | fault: -8 or more |
+| S11 with M1 halved, greatest in band (dB) | IHP SG13G2 | -8.68 | -9.59 | -7.77 | fault: -8 or more |
+| NF of the common-gate stage at 4.05 GHz (dB) | SKY130 | 2.47 | 2.90 | 2.04 | max 5 (whole LNA) |
+| NF of the common-gate stage at 4.05 GHz (dB) | IHP SG13G2 | 2.34 | 2.36 | 2.30 | max 5 (whole LNA) |
 
 ### Simulated by signoff on the schematic (every corner)
 
 | row | kit | tt | ss_hot | ff_cold | limit | margin (worst) |
 |---|---|---|---|---|---|---|
-| s21 | SKY130 | 11.24 | not judged here | not judged here | min 12 dB | -0.76 dB |
-| s21_corners | SKY130 | 12.84 | 6.93 | 14.86 | min 12 dB | -5.07 dB |
-| s11 | SKY130 | -13.27 | -13.37 | -10.82 | max -9 dB | +1.82 dB |
-| nf | SKY130 | 4.16 | 6.30 | 2.47 | max 5 dB | -1.30 dB |
-| supply_current | SKY130 | 6.62 | not judged here | not judged here | max 10 mA | +3.38 mA |
-| supply_current_temps | SKY130 | 6.07 | 5.51 | 7.02 | max 10 mA | +2.98 mA |
-| disabled_current | SKY130 | 0.00 | 0.00 | 0.01 | max 1 uA | +0.99 uA |
-| s21 | IHP SG13G2 | 10.03 | not judged here | not judged here | min 12 dB | -1.97 dB |
-| s21_corners | IHP SG13G2 | 10.91 | 9.71 | 11.42 | min 12 dB | -2.29 dB |
-| s11 | IHP SG13G2 | -9.55 | -10.86 | -7.77 | max -9 dB | -1.23 dB |
-| nf | IHP SG13G2 | 3.08 | 4.15 | 2.11 | max 5 dB | +0.85 dB |
-| supply_current | IHP SG13G2 | 6.60 | not judged here | not judged here | max 10 mA | +3.40 mA |
-| supply_current_temps | IHP SG13G2 | 6.26 | 5.44 | 7.21 | max 10 mA | +2.79 mA |
-| disabled_current | IHP SG13G2 | 0.17 | 0.02 | 0.82 | max 1 uA | +0.18 uA |
+| s21 | SKY130 | 13.89 | not judged here | not judged here | min 12 dB | +1.89 dB |
+| s21_corners | SKY130 | 14.62 | 9.55 | 15.69 | min 12 dB | -2.45 dB |
+| s11 | SKY130 | -10.99 | -11.93 | -8.28 | max -9 dB | -0.72 dB |
+| nf | SKY130 | 3.49 | 4.87 | 2.27 | max 5 dB | +0.13 dB |
+| supply_current | SKY130 | 7.70 | not judged here | not judged here | max 10 mA | +2.30 mA |
+| supply_current_temps | SKY130 | 7.26 | 6.60 | 8.44 | max 10 mA | +1.56 mA |
+| disabled_current | SKY130 | 0.00 | 0.00 | 0.02 | max 1 uA | +0.98 uA |
+| s21 | IHP SG13G2 | 12.63 | not judged here | not judged here | min 12 dB | +0.63 dB |
+| s21_corners | IHP SG13G2 | 13.37 | 10.84 | 13.93 | min 12 dB | -1.16 dB |
+| s11 | IHP SG13G2 | -10.15 | -11.23 | -8.36 | max -9 dB | -0.64 dB |
+| nf | IHP SG13G2 | 3.11 | 4.27 | 2.08 | max 5 dB | +0.73 dB |
+| supply_current | IHP SG13G2 | 7.44 | not judged here | not judged here | max 10 mA | +2.56 mA |
+| supply_current_temps | IHP SG13G2 | 6.91 | 6.06 | 7.89 | max 10 mA | +2.11 mA |
+| disabled_current | IHP SG13G2 | 0.13 | 0.01 | 0.62 | max 1 uA | +0.38 uA |
 <!-- sizing results: end -->
