@@ -408,6 +408,16 @@ LNA_RSB = None
 LNA_RGM_TRIM = 0.858
 
 
+# gm1 at each corner over gm1 at tt, as the constant-gm reference holds it on the schematic: ngspice's op of attempt 4
+# (docs/sizing.md, record of attempts), 21.27 / 27.17 / 34.69 mS; the sizing's corners take gm1 from it.
+LNA_GM1_SPREAD = {"tt": 1.0, "ss_hot": 21.27 / 27.17, "ff_cold": 34.69 / 27.17}
+
+# A poly resistor across Ld1 (VDD to n1; Ld1 carries its DC, so no bias moves): it lowers the tank's Q, whose swing
+# M1 passes to RFIN as about ZL1 / (gm1 ro1), the +40 ohm of reactance that set S11 at ff_cold in attempt 4 (-8.36 dB
+# at 3.7 GHz). 1.5 kohm: S11, S21 and NF keep about equal margins on ngspice (attempt 5: 2.5 and 2 kohm tried).
+LNA_RLD1_OHM = 1500.0
+
+
 # Characterisation (characterisation/sweep.py): the MOS corner library and its sections, ngspice's init file (it
 # loads the PSP model), the element's path inside the kit's subcircuit, and which operating-point values add up to
 # each capacitance (PSP gives intrinsic cgg, cgs, cgd and the bias-dependent overlaps cgsol, cgdol apart).

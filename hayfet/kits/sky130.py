@@ -402,13 +402,23 @@ LNA_SOURCES["LNA_RSB"] = ("libs.tech/combined/continuous/models_resistors.spice 
 
 # Rgm's trim: the drawn Rgm over the tables' estimate (sizing.bias), which reads Mb1 and its twin at VDS = VDD / 2 with
 # their sources at ground; ngspice's op of the schematic at tt puts gm1 at the sizing's value with it.
-LNA_RGM_TRIM = 0.745
+LNA_RGM_TRIM = 0.716
 
 
 def lna_rsb_l_um(r_ohm):
     """The length of the LNA's metal-1 line of r_ohm at tt, by the kit's model."""
     m = LNA_RSB
     return r_ohm * (m["w_um"] - m["dw_um"]) / m["rsh_ohm"]
+
+
+# gm1 at each corner over gm1 at tt, as the constant-gm reference holds it on the schematic: ngspice's op of attempt 4
+# (docs/sizing.md, record of attempts), 27.60 / 31.36 / 39.94 mS; the sizing's corners take gm1 from it.
+LNA_GM1_SPREAD = {"tt": 1.0, "ss_hot": 27.60 / 31.36, "ff_cold": 39.94 / 31.36}
+
+# No resistor across Ld1 on this kit: Re(Zin) at the band edges, not the tank's swing, sets S11 at ff_cold here, and
+# the nf row at ss_hot has no room for its noise (on attempt 4's sizes 1 kohm gained 0.8 dB of S11 on the model,
+# for about 4 Rs / R = 0.2 of F).
+LNA_RLD1_OHM = None
 
 
 # Characterisation (characterisation/sweep.py): the MOS corner library and its sections, ngspice's init file, the

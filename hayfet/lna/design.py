@@ -12,7 +12,9 @@ RS_OHM = 50.0
 
 # The specification's limits that sizing aims at, with the margin that sizing keeps on each.
 TARGET = {"s21_min_db": 12.0, "s11_max_db": -9.0, "nf_db": 5.0, "idd_ma": 10.0, "settle_ns": 50.0}
-MARGIN = {"s21_db": 2.0, "s11_db": 2.0, "nf_db": 1.0}
+# nf_db: on the sizing's whole-LNA noise model (attempt 5), which reads 0.2 to 0.6 dB under ngspice on SKY130
+# (0.23 dB at ss_hot, the binding corner) and within 0.1 dB of it on IHP.
+MARGIN = {"s21_db": 2.0, "s11_db": 2.0, "nf_db": 0.3}
 
 # Topology, input to output (architecture, section 3 step 1):
 #   RFIN -- M1 source; Ls from RFIN to ground, resonant with Cgs1 and the pad at the band centre;

@@ -17,7 +17,9 @@ The steps (docs/sizing.md gives the derivations):
 6. Bias (design.BIAS): a beta multiplier for M1 (constant gm, set by a poly resistor) and a VGS/R reference for
    M2 (bounded spread), bypass capacitors BYPASS x the gate capacitance (DR-2), the wake budget; leaf_sizes turns
    every size into the schematic's fingers, MIM sides and resistor lengths.
-Predictions: S11 (nominal and M1 halved) and S21 over the band at each corner, from the same small-signal model.
+Predictions: S11 (nominal and M1 halved) and S21 over the band and the whole LNA's noise figure at each corner, from
+the same small-signal model, gm1 at each corner as the reference holds it (kit.LNA_GM1_SPREAD); the search keeps
+the noise figure within design.MARGIN["nf_db"] of the target first, then the best S21 and S11 margin.
 """
 
 import argparse
@@ -36,13 +38,18 @@ sys.path.insert(0, os.path.join(ROOT, "characterisation"))
 import tables  # noqa: E402  (characterisation/tables.py: the tables' reader)
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
+# The specification's corner temperatures (27, 85, -40 C): the noise of every element but the source's.
+CORNER_T_K = {"tt": 300.15, "ss_hot": 358.15, "ff_cold": 233.15}
+BOLTZMANN_J_K = 1.380649e-23
+T0_K = 290.0
 BYPASS = 6.0
 RB2_OHM = 4000.0   # M2's gate feed from the CS reference, as finish draws it
 SPIRAL_TURNS, SPIRAL_W_UM, SPIRAL_S_UM = 3, 8.0, 2.0
 N_BAND = 39
 # The search: Ld1's outer size and tuning, and the output L-section's tuning (design.F_LD1_HZ, F_LD2_HZ start it).
-LD1_OUTER_UM = (140.0, 180.0, 220.0)
-LD1_TUNING_HZ = (3.3e9, 3.6e9, 3.9e9)
+# Ld1 above the band centre and larger (attempt 5): attempt 4 sat at both ends of (140 to 220 um, 3.3 to 3.9 GHz).
+LD1_OUTER_UM = (140.0, 180.0, 220.0, 260.0)
+LD1_TUNING_HZ = (3.3e9, 3.6e9, 3.9e9, 4.2e9)
 LD2_TUNING_HZ = (4.3e9, 4.7e9, 5.1e9)
 # M1's width is set here, on one line (the fault input_width_halved patches it).
 W1_SCALE = 1.0
@@ -174,8 +181,10 @@ _HELD = {}
 def held(kit, corner, s, stage, w1_scale=1.0):
     """M1 or M2 at a corner as its reference holds it (cached)."""
     if stage == 1:
-        key = (kit.NAME, corner, 1, round(s["gm1_s"] / (s["w1_um"]), 12))
-        args = ("nmos", corner, s["vds1"], "gm_s_per_um", s["gm1_s"] / s["w1_um"])
+        # The reference holds gm1 only within its measured spread (kit.LNA_GM1_SPREAD), not at the tt value.
+        per_um = s["gm1_s"] / s["w1_um"] * kit.LNA_GM1_SPREAD[corner]
+        key = (kit.NAME, corner, 1, round(per_um, 12))
+        args = ("nmos", corner, s["vds1"], "gm_s_per_um", per_um)
     else:
         key = (kit.NAME, corner, 2, round(s["i2_a"] / s["w2_um"], 15))
         args = ("nmos", corner, s["vds2"], "id_a_per_um", s["i2_a"] / s["w2_um"])
@@ -209,8 +218,9 @@ def stage_models(kit, s, corner, f_hz, w1_scale=1.0):
     """The LNA's small-signal network at one corner and frequency, as a nodal admittance matrix over IN, G1, N1, G2,
     X, N2 (the output branch Cout + 50 ohm included at N2), and the load at M1's drain.
 
-    The constant-gm reference holds gm1 at every corner (DR-11) and the CS reference M2's current. Halving M1 (the
-    fault) halves gm1 and its capacitances at the density the reference sets; Cg1 stays as drawn."""
+    The constant-gm reference holds gm1 within its measured spread (kit.LNA_GM1_SPREAD) and the CS reference M2's
+    current. Halving M1 (the fault) halves gm1 and its capacitances at the density the reference sets; Cg1 stays as
+    drawn. Where the kit names Rld1 (kit.LNA_RLD1_OHM), it stands across Ld1."""
     w = 2 * math.pi * f_hz
     jw = 1j * w
     d1, d2 = held(kit, corner, s, 1), held(kit, corner, s, 2)
@@ -263,6 +273,8 @@ def stage_models(kit, s, corner, f_hz, w1_scale=1.0):
     admit(G1, None, jw * (cg1 + cgb1))
     spiral("ls", IN, f_hz)
     spiral("ld1", N1, f_hz)
+    if kit.LNA_RLD1_OHM:
+        admit(N1, None, 1 / kit.LNA_RLD1_OHM)   # Rld1 across Ld1 (VDD is ground here)
     admit(N1, None, jw * s["cn1_f"])
     admit(N1, G2, jw * s["cc1_f"])
     # Rb2 to the CS reference, whose node Cb2 holds: 4 kohm across g2, 0.4 to 0.9 dB of S21 at 4 GHz.
@@ -375,13 +387,48 @@ def trial(kit, gm_id1, f_ld1_hz, ld1_d_um, f_ld2_hz):
     return s
 
 
+def nf_db(kit, s, corner, f_hz=design.F_CENTRE_HZ):
+    """The whole LNA's noise figure on the six-node network (stage_models): each element's noise current into its
+    nodes, carried to N2 with Rs across RFIN; the source at 290 K, the rest at the corner's temperature (as the
+    noise bench holds them). Channel noise 4kT gamma gm of M1, M2 and M3 (the tables' gamma), the spirals', Rb2's
+    and Rld1's thermal noise from the real part of their admittance. Left out: BSIM4's flicker and substrate-resistor
+    terms, which ngspice still reads at 4 GHz (0.2 to 0.6 dB on SKY130, under 0.1 dB on IHP, in attempt 5)."""
+    m = stage_models(kit, s, corner, f_hz)
+    y = [row[:] for row in m["y"]]
+    y[IN][IN] += 1 / design.RS_OHM
+    n = len(y)
+    z = []   # the transimpedance from a current into each node to v(N2)
+    for k in range(n):
+        z.append(solve(y, [1 if j == k else 0 for j in range(n)])[N2])
+
+    def z_between(a, b=None):
+        return z[a] - (z[b] if b is not None else 0)
+
+    four_kt = 4 * BOLTZMANN_J_K * CORNER_T_K[corner]
+    d1, d2 = held(kit, corner, s, 1), held(kit, corner, s, 2)
+    source = 4 * BOLTZMANN_J_K * T0_K / design.RS_OHM * abs(z_between(IN)) ** 2
+    noise = (four_kt * d1["gamma"] * m["gm1"] * abs(z_between(N1, IN)) ** 2
+             + four_kt * d2["gamma"] * m["gm2"] * (abs(z_between(X)) ** 2 + abs(z_between(N2, X)) ** 2))
+    for name, node in (("ls", IN), ("ld1", N1), ("ld2", N2)):
+        ys, ysh = spiral_y(kit, s["spirals"][name], corner, f_hz)
+        noise += four_kt * (ys + ysh).real * abs(z_between(node)) ** 2
+    w = 2 * math.pi * f_hz
+    tt1 = device(kit, "nmos", "tt", "half", design.GM_ID_CS)
+    y_rb2 = 1 / (s.get("rb2_ohm", RB2_OHM) + 1 / (1j * w * s.get("cb2_f", BYPASS * tt1["cgs_f_per_um"] * s["w2_um"])))
+    noise += four_kt * y_rb2.real * abs(z_between(G2)) ** 2
+    if kit.LNA_RLD1_OHM:
+        noise += four_kt / kit.LNA_RLD1_OHM * abs(z_between(N1)) ** 2
+    return 10 * math.log10(1 + noise / source)
+
+
 def evaluate(kit, s, points=13):
     fs = band(points)
     out = {}
     for c in CORNERS:
         out[c] = {"s11_max_db": max(s11_db(kit, s, c, f) for f in fs),
                   "s11_half_max_db": max(s11_db(kit, s, c, f, 0.5) for f in fs),
-                  "s21_min_db": min(s21_db(kit, s, c, f) for f in fs)}
+                  "s21_min_db": min(s21_db(kit, s, c, f) for f in fs),
+                  "nf_db": nf_db(kit, s, c)}
     return out
 
 
@@ -391,6 +438,11 @@ def margin(kit, s, ev):
     s21 = min(e["s21_min_db"] for e in ev.values()) - t["s21_min_db"] - m["s21_db"]
     s11 = t["s11_max_db"] - m["s11_db"] - max(e["s11_max_db"] for e in ev.values())
     return min(s21, s11)
+
+
+def noise_kept(ev):
+    """The whole LNA's noise figure keeps design.MARGIN["nf_db"] under the target at every corner."""
+    return max(e["nf_db"] for e in ev.values()) <= design.TARGET["nf_db"] - design.MARGIN["nf_db"]
 
 
 def fault_caught(ev):
@@ -416,10 +468,12 @@ def size(kit):
                     results.append((margin(kit, s, ev), fault_caught(ev), s, ev))
     if not results:
         raise SizingError(f"{kit.NAME}: no candidate design can be built")
-    # DR-5: among designs that keep their margins, the one that catches the fault; else the best margin.
-    keeping = [r for r in results if r[0] >= 0]
+    # The noise figure first (the match and the gain trade against it through gm1); then DR-5: among designs that
+    # keep their margins, the one that catches the fault; else the best margin.
+    quiet = [r for r in results if noise_kept(r[3])] or results
+    keeping = [r for r in quiet if r[0] >= 0]
     caught = [r for r in keeping if r[1]]
-    pool = caught or keeping or results
+    pool = caught or keeping or quiet
     # The best that can also be drawn: its bias and leaf sizes within the kit's generators.
     refused = []
     for best in sorted(pool, key=lambda r: -r[0]):
@@ -436,7 +490,8 @@ def size(kit):
         raise SizingError(f"{kit.NAME}: no candidate can be drawn: {refused[0]}")
     s["dr5"] = ("caught" if best[1] else
                 "not caught: no candidate that keeps the S11 and S21 margins misses S11 by 1 dB with M1 halved")
-    s["search"] = {"candidates": len(results), "keeping_margins": len(keeping), "catching_fault": len(caught),
+    s["search"] = {"candidates": len(results), "keeping_noise_margin": len(quiet) if quiet is not results else 0,
+                   "keeping_margins": len(keeping), "catching_fault": len(caught),
                    "margin_db": best[0], "refused_to_draw": len(refused)}
     return s
 
@@ -584,8 +639,11 @@ def leaf_sizes(kit, s):
     out["res.w_um"] = kit.LNA_RES["w_um"]
     # Rgm: rgm_parallel resistors side by side, each that many times Rgm (a few hundred ohm is short of the generator's
     # least length on SKY130's 1.41 um poly, whose head alone is 221 ohm).
-    for res, r in (("rb2", s["rb2_ohm"]), ("rgm", b["rgm_ohm"] * b_["rgm_parallel"]), ("rsh", b["rsh_ohm"]),
-                   ("rvr", b["rvr_ohm"])):
+    resistors = [("rb2", s["rb2_ohm"]), ("rgm", b["rgm_ohm"] * b_["rgm_parallel"]), ("rsh", b["rsh_ohm"]),
+                 ("rvr", b["rvr_ohm"])]
+    if kit.LNA_RLD1_OHM:
+        resistors.append(("rld1", kit.LNA_RLD1_OHM))
+    for res, r in resistors:
         length = kit.lna_res_l_um(r)
         if length < kit.LNA_RES["l_min_um"]:
             raise SizingError(f"{kit.NAME}: {res} of {r:.0f} ohm is {length:.2f} um long, under the generator's least")

@@ -575,3 +575,16 @@ N 800 -80 800 -110 {lab=vr}
 C {lab_pin.sym} 800 -110 3 0 {name=l200 sig_type=std_logic lab=vr}
 N 800 -20 800 10 {lab=GND}
 C {lab_pin.sym} 800 10 1 0 {name=l201 sig_type=std_logic lab=GND}
+T {Rld1 across Ld1: lowers the tank's Q, so that M1 passes less of its swing to RFIN} 380 -380 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 450 -250 0 0 {name=Rld1
+w="tcleval($hayfet(lna.res.w_um)u)"
+l="tcleval($hayfet(lna.rld1.l_um)u)"
+model=rppd
+body=GND
+spiceprefix=X
+value="tcleval($hayfet(lna.rld1.ohm))"
+}
+N 450 -280 450 -310 {lab=VDD}
+C {lab_pin.sym} 450 -310 3 0 {name=l202 sig_type=std_logic lab=VDD}
+N 450 -220 450 -190 {lab=n1}
+C {lab_pin.sym} 450 -190 1 0 {name=l203 sig_type=std_logic lab=n1}

@@ -72,6 +72,7 @@ Both kits draw the same bias, sized by hayfet/lna/sizing.py (bias, leaf_sizes) a
 | CS reference | VGS/R: Ma's VGS across Rvr, three branches of at most two devices (the stacked form does not fit 1.08 V), a PMOS mirror to Mb2 (M2 : Mb2 = 40), a start-up | a current of bounded spread, independent of the supply; a constant-gm current would grow with heat and low resistance (DR-11) |
 | enable | EN low turns the PMOS switches of both references off and pulls g1, the CS bias node and both start-up nodes to ground | the off state draws leakage only (disabled_current) |
 | bypass | Cg1 and Cb2 are 6 x the gate capacitance they hold | DR-2: 5 to 8 times, not "large" |
+| Rld1 (IHP) | a 1.5 kohm rppd across Ld1 (VDD to n1), carrying no DC | lowers Ld1's tank Q, which put about +40 ohm of reactance on RFIN at ff_cold |
 
 ## Record of attempts on the schematic
 
@@ -83,9 +84,14 @@ Each attempt ends with signoff run signoff/lna_KIT.toml on the schematic (2026-1
 | 1 | beta multiplier for the CG stage with Mb1 a plain diode, corrections for the DC drop across Ls and the body effect; VGS/R for the CS stage | s11 -8.12 dB, nf 5.73 dB, s21 13.16 dB, current 7.96 mA at most | s11 -6.98 dB, s21 10.65 dB, nf 3.90 dB, current 8.16 mA at most |
 | 2 (drawn now) | Rsh and Msk lift Mb1's drain to 0.7 VDD | s11 met (-10.82 dB at ff_cold); nf 6.30 dB (ss_hot); s21 11.24 dB on 1 of 30 tt samples | s11 -7.77 dB (ff_cold); s21 10.03 dB (all 30 tt samples under 12); nf met (4.15 dB) |
 | 3 | Mb1 sized from the tables' full-VDD rows | refused by the sizing: Rgm of 208 ohm needs a negative length | not simulated |
-| 4 (drawn now) | the sizing's small-signal model corrected (below), which moves the search's choice (SKY130 M1 144.3 um at gm/Id 12, IHP 134.8 um at gm/Id 10); twin ratio 5, PMOS mirror at 9 x least length, Rgm as two in parallel, Rsb on SKY130, Rgm trimmed at tt | s21 13.89 dB, met; nf 4.87 dB (ss_hot), met; s11 -8.28 dB (ff_cold), missed; current 8.44 mA at most; disabled 0.017 uA | s21 12.63 dB, met; nf 4.27 dB, met; s11 -8.36 dB (ff_cold), missed; current 7.89 mA at most; disabled 0.617 uA |
+| 4 | the sizing's small-signal model corrected (below), which moves the search's choice (SKY130 M1 144.3 um at gm/Id 12, IHP 134.8 um at gm/Id 10); twin ratio 5, PMOS mirror at 9 x least length, Rgm as two in parallel, Rsb on SKY130, Rgm trimmed at tt | s21 13.89 dB, met; nf 4.87 dB (ss_hot), met; s11 -8.28 dB (ff_cold), missed; current 8.44 mA at most; disabled 0.017 uA | s21 12.63 dB, met; nf 4.27 dB, met; s11 -8.36 dB (ff_cold), missed; current 7.89 mA at most; disabled 0.617 uA |
+| 5 (drawn now) | the sizing's corners take gm1 from the reference's measured spread (LNA_GM1_SPREAD, from attempt 4's operating points); a noise figure of the whole LNA in the search, which keeps only candidates holding their NF margin at every corner; Ld1's ranges widened (outer size to 260 um, tuning to 4.2 GHz); on IHP a 1.5 kohm rppd across Ld1 (Rld1), which lowers its tank's Q; SKY130's Rgm trim measured again (0.716) | every row with a bench met: s21 14.14 dB, s11 -9.33 dB (ff_cold), nf 4.81 dB (ss_hot), current 7.70 mA at most, disabled 0.015 uA, s21_corners 13.13 dB | every row with a bench met: s21 13.79 dB, s11 -9.56 dB (ff_cold), nf 4.40 dB (ss_hot), current 7.86 mA at most, disabled 0.61 uA, s21_corners 12.59 dB |
 
-What the attempts show. The reference's gm1 spread is the binding trade: after attempt 4 gm1 is 31.36 / 27.60 /
+What the attempts show. Attempt 5 meets every row that has a bench, on the schematic, on both kits, with thin
+margins on SKY130 (nf 0.19 dB, s11 0.33 dB); the sizing's model still reads S11 at ff_cold 0.7 dB worse than the
+schematic on SKY130 (-8.63 against -9.33 dB), and no candidate keeps the sizing's own 2 dB margins. The gm1 spread is
+unchanged (26.30 / 23.27 / 33.35 mS on SKY130, 26.92 / 21.08 / 34.37 mS on IHP, at tt / ss_hot / ff_cold): the match
+now tolerates it. What led there, from attempt 4: the reference's gm1 spread was the binding trade: after attempt 4 gm1 is 31.36 / 27.60 /
 39.94 mS at tt / ss_hot / ff_cold on SKY130 (31.52 wanted) and 27.17 / 21.27 / 34.69 mS on IHP (27.34 wanted). Rgm
 itself moves +14 / -14 % on SKY130 (no poly or diffusion resistor of the kit does better at these corners: high_po
 +16 / -16 %, xhigh_po +14 / -15 %, generic_nd +14 / -15 %, generic_po +25 / -19 %) and +8 / -7 % on IHP (rppd). On
@@ -107,8 +113,10 @@ M1's body effect (gmb 16 % of gm on SKY130), M1's Csb at RFIN, the spirals' Cund
 series with Cox, Rb2, and M2's and M3's output conductances. stage_models is now a six-node admittance network (RFIN,
 g1, n1, g2, x, n2) with these elements; at the drawn sizes it reads S21 0.5 to 1.8 dB above the schematic at tt, most
 of it M1's bias at the time. The junction capacitances per um (LNA_JUNCTION_F_PER_UM in the kit modules) are in-circuit
-values at tt read off that comparison, not a characterisation sweep: they follow neither corner nor bias. The noise
-model still covers the common-gate stage only, 1.4 to 3 dB under the whole LNA's figure.
+values at tt read off that comparison, not a characterisation sweep: they follow neither corner nor bias. Attempt 5
+adds a noise figure of the whole LNA on the same network (nf_db: the three devices' channel noise, the spirals, Rb2 and
+Rld1, the source at 290 K), which the search uses; against the schematic's .noise at ss_hot it reads 4.58 against
+4.81 dB on SKY130 and 4.46 against 4.40 dB on IHP (that comparison is the only one; no test holds nf_db).
 
 ## Rows with no bench yet
 
@@ -121,56 +129,56 @@ model still covers the common-gate stage only, 1.4 to 3 dB under the whole LNA's
 ## Results
 
 <!-- sizing results: begin -->
-Generated by docs/sizing_table.py from make check on 2026-12-24 with the bias of attempt 4 (docs/sizing.md's record).
+Generated by docs/sizing_table.py from make check on 2026-12-24 with attempt 5 (docs/sizing.md's record).
 
 ### Sizes
 
 | size | SKY130 | IHP SG13G2 |
 |---|---|---|
-| M1 width (um), gm/Id (1/V) | 144.3, 12 | 134.8, 10 |
-| M1 gm (mS), current (mA) | 31.5, 2.64 | 27.3, 2.74 |
+| M1 width (um), gm/Id (1/V) | 120.8, 12 | 133.5, 10 |
+| M1 gm (mS), current (mA) | 26.4, 2.21 | 27.1, 2.72 |
 | M2 = M3 width (um), gm (mS), current (mA) | 106.2, 31.9, 4.00 | 98.1, 31.9, 4.00 |
-| Ls (nH), outer size (um) | 5.83, 302.25 | 9.09, 415.85 |
-| Ld1 (nH), outer size (um), tuned to (GHz) | 3.60, 220, 3.9 | 3.55, 220, 3.9 |
-| Cn1 at M1's drain (fF) | 206 | 244 |
+| Ls (nH), outer size (um) | 6.46, 324.35 | 9.15, 417.85 |
+| Ld1 (nH), outer size (um), tuned to (GHz) | 4.66, 260, 4.2 | 4.59, 260, 3.9 |
+| Cn1 at M1's drain (fF) | 41 | 134 |
 | Ld2 (nH), outer size (um), tuned to (GHz) | 2.94, 193.55, 4.3 | 3.21, 206.65, 4.3 |
 | Cout (fF): the L-section to 150 ohm (DR-9) | 523 | 523 |
 | Cc1 (fF), Rb2 (kohm) | 689, 4 | 655, 4 |
-| Cg1, Cb2 bypass (fF): 6 x the gate capacitance (DR-2) | 633, 517 | 599, 491 |
-| mirror references Iref1, Iref2 (uA) | 132, 100 | 137, 100 |
-| supply current at tt, predicted (mA) | 7.16 | 7.29 |
-| wake budget (DR-2): 8 + 10 + 3.5 x the longest time constant (ns) | 38.2 (3.25 ns CS chain) | 25.7 (3.17 ns CS chain) |
+| Cg1, Cb2 bypass (fF): 6 x the gate capacitance (DR-2) | 530, 517 | 594, 491 |
+| mirror references Iref1, Iref2 (uA) | 110, 100 | 136, 100 |
+| supply current at tt, predicted (mA) | 6.68 | 7.26 |
+| wake budget (DR-2): 8 + 10 + 3.5 x the longest time constant (ns) | 38.6 (3.25 ns CS chain) | 25.7 (3.17 ns CS chain) |
 | DR-5: M1 halved | not caught: no candidate that keeps the S11 and S21 margins misses S11 by 1 dB with M1 halved | not caught: no candidate that keeps the S11 and S21 margins misses S11 by 1 dB with M1 halved |
 
 ### Predicted by the sizing's small-signal model
 
 | figure | kit | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|
-| S21, least in band (dB) | SKY130 | 14.61 | 12.59 | 16.54 | min 12 |
-| S21, least in band (dB) | IHP SG13G2 | 14.16 | 12.67 | 15.44 | min 12 |
-| S11, greatest in band (dB) | SKY130 | -10.28 | -10.02 | -10.11 | max -9 |
-| S11, greatest in band (dB) | IHP SG13G2 | -9.70 | -11.55 | -8.00 | max -9 |
-| S11 with M1 halved, greatest in band (dB) | SKY130 | -12.47 | -14.66 | -10.50 | fault: -8 or more |
-| S11 with M1 halved, greatest in band (dB) | IHP SG13G2 | -8.68 | -9.59 | -7.77 | fault: -8 or more |
-| NF of the common-gate stage at 4.05 GHz (dB) | SKY130 | 2.47 | 2.90 | 2.04 | max 5 (whole LNA) |
-| NF of the common-gate stage at 4.05 GHz (dB) | IHP SG13G2 | 2.34 | 2.36 | 2.30 | max 5 (whole LNA) |
+| S21, least in band (dB) | SKY130 | 14.75 | 13.33 | 17.17 | min 12 |
+| S21, least in band (dB) | IHP SG13G2 | 15.28 | 12.92 | 17.37 | min 12 |
+| S11, greatest in band (dB) | SKY130 | -10.24 | -11.14 | -8.63 | max -9 |
+| S11, greatest in band (dB) | IHP SG13G2 | -11.40 | -11.23 | -9.82 | max -9 |
+| S11 with M1 halved, greatest in band (dB) | SKY130 | -9.22 | -9.66 | -8.99 | fault: -8 or more |
+| S11 with M1 halved, greatest in band (dB) | IHP SG13G2 | -9.60 | -8.44 | -10.83 | fault: -8 or more |
+| NF of the common-gate stage at 4.05 GHz (dB) | SKY130 | 2.78 | 3.52 | 1.93 | max 5 (whole LNA) |
+| NF of the common-gate stage at 4.05 GHz (dB) | IHP SG13G2 | 2.36 | 2.84 | 1.89 | max 5 (whole LNA) |
 
 ### Simulated by signoff on the schematic (every corner)
 
 | row | kit | tt | ss_hot | ff_cold | limit | margin (worst) |
 |---|---|---|---|---|---|---|
-| s21 | SKY130 | 13.89 | not judged here | not judged here | min 12 dB | +1.89 dB |
-| s21_corners | SKY130 | 14.62 | 9.55 | 15.69 | min 12 dB | -2.45 dB |
-| s11 | SKY130 | -10.99 | -11.93 | -8.28 | max -9 dB | -0.72 dB |
-| nf | SKY130 | 3.49 | 4.87 | 2.27 | max 5 dB | +0.13 dB |
-| supply_current | SKY130 | 7.70 | not judged here | not judged here | max 10 mA | +2.30 mA |
-| supply_current_temps | SKY130 | 7.26 | 6.60 | 8.44 | max 10 mA | +1.56 mA |
-| disabled_current | SKY130 | 0.00 | 0.00 | 0.02 | max 1 uA | +0.98 uA |
-| s21 | IHP SG13G2 | 12.63 | not judged here | not judged here | min 12 dB | +0.63 dB |
-| s21_corners | IHP SG13G2 | 13.37 | 10.84 | 13.93 | min 12 dB | -1.16 dB |
-| s11 | IHP SG13G2 | -10.15 | -11.23 | -8.36 | max -9 dB | -0.64 dB |
-| nf | IHP SG13G2 | 3.11 | 4.27 | 2.08 | max 5 dB | +0.73 dB |
-| supply_current | IHP SG13G2 | 7.44 | not judged here | not judged here | max 10 mA | +2.56 mA |
-| supply_current_temps | IHP SG13G2 | 6.91 | 6.06 | 7.89 | max 10 mA | +2.11 mA |
-| disabled_current | IHP SG13G2 | 0.13 | 0.01 | 0.62 | max 1 uA | +0.38 uA |
+| s21 | SKY130 | 14.14 | not judged here | not judged here | min 12 dB | +2.14 dB |
+| s21_corners | SKY130 | 14.92 | 13.13 | 16.24 | min 12 dB | +1.13 dB |
+| s11 | SKY130 | -11.64 | -12.50 | -9.33 | max -9 dB | +0.33 dB |
+| nf | SKY130 | 3.64 | 4.81 | 2.46 | max 5 dB | +0.19 dB |
+| supply_current | SKY130 | 7.24 | not judged here | not judged here | max 10 mA | +2.76 mA |
+| supply_current_temps | SKY130 | 6.70 | 6.15 | 7.70 | max 10 mA | +2.30 mA |
+| disabled_current | SKY130 | 0.00 | 0.00 | 0.01 | max 1 uA | +0.99 uA |
+| s21 | IHP SG13G2 | 13.79 | not judged here | not judged here | min 12 dB | +1.79 dB |
+| s21_corners | IHP SG13G2 | 14.52 | 12.59 | 15.34 | min 12 dB | +0.59 dB |
+| s11 | IHP SG13G2 | -11.46 | -11.90 | -9.56 | max -9 dB | +0.56 dB |
+| nf | IHP SG13G2 | 3.30 | 4.40 | 2.28 | max 5 dB | +0.60 dB |
+| supply_current | IHP SG13G2 | 7.41 | not judged here | not judged here | max 10 mA | +2.59 mA |
+| supply_current_temps | IHP SG13G2 | 6.88 | 6.05 | 7.86 | max 10 mA | +2.14 mA |
+| disabled_current | IHP SG13G2 | 0.12 | 0.01 | 0.61 | max 1 uA | +0.39 uA |
 <!-- sizing results: end -->
