@@ -259,7 +259,7 @@ def garbled(kit):
     cases["turns a string"] = dict(good, turns="3")
     cases["zero width"] = dict(good, w_um=0)
     cases["no vias"] = dict(good, vias={})
-    cases["unknown kit"] = dict(good, kit="gf180")
+    cases["unknown kit"] = dict(good, kit="nokit")
     slanted = [dict(s) for s in good["segments"]]
     slanted[3]["y2"] += 1.0
     cases["slanted segment"] = dict(good, segments=slanted)
