@@ -31,6 +31,7 @@ import sys
 
 from hayfet import kits, spiral_model
 from hayfet.lna import design
+from hayfet.measure.nf import BOLTZMANN_J_K, T0_K
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
@@ -38,10 +39,6 @@ sys.path.insert(0, os.path.join(ROOT, "characterisation"))
 import tables  # noqa: E402  (characterisation/tables.py: the tables' reader)
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
-# The specification's corner temperatures (27, 85, -40 C): the noise of every element but the source's.
-CORNER_T_K = {"tt": 300.15, "ss_hot": 358.15, "ff_cold": 233.15}
-BOLTZMANN_J_K = 1.380649e-23
-T0_K = 290.0
 BYPASS = 6.0
 RB2_OHM = 4000.0   # M2's gate feed from the CS reference, as finish draws it
 SPIRAL_TURNS, SPIRAL_W_UM, SPIRAL_S_UM = 3, 8.0, 2.0
@@ -169,10 +166,6 @@ def cg_noise_factor(gamma, gm1_s, rs_ohm, ys_s, go_s=0.0):
     node's admittance besides Rs and M1 (Ls and Cin), go M1's output conductance (docs/sizing.md); equation (8) at
     resonance with go = 0."""
     return 1 + gamma * gm1_s / (gm1_s + go_s) ** 2 / rs_ohm * abs(1 + rs_ohm * ys_s) ** 2 + ys_s.real * rs_ohm
-
-
-def parallel(*zs):
-    return 1 / sum(1 / z for z in zs)
 
 
 _HELD = {}
@@ -404,7 +397,8 @@ def nf_db(kit, s, corner, f_hz=design.F_CENTRE_HZ):
     def z_between(a, b=None):
         return z[a] - (z[b] if b is not None else 0)
 
-    four_kt = 4 * BOLTZMANN_J_K * CORNER_T_K[corner]
+    # Every element but the source is noisy at the corner's temperature (the locked corners, read by the kit module).
+    four_kt = 4 * BOLTZMANN_J_K * (kit.SPIRAL_CORNERS[corner]["temp_c"] + 273.15)
     d1, d2 = held(kit, corner, s, 1), held(kit, corner, s, 2)
     source = 4 * BOLTZMANN_J_K * T0_K / design.RS_OHM * abs(z_between(IN)) ** 2
     noise = (four_kt * d1["gamma"] * m["gm1"] * abs(z_between(N1, IN)) ** 2
