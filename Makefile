@@ -72,12 +72,12 @@ check: test check-rings check-spirals signoff
 
 figures: all
 	set -e; for k in $(KITS); do lyp=$$($(PYTHON) -c "from hayfet import kits; print(kits.load('$$k').LYP)"); \
-	  for c in $(PRIMS); do klayout -zz -r docs/figures/render_layout.py -rd gds=build/$$k/$$c.gds \
-	    -rd lyp=$$lyp -rd png=docs/figures/$${k}_$$c.png; done; done
+	  for c in $(PRIMS); do klayout -zz -r doc/figures/render_layout.py -rd gds=build/$$k/$$c.gds \
+	    -rd lyp=$$lyp -rd png=doc/figures/$${k}_$$c.png; done; done
 
-# The characterisation table of docs/api.md, from the last `make check`; RUN names that run.
+# The characterisation table of doc/api.md, from the last `make check`; RUN names that run.
 spec-table:
-	$(PYTHON) docs/spec_table.py "$(RUN)"
+	$(PYTHON) doc/spec_table.py "$(RUN)"
 
 clean:
 	rm -rf build

@@ -409,7 +409,7 @@ LNA_RGM_TRIM = 0.858
 
 
 # gm1 at each corner over gm1 at tt, as the constant-gm reference holds it on the schematic: ngspice's op of attempt 4
-# (docs/sizing.md, record of attempts), 21.27 / 27.17 / 34.69 mS; the sizing's corners take gm1 from it.
+# (doc/sizing.md, record of attempts), 21.27 / 27.17 / 34.69 mS; the sizing's corners take gm1 from it.
 LNA_GM1_SPREAD = {"tt": 1.0, "ss_hot": 21.27 / 27.17, "ff_cold": 34.69 / 27.17}
 
 # A poly resistor across Ld1 (VDD to n1; Ld1 carries its DC, so no bias moves): it lowers the tank's Q, whose swing

@@ -412,7 +412,7 @@ def lna_rsb_l_um(r_ohm):
 
 
 # gm1 at each corner over gm1 at tt, as the constant-gm reference holds it on the schematic: ngspice's op of attempt 4
-# (docs/sizing.md, record of attempts), 27.60 / 31.36 / 39.94 mS; the sizing's corners take gm1 from it.
+# (doc/sizing.md, record of attempts), 27.60 / 31.36 / 39.94 mS; the sizing's corners take gm1 from it.
 LNA_GM1_SPREAD = {"tt": 1.0, "ss_hot": 27.60 / 31.36, "ff_cold": 39.94 / 31.36}
 
 # No resistor across Ld1 on this kit: Re(Zin) at the band edges, not the tank's swing, sets S11 at ff_cold here, and

@@ -3,7 +3,7 @@ equations and the kit's characterisation tables (characterisation/KIT_DEVICE.csv
 
     python -m hayfet.lna.sizing KIT [--out build]     writes build/KIT/lna_sizes.json and lna_sizes.tcl, prints a table
 
-The steps (docs/sizing.md gives the derivations):
+The steps (doc/sizing.md gives the derivations):
 1. M1's transconductance from the input match, equation (10) with its output-load correction: the common-gate
    input admittance with M1's output resistance ro1 and drain load ZL1 is (1 + gm1 ro1) / (ro1 + ZL1), whose real
    part must be 1 / Rs at the band centre: gm1 = 1 / Rs + (Re ZL1 - Rs) / (Rs ro1).
@@ -163,7 +163,7 @@ def gm1_for_match(rs_ohm, r_load_ohm, ro_ohm):
 
 def cg_noise_factor(gamma, gm1_s, rs_ohm, ys_s, go_s=0.0):
     """The corrected equation (17): F = 1 + gamma gm1 / (gm1 + go)^2 / Rs |1 + Rs Ys|^2 + Re(Ys) Rs, Ys the source
-    node's admittance besides Rs and M1 (Ls and Cin), go M1's output conductance (docs/sizing.md); equation (8) at
+    node's admittance besides Rs and M1 (Ls and Cin), go M1's output conductance (doc/sizing.md); equation (8) at
     resonance with go = 0."""
     return 1 + gamma * gm1_s / (gm1_s + go_s) ** 2 / rs_ohm * abs(1 + rs_ohm * ys_s) ** 2 + ys_s.real * rs_ohm
 
@@ -518,7 +518,7 @@ def predict(kit, s):
 
 def nf_cg_db(kit, s, corner):
     """The common-gate stage's noise factor at the band centre, the corrected equation (17):
-    F = 1 + gamma / (gm1 Rs) |1 + Rs Ys|^2, Ys = 1 / (j w Ls) + j w Cin (docs/sizing.md), Ls's loss added."""
+    F = 1 + gamma / (gm1 Rs) |1 + Rs Ys|^2, Ys = 1 / (j w Ls) + j w Cin (doc/sizing.md), Ls's loss added."""
     f0 = design.F_CENTRE_HZ
     w = 2 * math.pi * f0
     d1 = held(kit, corner, s, 1)
@@ -532,12 +532,12 @@ def nf_cg_db(kit, s, corner):
 
 
 def bias(kit, s):
-    """The two references at tt (design.BIAS; docs/sizing.md): currents, widths and resistors.
+    """The two references at tt (design.BIAS; doc/sizing.md): currents, widths and resistors.
 
     CG: Mb1, a diode at M1's VGS, carries i1 / cg_n; its twin, cg_k times wider at the same current, sits on Rgm, so
     that Rgm = (VGS(Mb1) - VGS(twin)) / Iref1 from the tables and gm(Mb1) Rgm is a fixed number: gm1 follows 1 / Rgm.
     Where the kit names a metal line Rsb (kit.LNA_RSB), one under Mb1 and Msk and its twin under Rgm lift g1 by
-    x times M1's own source drop across Ls (attempt 4 of docs/sizing.md); kit.LNA_RGM_TRIM is Rgm's op correction.
+    x times M1's own source drop across Ls (attempt 4 of doc/sizing.md); kit.LNA_RGM_TRIM is Rgm's op correction.
     CS: Mb2 (M2 / cs_n) sets the mirror current; Ma at gm_id_ma carries Mb2's current / cs_core, and Rvr carries the
     same, with Ma's VGS across it: Rvr = VGS(Ma) / Ia."""
     b_ = design.BIAS

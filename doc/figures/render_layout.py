@@ -1,5 +1,5 @@
-# Renders a GDS to a small PNG for docs/api.md; run by `make figures` as:
-#   klayout -zz -r docs/figures/render_layout.py -rd gds=build/KIT/CELL.gds -rd lyp=KIT.lyp -rd png=docs/figures/KIT_CELL.png
+# Renders a GDS to a small PNG for doc/api.md; run by `make figures` as:
+#   klayout -zz -r doc/figures/render_layout.py -rd gds=build/KIT/CELL.gds -rd lyp=KIT.lyp -rd png=doc/figures/KIT_CELL.png
 import pya
 
 view = pya.LayoutView()

@@ -2,8 +2,8 @@
 
 A Python library of RF layout primitives, and one wideband LNA built from them (3.1 to 5 GHz, common-gate input,
 cascode common-source gain, enable pin), on SKY130 with its 1.8 V devices and IHP SG13G2 with its 1.2 V CMOS, from one
-design description. The plan is in the architecture document; the review table is docs/review.md; the primitives'
-API is docs/api.md; the LNA's sizing, and its figures on the schematic at every corner, are in docs/sizing.md.
+design description. The plan is in the architecture document; the review table is doc/design_review.rst; the primitives'
+API is doc/api.md; the LNA's sizing, and its figures on the schematic at every corner, are in doc/sizing.md.
 
 ## The two commands
 
@@ -34,4 +34,4 @@ item that failed stands in signoff/pending with its reason, and `make check` pri
 | benches | ngspice decks that signoff runs on the extracted netlists |
 | signoff | the configurations, the locked limits (copied unchanged) and the open items |
 | tests | pytest; tests/cases for inputs written here, tests/fixtures for files from elsewhere |
-| docs | API, review table, figures |
+| doc | API, sizing, review table, figures |
