@@ -48,8 +48,6 @@ N_BAND = 39
 LD1_OUTER_UM = (140.0, 180.0, 220.0, 260.0)
 LD1_TUNING_HZ = (3.3e9, 3.6e9, 3.9e9, 4.2e9)
 LD2_TUNING_HZ = (4.3e9, 4.7e9, 5.1e9)
-# M1's width is set here, on one line (the fault input_width_halved patches it).
-W1_SCALE = 1.0
 
 
 class SizingError(RuntimeError):
@@ -171,7 +169,7 @@ def cg_noise_factor(gamma, gm1_s, rs_ohm, ys_s, go_s=0.0):
 _HELD = {}
 
 
-def held(kit, corner, s, stage, w1_scale=1.0):
+def held(kit, corner, s, stage):
     """M1 or M2 at a corner as its reference holds it (cached)."""
     if stage == 1:
         # The reference holds gm1 only within its measured spread (kit.LNA_GM1_SPREAD), not at the tt value.
@@ -472,7 +470,6 @@ def size(kit):
     refused = []
     for best in sorted(pool, key=lambda r: -r[0]):
         s = dict(best[2])
-        s["w1_um"] *= W1_SCALE
         try:
             finish(kit, s)
             leaf_sizes(kit, s)
