@@ -12,7 +12,7 @@ CONFIGS := prims_sky130 prims_ihp lna_sky130 lna_ihp
 JOBS ?= $(shell nproc)
 SOURCES := $(shell find hayfet -name '*.py')
 
-.PHONY: all deps lna prims test check check-rings check-spirals signoff figures spec-table clean
+.PHONY: all deps lna prims test check check-rings check-spirals check-ideal signoff figures spec-table clean
 .DELETE_ON_ERROR:
 
 all: deps
@@ -58,6 +58,11 @@ check-rings: all
 check-spirals: all
 	set -e; for k in $(KITS); do $(PYTHON) -m hayfet.checks.spiral $$k build/$$k/spiral.gds spiral build/$$k/spiral.json; done
 
+# every element of the LNA's schematic a kit device or a spiral's model
+check-ideal: all
+	set -e; for k in $(KITS); do \
+	  $(PYTHON) -m hayfet.checks.ideal $$k build/$$k/lna.spice lna --models build/$$k/lna_spirals.spice; done
+
 signoff: all
 	$(MAKE) -j$(JOBS) $(addprefix signoff-,$(CONFIGS))
 
@@ -67,7 +72,7 @@ signoff-%:
 	@status=0; start=$$(date +%s); signoff run signoff/$*.toml -v > build/runs/$*.out 2>&1 || status=$$?; \
 	  cat build/runs/$*.out; echo "$* took $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-check: test check-rings check-spirals signoff
+check: test check-rings check-spirals check-ideal signoff
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending
 
 figures: all

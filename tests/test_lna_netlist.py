@@ -1,52 +1,80 @@
-"""The LNA's schematic netlists (build/KIT/lna.spice, from make all) hold kit devices and the spirals' models only:
-no ideal source, inductor, capacitor or resistor in the cell."""
-
 import os
 
 import pytest
 
 from hayfet import kits
+from hayfet.checks import ideal
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "ideal_elements.spice")
+MODELS = os.path.join(ROOT, "tests", "cases", "ideal_models.spice")
 
 
-def cell_lines(path):
-    with open(path) as f:
-        lines = [l for l in f.read().splitlines() if l.strip() and not l.startswith("*")]
-    start = next(i for i, l in enumerate(lines) if l.lower().startswith(".subckt lna "))
-    end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
-    return lines[start + 1:end]
+def allowed():
+    return ideal.kit_models(kits.load("sky130")) | ideal.defined_subckts(MODELS)
 
 
-def allowed_models(kit):
-    models = set(kit.DEVICE.values()) | {kit.LNA_MIM["device"], kit.LNA_MIM.get("model", ""),
-                                          kit.LNA_RES["device"], kit.LNA_RES.get("model", "")}
-    models |= {"lna_ls", "lna_ld1", "lna_ld2"}
-    if getattr(kit, "LNA_RSB", None):
-        models |= {kit.LNA_RSB["device"], kit.LNA_RSB.get("model", "")}
-    if kit.SPIRAL["lvs"] == "inductor":
-        models.add(kit.SPIRAL["device"])
-    return {m for m in models if m}
-
+# the built schematics
 
 @pytest.mark.parametrize("kit_name", ["sky130", "ihp"])
-def test_no_ideal_element_in_the_lna(kit_name):
-    kit = kits.load(kit_name)
-    path = os.path.join(ROOT, "build", kit_name, "lna.spice")
-    assert os.path.isfile(path), f"{path} is missing: run make all first"
-    allowed = allowed_models(kit)
-    lines = cell_lines(path)
-    assert lines
-    for line in lines:
-        words = line.split()
-        named = [w.strip("$[]\\") for w in words[1:] if "=" not in w]
-        assert any(w in allowed for w in named), f"not a kit device or a spiral model: {line}"
+def test_no_ideal_element_in_the_lna(kit_name, capsys):
+    netlist = os.path.join(ROOT, "build", kit_name, "lna.spice")
+    assert os.path.isfile(netlist), f"{netlist} is missing: run make all first"
+    models = os.path.join(ROOT, "build", kit_name, "lna_spirals.spice")
+    assert ideal.main([kit_name, netlist, "lna", "--models", models]) == 0, capsys.readouterr().err
 
 
-def test_an_ideal_element_is_caught(tmp_path):
-    kit = kits.load("sky130")
-    path = tmp_path / "lna.spice"
-    path.write_text(".subckt lna RFIN RFOUT VDD GND EN\nC1 RFIN GND 1p\n.ends\n")
-    line = cell_lines(str(path))[0]
-    named = [w for w in line.split()[1:] if "=" not in w]
-    assert not any(w in allowed_models(kit) for w in named)
+# cases written here
+
+def test_kit_devices_and_listed_models_pass():
+    assert ideal.ideal_elements(CASES, "kit_devices", allowed()) == []
+
+
+def test_spiral_model_not_allowed_without_its_file():
+    found = ideal.ideal_elements(CASES, "kit_devices", ideal.kit_models(kits.load("sky130")))
+    assert found == ["XL1 A B GND spiral_model"]
+
+
+def test_ideal_capacitor_caught():
+    assert ideal.ideal_elements(CASES, "ideal_capacitor", allowed()) == ["C1 A GND 1p"]
+
+
+def test_model_name_on_a_node_is_not_a_model():
+    assert ideal.ideal_elements(CASES, "model_name_as_node", allowed()) == ["R1 spiral_model B 100"]
+
+
+def test_continuation_lines_joined():
+    assert ideal.ideal_elements(CASES, "continued_device", allowed()) == []
+    assert ideal.ideal_elements(CASES, "continued_ideal", allowed()) == ["V1 A GND 1.8"]
+
+
+def test_cell_with_no_element_fails():
+    with pytest.raises(ideal.NetlistError, match="no element"):
+        ideal.ideal_elements(CASES, "no_element", allowed())
+
+
+def test_cell_without_ends_fails():
+    with pytest.raises(ideal.NetlistError, match="no .ends"):
+        ideal.ideal_elements(CASES, "unended", allowed())
+
+
+def test_missing_cell_fails():
+    with pytest.raises(ideal.NetlistError, match="0 .subckt other"):
+        ideal.ideal_elements(CASES, "other", allowed())
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    assert ideal.main(["sky130", str(tmp_path / "none.spice"), "lna"]) == 1
+    assert "none.spice" in capsys.readouterr().err
+
+
+def test_model_file_without_subcircuits_fails(tmp_path):
+    path = tmp_path / "models.spice"
+    path.write_text("* nothing here\n")
+    with pytest.raises(ideal.NetlistError, match="no .subckt"):
+        ideal.defined_subckts(str(path))
+
+
+def test_nokit_refused(capsys):
+    assert ideal.main(["nokit", CASES, "kit_devices"]) == 1
+    assert "nokit" in capsys.readouterr().err
