@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {tb_op: supply current of lna, enabled, ports terminated in 50 ohm (prints idd_ma)} -300 -330 0 0 0.4 0.4 {}
+T {tb_op: supply current of lna, enabled, ports terminated in 50 ohm (prints idd_ma; post: hayfet.measure.operating_point)} -300 -330 0 0 0.4 0.4 {}
 C {../symbols/lna.sym} 0 0 0 0 {name=dut}
 N -70 0 -120 0 {lab=in}
 C {lab_pin.sym} -120 0 0 0 {name=l1 sig_type=std_logic lab=in}
@@ -38,8 +38,11 @@ C {lab_pin.sym} 250 90 3 0 {name=l12 sig_type=std_logic lab=out}
 N 250 180 250 210 {lab=0}
 C {lab_pin.sym} 250 210 1 0 {name=l13 sig_type=std_logic lab=0}
 C {code_shown.sym} -300 250 0 0 {name=control only_toplevel=false value="* op: the supply current with the enable high, bias included; the bias nodes and the cascode node for the log
+* whole solution for hayfet.measure.operating_point
 .control
 op
+echo plot = $curplotname > operating_point.txt
+print all >> operating_point.txt
 let idd_ma = -1000 * i(vdd)
 let vg1_v = v(xdut.g1)
 let vb2_v = v(xdut.vb2)

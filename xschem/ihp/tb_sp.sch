@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {tb_sp: S-parameters of lna, 50-ohm ports, 3.1 to 5 GHz (post: python3 -m hayfet.measure.sp)} -300 -330 0 0 0.4 0.4 {}
+T {tb_sp: S-parameters of lna, 50-ohm ports, 3.1 to 5 GHz (post: hayfet.measure.operating_point, then hayfet.measure.sp)} -300 -330 0 0 0.4 0.4 {}
 C {../symbols/lna.sym} 0 0 0 0 {name=dut}
 N -70 0 -120 0 {lab=in}
 C {lab_pin.sym} -120 0 0 0 {name=l1 sig_type=std_logic lab=in}
@@ -40,8 +40,14 @@ C {lab_pin.sym} 250 210 1 0 {name=l13 sig_type=std_logic lab=0}
 C {code_shown.sym} -300 250 0 0 {name=control only_toplevel=false value="* sp: 39 points from edge to edge of the band; hayfet.measure.sp reads sp.txt by the vectors' names
 * (RFIN's DC level is Ls's ground and RFOUT sits behind Cout, so the ports' 50 ohm at DC move no bias)
 * sp.txt, not $SIGNOFF_DIR/sp.txt: signoff runs ngspice in that folder but does not give it that variable
+* keepopinfo keeps the operating point that sp solved for itself (plot AC Operating Point), which a separate op
+* need not reach; the whole solution goes to operating_point.txt for hayfet.measure.operating_point
 .control
+option keepopinfo
 sp lin 39 3.1g 5g
 set wr_vecnames
 wrdata sp.txt s_1_1 s_2_1
+setplot previous
+echo plot = $curplotname > operating_point.txt
+print all >> operating_point.txt
 .endc"}

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {tb_noise: noise figure of lna at 4.05 GHz, 50-ohm source at 290 K (post: python3 -m hayfet.measure.nf)} -300 -330 0 0 0.4 0.4 {}
+T {tb_noise: noise figure of lna at 4.05 GHz, 50-ohm source at 290 K (post: hayfet.measure.operating_point, then hayfet.measure.nf)} -300 -330 0 0 0.4 0.4 {}
 C {../symbols/lna.sym} 0 0 0 0 {name=dut}
 N -70 0 -120 0 {lab=in}
 C {lab_pin.sym} -120 0 0 0 {name=l1 sig_type=std_logic lab=in}
@@ -45,11 +45,17 @@ C {lab_pin.sym} 250 210 1 0 {name=l15 sig_type=std_logic lab=0}
 C {code_shown.sym} -300 250 0 0 {name=control only_toplevel=false value="* noise: F = total output noise over the source resistor's share (hayfet.measure.nf); the source at 290 K by
 * dtemp (ngspice 45 adds the nominal temperature to an instance temp=), after op, as @rsrc[temp] needs it
 * noise.txt, not $SIGNOFF_DIR/noise.txt: signoff runs ngspice in that folder but does not give it that variable
+* keepopinfo keeps the operating point that noise solved for itself (plot NOISE Operating Point), not the op's
+* above; the whole solution goes to operating_point.txt for hayfet.measure.operating_point
 .control
+option keepopinfo
 op
 let dtemp_src = 16.85 - @rsrc[temp]
 alter rsrc dtemp = dtemp_src
 noise v(out) vsrc lin 1 4.05g 4.05g 1
 set wr_vecnames
 wrdata noise.txt onoise_spectrum inoise_spectrum onoise_rsrc
+setplot previous
+echo plot = $curplotname > operating_point.txt
+print all >> operating_point.txt
 .endc"}
