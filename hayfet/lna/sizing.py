@@ -159,11 +159,26 @@ def gm1_for_match(rs_ohm, r_load_ohm, ro_ohm):
     return 1 / rs_ohm + (r_load_ohm - rs_ohm) / (rs_ohm * ro_ohm)
 
 
-def cg_noise_factor(gamma, gm1_s, rs_ohm, ys_s, go_s=0.0):
-    """The corrected equation (17): F = 1 + gamma gm1 / (gm1 + go)^2 / Rs |1 + Rs Ys|^2 + Re(Ys) Rs, Ys the source
-    node's admittance besides Rs and M1 (Ls and Cin), go M1's output conductance (doc/sizing.md); equation (8) at
-    resonance with go = 0."""
-    return 1 + gamma * gm1_s / (gm1_s + go_s) ** 2 / rs_ohm * abs(1 + rs_ohm * ys_s) ** 2 + ys_s.real * rs_ohm
+def cg_noise_factor(gamma, gm1_s, rs_ohm, ys_s, go_s=0.0, gmb_s=0.0, yg_s=None, ygs_s=0j, ygd_s=0j,
+                    gate_noise_s=0.0):
+    """The corrected equation (17) with M1's gate network, the drain at AC ground (doc/sizing.md).
+
+    ys_s is the source node's admittance besides Rs and the transconductances, Cgs included. yg_s is the gate's
+    admittance to ground besides Cgs (Cg1, Cgb, Cgd and the bias network), None for a grounded gate. ygs_s and ygd_s
+    are the parts of ys_s and yg_s that Cgs and Cgd carry. The bias network's noise current at the gate is
+    4 k T0 gate_noise_s, as M1's channel noise is 4 k T0 gamma gm1."""
+    ge = gm1_s + gmb_s + go_s
+    ys_eff = ys_s
+    gate = 0.0
+    if yg_s is not None:
+        # the gate follows a share k of the source voltage, which takes k (gm1 - ygd) off the transconductance
+        k = ygs_s / (yg_s + ygs_s)
+        ge -= k * (gm1_s - ygd_s)
+        ys_eff = ys_s - k * (ygs_s + ygd_s)
+        lift = (gm1_s - ygd_s) * (1 + rs_ohm * ys_eff) - rs_ohm * ge * (ygs_s + ygd_s)
+        gate = gate_noise_s / rs_ohm * abs(lift / (ge * (yg_s + ygs_s))) ** 2
+    channel = gamma * gm1_s / abs(ge) ** 2 / rs_ohm * abs(1 + rs_ohm * ys_eff) ** 2
+    return 1 + channel + (ys_s - ygs_s).real * rs_ohm + gate
 
 
 _HELD = {}
@@ -514,18 +529,60 @@ def predict(kit, s):
 
 
 def nf_cg_db(kit, s, corner):
-    """The common-gate stage's noise factor at the band centre, the corrected equation (17):
-    F = 1 + gamma / (gm1 Rs) |1 + Rs Ys|^2, Ys = 1 / (j w Ls) + j w Cin (doc/sizing.md), Ls's loss added."""
+    """The common-gate stage's noise figure at the band centre (cg_noise_factor), with Ls's loss, gmb and the
+    gate held by Cg1 and the bias network (bias_gate)."""
     f0 = design.F_CENTRE_HZ
-    w = 2 * math.pi * f0
+    jw = 2j * math.pi * f0
     d1 = held(kit, corner, s, 1)
-    gm1 = d1["gm_s_per_um"] * s["w1_um"]
-    gamma = d1["gamma"]
+    w1 = s["w1_um"]
+    gm1 = d1["gm_s_per_um"] * w1
+    cgs1, cgd1 = d1["cgs_f_per_um"] * w1, d1["cgd_f_per_um"] * w1
+    cgb1 = (d1["cgg_f_per_um"] - d1["cgs_f_per_um"] - d1["cgd_f_per_um"]) * w1
     y_ls, y_sh = spiral_y(kit, s["spirals"]["ls"], corner, f0)
-    c_in = (d1["cgs_f_per_um"] + kit.LNA_JUNCTION_F_PER_UM["source_0"]) * s["w1_um"] + design.C_PAD_F
-    ys = y_ls + y_sh + 1j * w * c_in
-    go1 = d1["gds_s_per_um"] * s["w1_um"]
-    return 10 * math.log10(cg_noise_factor(gamma, gm1, design.RS_OHM, ys, go1))
+    c_in = cgs1 + kit.LNA_JUNCTION_F_PER_UM["source_0"] * w1 + design.C_PAD_F
+    ys = y_ls + y_sh + jw * c_in
+    y_bias, noise_bias = bias_gate(kit, s, f0)
+    yg = jw * (s["cg1_f"] + cgb1 + cgd1) + y_bias
+    f = cg_noise_factor(d1["gamma"], gm1, design.RS_OHM, ys, d1["gds_s_per_um"] * w1, kit.LNA_GMB_GM * gm1,
+                        yg, jw * cgs1, jw * cgd1, noise_bias)
+    return 10 * math.log10(f)
+
+
+def bias_gate(kit, s, f_hz):
+    """The CG reference's admittance at g1 and its noise current there (4 k T0 times the second value) at f_hz,
+    from the devices as bias() sizes them at tt.
+
+    At the band centre the PMOS mirror's gates are held at AC ground by their own capacitance, and Mb1's drain reaches
+    g1 only through Rsh, so the beta multiplier's loop is open. What is left is the diode Msk into s1 (shared with Mb1
+    and Rsb), Rsh, the gate capacitances, and the twin's Cgs into its source node, which gm_t and Rgm hold."""
+    b, b_ = s["bias"], design.BIAS
+    jw = 2j * math.pi * f_hz
+    eta = kit.LNA_GMB_GM
+    gm_b1, gm_t, rsb = b["gm_b1_s"], b["gm_t_s"], b["rsb_ohm"]
+    gm_sk = b_["cg_sink"] * gm_b1
+    i_pair = b["iref1_a"] * (1 + b_["cg_sink"])
+    mb1 = device(kit, "nmos", "tt", "half", gm_b1 / b["iref1_a"])
+    twin = device(kit, "nmos", "tt", "half", gm_t / i_pair)
+    w_pair = b["wb1_um"] + b["wsk_um"]
+
+    # Msk, Mb1 and Rsb at s1
+    share = 1 / (1 + (1 + eta) * (gm_b1 + gm_sk) * rsb)
+    y = gm_sk * share + 1 / b["rsh_ohm"]
+    y += jw * (mb1["cgs_f_per_um"] * share + mb1["cgg_f_per_um"] - mb1["cgs_f_per_um"]) * w_pair
+    # Msk's Cgd joins its own gate and drain
+    y -= jw * mb1["cgd_f_per_um"] * b["wsk_um"]
+    to_gate = (1 + eta) * gm_sk * rsb * share
+    noise = (mb1["gamma"] * gm_sk * ((1 + eta) * gm_b1 * rsb * share + share) ** 2
+             + mb1["gamma"] * gm_b1 * to_gate ** 2 + (to_gate ** 2 / rsb if rsb else 0.0) + 1 / b["rsh_ohm"])
+
+    # the twin: Cgd and Cgb to AC ground, Cgs into its source node
+    y += jw * (twin["cgg_f_per_um"] - twin["cgs_f_per_um"]) * b["wt_um"]
+    y_cgs = jw * twin["cgs_f_per_um"] * b["wt_um"]
+    g_r = 1 / (b["rgm_ohm"] + rsb)
+    node = g_r + (1 + eta) * gm_t + y_cgs
+    y += y_cgs * (g_r + eta * gm_t) / node
+    noise += (twin["gamma"] * gm_t + g_r) * abs(y_cgs / node) ** 2
+    return y, noise
 
 
 def bias(kit, s):
