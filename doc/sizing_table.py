@@ -1,112 +1,306 @@
-"""Writes the results of doc/sizing.md from the sizing runs (build/KIT/lna_sizes.json) and, where they exist, the
-last signoff runs of the LNA on its schematic (build/signoff/lna_KIT/spec/values.csv).
-
-    python3 doc/sizing_table.py RUN_NOTE        (make sizing-table; RUN_NOTE names the runs, e.g. date and commit)
-
-Fails on a missing sizing file; a missing signoff run is written as 'not run'.
-"""
-
 import csv
+import datetime
+import hashlib
 import json
+import math
 import os
 import sys
+import tomllib
 
+from hayfet.lna import design, sizing
+
+USAGE = 'usage: python3 doc/sizing_table.py "RUN NOTE"   (the note names the runs, e.g. date and commit)'
+DOC = "doc/sizing.md"
 KITS = {"sky130": "SKY130", "ihp": "IHP SG13G2"}
-CORNERS = ["tt", "ss_hot", "ff_cold"]
+CORNERS = sizing.CORNERS
 BEGIN, END = "<!-- sizing results: begin -->", "<!-- sizing results: end -->"
-# The specification's rows with a bench on the schematic, and their limits (the locked limits files; s21_corners is
-# the project's own stretch row, S21 at every corner). s21 and supply_current are judged on 30 mismatch samples at tt.
-ROWS = [("s21", "min", 12.0, "dB"), ("s21_corners", "min", 12.0, "dB"), ("s11", "max", -9.0, "dB"), ("nf", "max", 5.0, "dB"),
-        ("supply_current", "max", 10.0, "mA"), ("supply_current_temps", "max", 10.0, "mA"),
-        ("disabled_current", "max", 1.0, "uA")]
+WAKE_TOLERANCE_NS = 1e-6
+
+# the sizing's prediction of each row that signoff simulates
+MODEL_ROWS = [("s21_min_db", "s21_corners", "S21, least in band (dB)"),
+              ("s11_max_db", "s11", "S11, greatest in band (dB)"),
+              ("nf_db", "nf", "NF of the whole LNA at 4.05 GHz (dB)")]
 
 
-def sizes_table(sizes):
+class TableError(RuntimeError):
+    pass
+
+
+def stamp(path):
+    when = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc)
+    return when.strftime("%Y-%m-%d %H:%M UTC")
+
+
+def number_text(value):
+    return f"{value:.2f}" if value == 0 or abs(value) >= 0.1 else f"{value:.2g}"
+
+
+class SizingRun:
+    def __init__(self, root, kit):
+        self.path = os.path.join("build", kit, "lna_sizes.json")
+        full = os.path.join(root, self.path)
+        try:
+            with open(full) as f:
+                self.data = json.load(f)
+        except FileNotFoundError:
+            raise TableError(f"{self.path} is missing (make all writes it)") from None
+        except (json.JSONDecodeError, UnicodeDecodeError) as error:
+            raise TableError(f"{self.path} is not readable JSON: {error}") from None
+        if not isinstance(self.data, dict) or self.data.get("kit") != kit:
+            raise TableError(f"{self.path} is not a sizing record of {kit}")
+        self.stamp = stamp(full)
+
+    def get(self, *keys):
+        value = self.data
+        for key in keys:
+            if not isinstance(value, dict) or key not in value:
+                raise TableError(f"{self.path} has no {'.'.join(keys)}")
+            value = value[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TableError(f"{self.path}: {'.'.join(keys)} is {value!r}, not a number")
+        return float(value)
+
+    def text(self, key):
+        value = self.data.get(key)
+        if not isinstance(value, str) or not value:
+            raise TableError(f"{self.path}: {key} is {value!r}, not a text")
+        return value
+
+
+def wake_cell(run):
+    names = ("tau_cg_ns", "tau_cs_ns", "slew_cg_ns", "slew_cs_ns", "total_ns")
+    tau_cg, tau_cs, slew_cg, slew_cs, total = (run.get("wake_ns", name) for name in names)
+    budget = design.WAKE_BUDGET_NS
+    expected = budget["reference_start"] + max(slew_cg, slew_cs) + budget["time_constants_x"] * max(tau_cg, tau_cs)
+    if abs(total - expected) > WAKE_TOLERANCE_NS:
+        raise TableError(f"{run.path}: wake total {total!r} ns is not the sum of its parts ({expected!r} ns)")
+    if tau_cg == tau_cs:
+        longest = "both chains equal"
+    else:
+        longest = "CG chain longest" if tau_cg > tau_cs else "CS chain longest"
+    return (f"{total:.1f}, {longest}: time constants {tau_cg:.2f} (CG) and {tau_cs:.2f} (CS), "
+            f"slews {slew_cg:.2f} (CG) and {slew_cs:.2f} (CS)")
+
+
+def sizes_table(runs):
+    budget = design.WAKE_BUDGET_NS
+    rows = [
+        ("M1 width (um), gm/Id (1/V)", lambda r: f"{r.get('w1_um'):.1f}, {r.get('gm_id1'):g}"),
+        ("M1 gm (mS), current (mA)", lambda r: f"{r.get('gm1_s') * 1e3:.1f}, {r.get('i1_a') * 1e3:.2f}"),
+        ("M2 = M3 width (um), gm (mS), current (mA)",
+         lambda r: f"{r.get('w2_um'):.1f}, {r.get('gm2_s') * 1e3:.1f}, {r.get('i2_a') * 1e3:.2f}"),
+        ("Ls (nH), outer size (um)", lambda r: f"{r.get('ls_nh'):.2f}, {r.get('spirals', 'ls', 'd_um'):g}"),
+        ("Ld1 (nH), outer size (um), tuned to (GHz)",
+         lambda r: f"{r.get('ld1_nh'):.2f}, {r.get('spirals', 'ld1', 'd_um'):g}, {r.get('f_ld1_hz') / 1e9:g}"),
+        ("Cn1 at M1's drain (fF)", lambda r: f"{r.get('cn1_f') * 1e15:.0f}"),
+        ("Ld2 (nH), outer size (um), tuned to (GHz)",
+         lambda r: f"{r.get('ld2_nh'):.2f}, {r.get('spirals', 'ld2', 'd_um'):g}, {r.get('f_ld2_hz') / 1e9:g}"),
+        (f"Cout (fF), the L-section to {design.R_OUT_OHM:g} ohm", lambda r: f"{r.get('cout_f') * 1e15:.0f}"),
+        ("Cc1 (fF), Rb2 (kohm)", lambda r: f"{r.get('cc1_f') * 1e15:.0f}, {r.get('rb2_ohm') / 1e3:g}"),
+        (f"Cg1, Cb2 bypass (fF), {sizing.BYPASS:g} x the gate capacitance",
+         lambda r: f"{r.get('cg1_f') * 1e15:.0f}, {r.get('cb2_f') * 1e15:.0f}"),
+        ("mirror references Iref1, Iref2 (uA)",
+         lambda r: f"{r.get('iref1_a') * 1e6:.0f}, {r.get('iref2_a') * 1e6:.0f}"),
+        ("supply current at tt, predicted (mA)", lambda r: f"{r.get('idd_ma_tt'):.2f}"),
+        (f"wake budget at tt (ns): {budget['reference_start']:g} + the longer slew + "
+         f"{budget['time_constants_x']:g} x the longer time constant", wake_cell),
+        ("M1 halved (the width fault)", lambda r: r.text("dr5")),
+    ]
     lines = ["| size | " + " | ".join(KITS.values()) + " |", "|---|" + "---|" * len(KITS)]
-    rows = [("M1 width (um), gm/Id (1/V)", lambda s: f"{s['w1_um']:.1f}, {s['gm_id1']:g}"),
-            ("M1 gm (mS), current (mA)", lambda s: f"{s['gm1_s'] * 1e3:.1f}, {s['i1_a'] * 1e3:.2f}"),
-            ("M2 = M3 width (um), gm (mS), current (mA)",
-             lambda s: f"{s['w2_um']:.1f}, {s['gm2_s'] * 1e3:.1f}, {s['i2_a'] * 1e3:.2f}"),
-            ("Ls (nH), outer size (um)", lambda s: f"{s['ls_nh']:.2f}, {s['spirals']['ls']['d_um']:g}"),
-            ("Ld1 (nH), outer size (um), tuned to (GHz)",
-             lambda s: f"{s['ld1_nh']:.2f}, {s['spirals']['ld1']['d_um']:g}, {s['f_ld1_hz'] / 1e9:g}"),
-            ("Cn1 at M1's drain (fF)", lambda s: f"{s['cn1_f'] * 1e15:.0f}"),
-            ("Ld2 (nH), outer size (um), tuned to (GHz)",
-             lambda s: f"{s['ld2_nh']:.2f}, {s['spirals']['ld2']['d_um']:g}, {s['f_ld2_hz'] / 1e9:g}"),
-            ("Cout (fF): the L-section to 150 ohm (DR-9)", lambda s: f"{s['cout_f'] * 1e15:.0f}"),
-            ("Cc1 (fF), Rb2 (kohm)", lambda s: f"{s['cc1_f'] * 1e15:.0f}, {s['rb2_ohm'] / 1e3:g}"),
-            ("Cg1, Cb2 bypass (fF): 6 x the gate capacitance (DR-2)",
-             lambda s: f"{s['cg1_f'] * 1e15:.0f}, {s['cb2_f'] * 1e15:.0f}"),
-            ("mirror references Iref1, Iref2 (uA)",
-             lambda s: f"{s['iref1_a'] * 1e6:.0f}, {s['iref2_a'] * 1e6:.0f}"),
-            ("supply current at tt, predicted (mA)", lambda s: f"{s['idd_ma_tt']:.2f}"),
-            ("wake budget (DR-2): 8 + 10 + 3.5 x the longest time constant (ns)",
-             lambda s: f"{s['wake_ns']['total_ns']:.1f} ({s['wake_ns']['tau_cs_ns']:.2f} ns CS chain)"),
-            ("DR-5: M1 halved", lambda s: s["dr5"])]
-    for label, fn in rows:
-        lines.append(f"| {label} | " + " | ".join(fn(sizes[k]) for k in KITS) + " |")
+    for label, cell in rows:
+        lines.append(f"| {label} | " + " | ".join(cell(runs[kit]) for kit in KITS) + " |")
     return lines
 
 
-def predicted_table(sizes):
-    lines = ["| figure | kit | tt | ss_hot | ff_cold | limit |", "|---|---|---|---|---|---|"]
-    for key, label, limit in (("s21_min_db", "S21, least in band (dB)", "min 12"),
-                              ("s11_max_db", "S11, greatest in band (dB)", "max -9"),
-                              ("s11_half_max_db", "S11 with M1 halved, greatest in band (dB)", "fault: -8 or more"),
-                              ("nf_cg_db", "NF of the common-gate stage at 4.05 GHz (dB)", "max 5 (whole LNA)")):
+def predicted_table(runs):
+    target = design.TARGET
+    fault_db = target["s11_max_db"] + design.FAULT_S11_MISS_DB
+    rows = [("s21_min_db", "S21, least in band (dB)", f"min {target['s21_min_db']:g}"),
+            ("s11_max_db", "S11, greatest in band (dB)", f"max {target['s11_max_db']:g}"),
+            ("s11_half_max_db", "S11 with M1 halved, greatest in band (dB)", f"fault: {fault_db:g} or more"),
+            ("nf_db", "NF of the whole LNA at 4.05 GHz (dB)", f"max {target['nf_db']:g}"),
+            ("nf_cg_db", "NF of the common-gate stage at 4.05 GHz (dB)", f"max {target['nf_db']:g} (whole LNA)")]
+    lines = ["| figure | kit | " + " | ".join(CORNERS) + " | limit |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for key, label, limit in rows:
         for kit, title in KITS.items():
-            p = sizes[kit]["predicted"]
-            lines.append(f"| {label} | {title} | " + " | ".join(f"{p[c][key]:.2f}" for c in CORNERS)
-                         + f" | {limit} |")
+            cells = [f"{runs[kit].get('predicted', corner, key):.2f}" for corner in CORNERS]
+            lines.append(f"| {label} | {title} | " + " | ".join(cells) + f" | {limit} |")
     return lines
 
 
-def simulated_table():
-    """Each row's worst value at each corner (over its mismatch samples or temperatures there), and its margin; a
-    row judged at tt only (its mismatch samples) reads 'not judged here' at the other corners."""
-    lines = ["| row | kit | tt | ss_hot | ff_cold | limit | margin (worst) |", "|---|---|---|---|---|---|---|"]
+def signoff_rows(root, kit):
+    config = f"signoff/lna_{kit}.toml"
+    try:
+        with open(os.path.join(root, config), "rb") as f:
+            top = tomllib.load(f)
+        with open(os.path.join(root, top["include"]), "rb") as f:
+            limits = tomllib.load(f)
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{config} or its limits file cannot be read: {error!r}") from None
+    benches = {bench["name"] for bench in top.get("bench", [])}
+    rows = [row for row in limits.get("spec", []) + top.get("spec", [])
+            if str(row.get("figure", "")).split(".")[0] in benches]
+    corners = [corner["name"] for corner in limits.get("corner", [])]
+    if corners != CORNERS:
+        raise TableError(f"{config}: corners {corners}, the sizing's are {CORNERS}")
+    return rows
+
+
+class SignoffRun:
+    # values is None where the run left none
+    def __init__(self, root, kit):
+        self.name = f"lna_{kit}"
+        folder = os.path.join("build", "signoff", self.name)
+        values_path, report_path = os.path.join(folder, "spec", "values.csv"), os.path.join(folder, "report.json")
+        if not os.path.exists(os.path.join(root, values_path)):
+            if os.path.exists(os.path.join(root, report_path)):
+                raise TableError(f"{report_path} exists without {values_path}")
+            self.values = None
+            return
+        try:
+            with open(os.path.join(root, report_path)) as f:
+                report = json.load(f)
+            self.version, inputs = report["version"], report["inputs"]
+        except FileNotFoundError:
+            raise TableError(f"{values_path} exists without {report_path} (a run still going?)") from None
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise TableError(f"{report_path} is garbled: {error!r}") from None
+        if not isinstance(inputs, dict) or not inputs:
+            raise TableError(f"{report_path} names no inputs")
+
+        # a changed netlist makes the figures another design's; a changed bench is named under the table
+        self.benches_changed = []
+        for path, digest in sorted(inputs.items()):
+            try:
+                with open(os.path.join(root, path), "rb") as f:
+                    now = hashlib.sha256(f.read()).hexdigest()
+            except OSError:
+                now = None
+            if now == digest:
+                continue
+            if os.path.basename(os.path.dirname(path)) != "benches":
+                raise TableError(f"{self.name} was run on another {path} than the build holds: run it again")
+            self.benches_changed.append(path)
+        self.stamp = stamp(os.path.join(root, report_path))
+        self.rows = signoff_rows(root, kit)
+
+        # row: [(corner, value, netlist)]
+        self.values = {}
+        with open(os.path.join(root, values_path), newline="") as f:
+            reader = csv.DictReader(f)
+            if not {"row", "where", "value", "netlist"} <= set(reader.fieldnames or []):
+                raise TableError(f"{values_path} lacks the columns row, where, value, netlist")
+            for line, record in enumerate(reader, start=2):
+                where = (record["where"] or "").split()
+                try:
+                    value = float(record["value"])
+                except (TypeError, ValueError):
+                    value = math.nan
+                if (not where or where[0] not in CORNERS or not math.isfinite(value) or not record["row"]
+                        or not record["netlist"]):
+                    raise TableError(f"{values_path} line {line} cannot be read: {record}")
+                self.values.setdefault(record["row"], []).append((where[0], value, record["netlist"]))
+
+    def worst(self, row, corner):
+        pick = min if "min" in row else max
+        here = [value for where, value, _ in self.values[row["name"]] if where == corner]
+        return pick(here) if here else None
+
+
+def simulated_table(run):
+    rows = run.rows
+    lines = ["| row | " + " | ".join(CORNERS) + " | limit | margin (worst) | netlist |",
+             "|---|" + "---|" * len(CORNERS) + "---|---|---|"]
+    known = {row["name"] for row in rows}
+    for name in run.values:
+        if name not in known:
+            raise TableError(f"{run.name} holds a row {name} that signoff/{run.name}.toml does not")
+    for row in rows:
+        name, unit = row["name"], row.get("unit", "")
+        if name not in run.values:
+            raise TableError(f"{run.name} holds no value of {name}")
+        judged = ["tt"] if "samples" in row else row.get("corners", CORNERS)
+        cells = []
+        for corner in CORNERS:
+            worst = run.worst(row, corner)
+            if worst is None and corner in judged:
+                raise TableError(f"{run.name} holds no value of {name} at {corner}")
+            cells.append("tt only" if worst is None else number_text(worst))
+        every = [value for _, value, _ in run.values[name]]
+        margins, bounds = [], []
+        if "min" in row:
+            margins.append(min(every) - row["min"])
+            bounds.append(f"min {row['min']:g}")
+        if "max" in row:
+            margins.append(row["max"] - max(every))
+            bounds.append(f"max {row['max']:g}")
+        netlists = ", ".join(sorted({netlist for _, _, netlist in run.values[name]}))
+        label = f"{name} (stretch)" if row.get("stretch") else name
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {', '.join(bounds)} {unit} | "
+                     f"{min(margins):+.2f} {unit} | {netlists} |")
+    return lines
+
+
+def model_table(runs, signoff):
+    lines = ["| figure | kit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for key, row_name, label in MODEL_ROWS:
+        for kit, title in KITS.items():
+            run = signoff[kit]
+            if run.values is None:
+                continue
+            rows = {row["name"]: row for row in run.rows}
+            if row_name not in rows:
+                raise TableError(f"signoff/{run.name}.toml has no row {row_name} to hold the model against")
+            cells = [f"{runs[kit].get('predicted', corner, key) - run.worst(rows[row_name], corner):+.2f}"
+                     for corner in CORNERS]
+            lines.append(f"| {label} | {title} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def section(root, note):
+    runs = {kit: SizingRun(root, kit) for kit in KITS}
+    signoff = {kit: SignoffRun(root, kit) for kit in KITS}
+
+    made = ", ".join(f"{run.path} ({run.stamp})" for run in runs.values())
+    text = [f"Generated by doc/sizing_table.py from {note}. Sizes and predictions are those of python -m "
+            f"hayfet.lna.sizing in {made}. A simulated cell is the worst value at its corner, over the mismatch "
+            "samples or temperatures there.", "", "### Sizes", ""] + sizes_table(runs)
+    text += ["", "### Predicted by the sizing's small-signal model", ""] + predicted_table(runs)
     for kit, title in KITS.items():
-        path = f"build/signoff/lna_{kit}/spec/values.csv"
-        values = {}
-        if os.path.exists(path):
-            with open(path) as f:
-                for rec in csv.DictReader(f):
-                    values.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
-        for row, sense, limit, unit in ROWS:
-            pick = min if sense == "min" else max
-            cells, worst = [], []
-            for c in CORNERS:
-                here = [v for where, v in values.get(row, []) if where.split()[0] == c]
-                cells.append(f"{pick(here):.2f}" if here else "not judged here")
-                worst += here
-            if worst:
-                m = pick(worst) - limit if sense == "min" else limit - pick(worst)
-                margin = f"{m:+.2f} {unit}"
-            else:
-                margin = "not run"
-            lines.append(f"| {row} | {title} | " + " | ".join(cells) + f" | {sense} {limit:g} {unit} | {margin} |")
-    return lines
+        run = signoff[kit]
+        text += ["", f"### Simulated by signoff on {title}", ""]
+        if run.values is None:
+            text.append(f"Not run: build/signoff/{run.name} holds no values.")
+            continue
+        text += [f"signoff {run.version}, run {run.name} (report of {run.stamp}).", ""]
+        text += simulated_table(run)
+        if run.benches_changed:
+            text += ["", "These benches have changed since the run, on the same netlists: "
+                     + ", ".join(run.benches_changed) + "."]
+    if any(run.values is not None for run in signoff.values()):
+        text += ["", "### The sizing's model less the simulation", ""] + model_table(runs, signoff)
+    return "\n".join(text)
 
 
-def main():
-    if len(sys.argv) != 2:
-        print(__doc__, file=sys.stderr)
+def main(argv=None, root="."):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or not argv[0].strip():
+        print(USAGE, file=sys.stderr)
         return 2
-    sizes = {}
-    for kit in KITS:
-        with open(f"build/{kit}/lna_sizes.json") as f:
-            sizes[kit] = json.load(f)
-    text = [f"Generated by doc/sizing_table.py from {sys.argv[1]}.", "", "### Sizes", ""] + sizes_table(sizes)
-    text += ["", "### Predicted by the sizing's small-signal model", ""] + predicted_table(sizes)
-    text += ["", "### Simulated by signoff on the schematic (every corner)", ""] + simulated_table()
-    with open("doc/sizing.md") as f:
-        doc = f.read()
-    if BEGIN not in doc:
-        doc = doc.rstrip("\n") + "\n\n" + BEGIN + "\n" + END + "\n"
+    path = os.path.join(root, DOC)
+    try:
+        with open(path) as f:
+            doc = f.read()
+        if doc.count(BEGIN) != 1 or doc.count(END) != 1 or doc.index(BEGIN) > doc.index(END):
+            raise TableError(f"{DOC} needs one '{BEGIN}' and one '{END}', in that order")
+        text = section(root, argv[0])
+    except (TableError, OSError) as error:
+        print(f"sizing_table: {error}", file=sys.stderr)
+        return 1
     head, rest = doc.split(BEGIN)
     _, tail = rest.split(END)
-    with open("doc/sizing.md", "w") as f:
-        f.write(head + BEGIN + "\n" + "\n".join(text) + "\n" + END + tail)
+    with open(path, "w") as f:
+        f.write(head + BEGIN + "\n" + text + "\n" + END + tail)
     return 0
 
 

@@ -1,8 +1,9 @@
 # LNA sizing
 
-How hayfet/lna/sizing.py sizes the LNA on each kit from the design description (hayfet/lna/design.py), the reference
-paper's equations and the kits' characterisation tables (characterisation/). The sizes and predictions per kit are in
-the tables below, each naming its run.
+The LNA is sized on each kit by hayfet/lna/sizing.py from the design description (hayfet/lna/design.py), the reference
+paper's equations and the kits' characterisation tables (characterisation/). The sizes and predictions of the current
+design, and the rows simulated on its schematic, are given once, in the generated tables under Results, which name the
+runs that made them.
 
 ## Input match: equations (9) and (10) with the output-load correction
 
@@ -42,94 +43,164 @@ At resonance (w^2 Ls Cin = 1) the bracket is 1 and F = 1 + gamma / (gm1 Rs): the
 Ls adds Re(Ys) Rs to F (its parallel resistance is a second noisy conductance at the source). The printed (17) is cited,
 not used.
 
-M1's output conductance go1 carries the same argument one step further: with a drain load GL, KCL at both nodes gives
-the drain current's signal part (gm1 + go1) is / (Gs + Ys) against its noise part in, so
+M1's output conductance go1 and its body effect carry the same argument one step further. The source moves against
+the grounded body, so with the drain at AC ground the transconductance into the source is gm1 + gmb1 + go1:
 
-    F = 1 + gamma gm1 / (gm1 + go1)^2 / Rs |1 + Rs Ys|^2 + Re(Ys) Rs
+    F = 1 + gamma gm1 / (gm1 + gmb1 + go1)^2 / Rs |1 + Rs Ys|^2 + Re(Ys) Rs
 
-which is what hayfet/lna/sizing.py computes (cg_noise_factor). tests/test_sizing.py holds it against ngspice's
-`.noise` on a bare common-gate stage at about the matched 25 mS on each kit (an ideal Ls resonant with the table's Cgs,
-the source resistor at 290 K, a noiseless load), within 0.5 dB; without go1 the IHP case read 0.56 dB high.
+### The gate held by Cg1 and the bias network
 
-## Width of M1 (DR-5)
+In the LNA the gate g1 is not grounded. It is held by Cg1 and by the constant-gm reference, and it moves with RFIN
+through Cgs1. The nodal analysis of the source node s and the gate node g, with the drain at AC ground, uses these
+admittances and sources:
+
+| symbol | between | contains |
+|---|---|---|
+| Ys | s and ground or g | Ls, Cgs1, M1's source junction and the pad, as above |
+| Ygs | s and g | Cgs1, a part of Ys |
+| Yg | g and ground | Cg1, Cgb1, Cgd1 and the bias network's admittance |
+| Ygd | g and the drain | Cgd1, a part of Yg |
+| ig | into g | the bias network's noise current, with abs(ig)^2 = 4kT0 Gn |
+
+The two node equations are
+
+    (Gs + Ys + gm1 + gmb1 + go1) vs - (gm1 + Ygs) vg = is + in
+    -Ygs vs + (Yg + Ygs) vg = ig
+
+and the drain current is in + (gm1 - Ygd) vg - (gm1 + gmb1 + go1) vs. The gate follows a share k = Ygs / (Yg + Ygs)
+of the source voltage. Eliminating vg gives an effective transconductance ge and source admittance Ys'
+
+    ge  = gm1 + gmb1 + go1 - k (gm1 - Ygd)
+    Ys' = Ys - k (Ygs + Ygd)
+
+and the noise factor
+
+    F = 1 + gamma gm1 / |ge|^2 / Rs |1 + Rs Ys'|^2 + Re(Ys - Ygs) Rs
+          + Gn / Rs |(gm1 - Ygd) (1 + Rs Ys') - Rs ge (Ygs + Ygd)|^2 / |ge (Yg + Ygs)|^2
+
+For a grounded gate k is zero and the last term vanishes, which leaves the form above, and with gmb1 = 0 the
+grounded-gate result. With Cg1 at 6 Cgs1, k is about 0.12 on both kits. It takes that share of gm1 off the effective
+transconductance, while gmb1 (0.17 gm1 on SKY130, 0.11 gm1 on IHP) adds to it. cg_noise_factor in
+hayfet/lna/sizing.py computes F. nf_cg_db feeds it the tables' Cgs1, Cgd1 and Cgb1, Cg1 as sized, gmb1 as
+LNA_GMB_GM gm1 (the tables hold the body at the source) and the bias network from bias_gate.
+
+At the band centre the beta multiplier's loop is open. The PMOS mirror's gates are held at AC ground by their own
+capacitance, and Mb1's drain reaches g1 only through Rsh. bias_gate takes what is left at g1 from the devices as
+bias() sizes them at tt, with the tables' gamma at each device's inversion level:
+
+| part | admittance at g1 | noise current at g1 |
+|---|---|---|
+| Msk, a diode into s1, which Mb1 and Rsb share | gm_sk a, with a = 1 / (1 + (1 + eta) (gm_b1 + gm_sk) Rsb) | Msk's channel noise times (1 + (1 + eta) gm_b1 Rsb) a, Mb1's and Rsb's times (1 + eta) gm_sk Rsb a |
+| Rsh to Mb1's drain | 1 / Rsh | Rsh's thermal noise |
+| gates of Mb1, Msk and the twin | Cgs of Mb1 and Msk times a, and their Cgd and Cgb | none |
+| the twin's Cgs into its source node, held by Gr = 1 / (Rgm + Rsb) and (1 + eta) gm_t | Ycgs (Gr + eta gm_t) / (Gr + (1 + eta) gm_t + Ycgs) | the twin's and Gr's noise times Ycgs / (Gr + (1 + eta) gm_t + Ycgs) |
+
+Here eta is LNA_GMB_GM, and Rsb is zero on a kit that names none. The six-node model (stage_models, nf_db) holds g1 by
+Cg1 and Cgb1 alone and gives the bias network neither admittance nor noise.
+
+tests/test_sizing.py holds cg_noise_factor against ngspice's `.noise` on a bare common-gate stage on each kit. M1 has
+its sized width and Ls its sized value (ideal). The drain is held at VDD by a voltage source, whose current is the
+output. The gate is held by the kit's MIM at Cg1's sized side and biased by a diode-connected Mb1 of M1's width over
+cg_n, fed by a current. The source resistor is at 290 K. The formula takes M1's and Mb1's operating-point values from
+the same run and gamma from the tables at each device's own gm/Id, scaled by T/T0. Flicker is taken out of the
+measured noise by generator, because the tables' gamma leaves it out. The figures of that test on the sizes under
+Results are:
+
+| kit | formula (dB) | .noise without flicker (dB) | flicker (dB) | formula with the gate grounded and no gmb1 (dB) |
+|---|---|---|---|---|
+| SKY130 | 2.655 | 2.740 | 0.300 | 2.540 |
+| IHP SG13G2 | 2.426 | 2.376 | 0.005 | 2.206 |
+
+The tolerance is 0.1 dB, so a formula 0.2 dB off in either direction fails on both kits, as does the grounded-gate
+formula; the test checks both. On SKY130 ngspice's channel and body-resistor generators read about 5 % above the
+tables' gamma times the model's gm (the tables take gamma against the terminal gm, 2 % lower), which accounts for most
+of the 0.085 dB. On IHP the formula reads 0.05 dB high, although the measured figure includes the model's induced gate
+noise and gate resistance, which the formula leaves out.
+
+## Width of M1
 
 The match fixes gm1, so every inversion level gives the same centre noise factor to first order (gamma varies a
 little): M1's width is free. Halving it at a fixed current density halves gm1 and Cgs1: Re(Yin) falls to about 10 mS
 (S11 about -9.5 dB at the centre, inside the limit) and the susceptance of the detuned input adds at the band edges. The
 sizing searches gm/Id from 6 to 20 per volt and takes the least width for which the halved-width S11 is at least -8 dB
 (the limit missed by 1 dB) somewhere in the band at every corner, while the nominal S11 keeps 2 dB of margin
-everywhere; where no width does both, it says so and the fault stands as a listed miss.
+everywhere; where no width does both, it says so and the fault stands as a listed miss. The halved case is a
+prediction only, and the sizes that the sizing writes are never scaled for it.
 
-## Bias (DR-2, DR-11)
+## Bias
 
 Both kits draw the same bias, sized by hayfet/lna/sizing.py (bias, leaf_sizes) and drawn in xschem/KIT/lna.sch:
 
 | part | what | why |
 |---|---|---|
-| CG reference | a beta multiplier: Mb1 (M1's mirror, M1 : Mb1 = 20) and its 5x twin Mt on the gm-setting poly resistor Rgm (two in parallel), a PMOS mirror at 9 x the least length on top, a start-up; Rgm trimmed at tt by LNA_RGM_TRIM (0.745 SKY130, 0.858 IHP, from an operating-point run) | holds gm1, and so the match and the CG noise, over corners (architecture, section 7); the long PMOS mirror and the ratio of 5 cut the spread that the twin's drain voltage brought |
+| CG reference | a beta multiplier: Mb1 (M1's mirror, M1 : Mb1 = 20) and its 5x twin Mt on the gm-setting poly resistor Rgm (two in parallel), a PMOS mirror at 9 x the least length on top, a start-up; Rgm trimmed at tt by the kit's LNA_RGM_TRIM, read off an operating-point run | holds gm1, and so the match and the CG noise, over corners; the long PMOS mirror and the ratio of 5 cut the spread that the twin's drain voltage brought |
 | Mb1's drain | lifted to 0.7 VDD by Rsh and Msk | nearer M1's own drain voltage, so the mirror copies at the VDS M1 sees |
 | Rsb (SKY130) | two met1 resistors, one under Mb1 and Msk, its twin under Rgm, lifting Mb1's source 2.5 x M1's own drop on Ls's met5 resistance | M1's source sits about 25 mV up on Ls, which moves +57 / -45 % with corner and temperature; the mirror follows it |
-| CS reference | VGS/R: Ma's VGS across Rvr, three branches of at most two devices (the stacked form does not fit 1.08 V), a PMOS mirror to Mb2 (M2 : Mb2 = 40), a start-up | a current of bounded spread, independent of the supply; a constant-gm current would grow with heat and low resistance (DR-11) |
+| CS reference | VGS/R: Ma's VGS across Rvr, three branches of at most two devices (the stacked form does not fit 1.08 V), a PMOS mirror to Mb2 (M2 : Mb2 = 40), a start-up | a current of bounded spread, independent of the supply; a constant-gm current would grow with heat and low resistance |
 | enable | EN low turns the PMOS switches of both references off and pulls g1, the CS bias node and both start-up nodes to ground | the off state draws leakage only (disabled_current) |
-| bypass | Cg1 and Cb2 are 6 x the gate capacitance they hold | DR-2: 5 to 8 times, not "large" |
+| bypass | Cg1 and Cb2, a fixed multiple of the gate capacitance they hold (Sizes table under Results) | 5 to 8 times holds the bias nodes without stretching the wake |
 | Rld1 (IHP) | a 1.5 kohm rppd across Ld1 (VDD to n1), carrying no DC | lowers Ld1's tank Q, which put about +40 ohm of reactance on RFIN at ff_cold |
 
 ## Record of attempts on the schematic
 
-Each attempt ends with signoff run signoff/lna_KIT.toml on the schematic (2026-12-23). Figures are the rows' worst values.
+Each attempt was judged by signoff on the schematic (signoff/lna_KIT.toml), except attempt 3, which the sizing refused.
+The figures are the rows' worst values in the run named on each row.
 
-| attempt | change | SKY130 | IHP |
-|---|---|---|---|
-| 0 | resistor-fed references ((VDD - VGS) / R into the mirrors) | s11 -6.22 dB (ff_cold), nf 5.85 dB (ss_hot), s21 13.5 dB, current 9.90 mA (ff_cold, -40 C) | s11 -5.69 dB, s21 11.1 dB, current 10.87 mA (ff_cold, 85 C) |
-| 1 | beta multiplier for the CG stage with Mb1 a plain diode, corrections for the DC drop across Ls and the body effect; VGS/R for the CS stage | s11 -8.12 dB, nf 5.73 dB, s21 13.16 dB, current 7.96 mA at most | s11 -6.98 dB, s21 10.65 dB, nf 3.90 dB, current 8.16 mA at most |
-| 2 (drawn now) | Rsh and Msk lift Mb1's drain to 0.7 VDD | s11 met (-10.82 dB at ff_cold); nf 6.30 dB (ss_hot); s21 11.24 dB on 1 of 30 tt samples | s11 -7.77 dB (ff_cold); s21 10.03 dB (all 30 tt samples under 12); nf met (4.15 dB) |
-| 3 | Mb1 sized from the tables' full-VDD rows | refused by the sizing: Rgm of 208 ohm needs a negative length | not simulated |
-| 4 | the sizing's small-signal model corrected (below), which moves the search's choice (SKY130 M1 144.3 um at gm/Id 12, IHP 134.8 um at gm/Id 10); twin ratio 5, PMOS mirror at 9 x least length, Rgm as two in parallel, Rsb on SKY130, Rgm trimmed at tt | s21 13.89 dB, met; nf 4.87 dB (ss_hot), met; s11 -8.28 dB (ff_cold), missed; current 8.44 mA at most; disabled 0.017 uA | s21 12.63 dB, met; nf 4.27 dB, met; s11 -8.36 dB (ff_cold), missed; current 7.89 mA at most; disabled 0.617 uA |
-| 5 (drawn now) | the sizing's corners take gm1 from the reference's measured spread (LNA_GM1_SPREAD, from attempt 4's operating points); a noise figure of the whole LNA in the search, which keeps only candidates holding their NF margin at every corner; Ld1's ranges widened (outer size to 260 um, tuning to 4.2 GHz); on IHP a 1.5 kohm rppd across Ld1 (Rld1), which lowers its tank's Q; SKY130's Rgm trim measured again (0.716) | every row with a bench met: s21 14.14 dB, s11 -9.33 dB (ff_cold), nf 4.81 dB (ss_hot), current 7.70 mA at most, disabled 0.015 uA, s21_corners 13.13 dB | every row with a bench met: s21 13.79 dB, s11 -9.56 dB (ff_cold), nf 4.40 dB (ss_hot), current 7.86 mA at most, disabled 0.61 uA, s21_corners 12.59 dB |
+| attempt | change | run | SKY130 | IHP |
+|---|---|---|---|---|
+| 0 | resistor-fed references ((VDD - VGS) / R into the mirrors) | signoff on the schematic, 2026-12-23 | s11 -6.22 dB (ff_cold), nf 5.85 dB (ss_hot), s21 13.5 dB, current 9.90 mA (ff_cold, -40 C) | s11 -5.69 dB, s21 11.1 dB, current 10.87 mA (ff_cold, 85 C) |
+| 1 | beta multiplier for the CG stage with Mb1 a plain diode, corrections for the DC drop across Ls and the body effect; VGS/R for the CS stage | signoff on the schematic, 2026-12-23 | s11 -8.12 dB, nf 5.73 dB, s21 13.16 dB, current 7.96 mA at most | s11 -6.98 dB, s21 10.65 dB, nf 3.90 dB, current 8.16 mA at most |
+| 2 | Rsh and Msk lift Mb1's drain to 0.7 VDD | make check, 2026-12-23, commit 9969b95 | s11 met (-10.82 dB at ff_cold); nf 6.30 dB (ss_hot); s21 11.24 dB on 1 of 30 tt samples | s11 -7.77 dB (ff_cold); s21 10.03 dB (all 30 tt samples under 12); nf met (4.15 dB) |
+| 3 | Mb1 sized from the tables' full-VDD rows | python -m hayfet.lna.sizing, 2026-12-23 | refused by the sizing: Rgm of 208 ohm needs a negative length | not simulated |
+| 4 | the sizing's small-signal model corrected (below), which moves the search's choice (SKY130 M1 144.3 um at gm/Id 12, IHP 134.8 um at gm/Id 10); twin ratio 5, PMOS mirror at 9 x least length, Rgm as two in parallel, Rsb on SKY130, Rgm trimmed at tt | make check, 2026-12-24, commit 02e0f6b | s21 13.89 dB, met; nf 4.87 dB (ss_hot), met; s11 -8.28 dB (ff_cold), missed; current 8.44 mA at most; disabled 0.017 uA | s21 12.63 dB, met; nf 4.27 dB, met; s11 -8.36 dB (ff_cold), missed; current 7.89 mA at most; disabled 0.617 uA |
+| 5 (drawn now) | the sizing's corners take gm1 from the reference's measured spread (LNA_GM1_SPREAD, from attempt 4's operating points); a noise figure of the whole LNA in the search, which keeps only candidates holding their NF margin at every corner; Ld1's ranges widened (outer size to 260 um, tuning to 4.2 GHz); on IHP a 1.5 kohm rppd across Ld1 (Rld1), which lowers its tank's Q; SKY130's Rgm trim measured again (0.716) | make check, 2026-12-24, commit d661510 | every row with a bench met: s21 14.14 dB, s11 -9.33 dB (ff_cold), nf 4.81 dB (ss_hot), current 7.70 mA at most, disabled 0.015 uA, s21_corners 13.13 dB | every row with a bench met: s21 13.79 dB, s11 -9.56 dB (ff_cold), nf 4.40 dB (ss_hot), current 7.86 mA at most, disabled 0.61 uA, s21_corners 12.59 dB |
 
-What the attempts show. Attempt 5 meets every row that has a bench, on the schematic, on both kits, with thin
-margins on SKY130 (nf 0.19 dB, s11 0.33 dB); the sizing's model still reads S11 at ff_cold 0.7 dB worse than the
-schematic on SKY130 (-8.63 against -9.33 dB), and no candidate keeps the sizing's own 2 dB margins. The gm1 spread is
-unchanged (26.30 / 23.27 / 33.35 mS on SKY130, 26.92 / 21.08 / 34.37 mS on IHP, at tt / ss_hot / ff_cold): the match
-now tolerates it. What led there, from attempt 4: the reference's gm1 spread was the binding trade: after attempt 4 gm1 is 31.36 / 27.60 /
-39.94 mS at tt / ss_hot / ff_cold on SKY130 (31.52 wanted) and 27.17 / 21.27 / 34.69 mS on IHP (27.34 wanted). Rgm
-itself moves +14 / -14 % on SKY130 (no poly or diffusion resistor of the kit does better at these corners: high_po
-+16 / -16 %, xhigh_po +14 / -15 %, generic_nd +14 / -15 %, generic_po +25 / -19 %) and +8 / -7 % on IHP (rppd). On
-SKY130 the nf row at ss_hot (4.87 dB, 0.13 dB inside) and the s11 row at ff_cold pull gm1 in opposite directions: a
-probe with gm1 lowered to 33.5 mS at ff_cold met s11 (-9.6 dB) but read nf 5.29 dB at ss_hot; the window needs a gm1
-spread (ff_cold over ss_hot) of 1.3 or less, and attempt 4 reaches 1.45. On IHP, s11 at ff_cold stays between -7.3
-and -8.4 dB for any gm1 from 24 to 42 mS: the match, not the bias, sets it. Attempt 2 met SKY130's s11 on the schematic
-(-10.82 dB) and missed its s21 and nf; attempt 4 trades that s11 for those two rows on SKY130 and meets s21 and nf on
-IHP too (signoff/pending holds the two s11 items with these figures). Not tried at the ss-cold and ff-hot crossings:
-the Rsb compensation leans on signoff's pairing of resistance with temperature.
+Attempt 5 meets every row that has a bench on the schematic of both kits. The margins on SKY130 are thin in nf and s11,
+the sizing's model reads S11 at ff_cold worse than the schematic there (the last table under Results), and no candidate
+of the search keeps the sizing's own 2 dB margins. M1's new width moved gm1 at every corner (26.30 / 23.27 / 33.35 mS on
+SKY130 and 26.92 / 21.08 / 34.37 mS on IHP at tt / ss_hot / ff_cold, from attempt 5's operating points), but its spread,
+ff_cold over ss_hot, stayed where attempt 4 left it: 1.43 against 1.45 on SKY130, and 1.63 in both attempts on IHP. The
+sizing now carries that spread into its corners, and the match tolerates it.
+
+Attempt 4 found the reference's gm1 spread to be the binding trade. After it, gm1 was 31.36 / 27.60 / 39.94 mS at tt /
+ss_hot / ff_cold on SKY130 (31.52 wanted) and 27.17 / 21.27 / 34.69 mS on IHP (27.34 wanted). Rgm itself moves +14 / -14
+% on SKY130 and +8 / -7 % on IHP (rppd). No poly or diffusion resistor of SKY130 does better at these corners (high_po
++16 / -16 %, xhigh_po +14 / -15 %, generic_nd +14 / -15 %, generic_po +25 / -19 %). On SKY130 the nf row at ss_hot (4.87
+dB, 0.13 dB inside) and the s11 row at ff_cold pull gm1 in opposite directions. A probe with gm1 lowered to 33.5 mS at
+ff_cold met s11 (-9.6 dB) but read nf 5.29 dB at ss_hot, so the window needs a gm1 spread (ff_cold over ss_hot) of 1.3
+or less, where attempt 4 reached 1.45. On IHP, s11 at ff_cold stayed between -7.3 and -8.4 dB for any gm1 from 24 to 42
+mS, because the match, not the bias, set it. Attempt 2 had met SKY130's s11 on the schematic and missed its s21 and nf.
+Attempt 4 traded that s11 for those two rows on SKY130 and met s21 and nf on IHP too, and the two s11/schematic items
+stood in signoff/pending until attempt 5. The ss-cold and ff-hot crossings were not tried, because the Rsb compensation
+leans on signoff's pairing of resistance with temperature.
 
 ### The sizing's small-signal model (attempt 4)
 
 The first model read S21 3 to 5 dB above the schematic. An element-by-element comparison with ngspice on the schematic's
-own devices (each element's Y matrix at its operating point, solved as a network; it reproduces the full simulation to
-4 digits) found: the cascode's M2 Cgd feeding back from the x node (-2.9 dB on SKY130), M1's gate held by Cg1 and the
-bias network rather than grounded (S21 -2.3 / -3.6 dB, S11 +7.5 / +8.0 dB), M1's drain junction taken as Cgd (+1.05 dB),
-M1's body effect (gmb 16 % of gm on SKY130), M1's Csb at RFIN, the spirals' Cunder and (IHP) the substrate network in
-series with Cox, Rb2, and M2's and M3's output conductances. stage_models is now a six-node admittance network (RFIN,
-g1, n1, g2, x, n2) with these elements; at the drawn sizes it reads S21 0.5 to 1.8 dB above the schematic at tt, most
-of it M1's bias at the time. The junction capacitances per um (LNA_JUNCTION_F_PER_UM in the kit modules) are in-circuit
-values at tt read off that comparison, not a characterisation sweep: they follow neither corner nor bias. Attempt 5
-adds a noise figure of the whole LNA on the same network (nf_db: the three devices' channel noise, the spirals, Rb2 and
-Rld1, the source at 290 K), which the search uses; against the schematic's .noise at ss_hot it reads 4.58 against
-4.81 dB on SKY130 and 4.46 against 4.40 dB on IHP (that comparison is the only one; no test holds nf_db).
+own devices (each element's Y matrix at its operating point, solved as a network; it reproduces the full simulation to 4
+digits) found: the cascode's M2 Cgd feeding back from the x node (-2.9 dB on SKY130), M1's gate held by Cg1 and the bias
+network rather than grounded (S21 -2.3 / -3.6 dB, S11 +7.5 / +8.0 dB), M1's drain junction taken as Cgd (+1.05 dB), M1's
+body effect (gmb 16 % of gm on SKY130), M1's Csb at RFIN, the spirals' Cunder and (IHP) the substrate network in series
+with Cox, Rb2, and M2's and M3's output conductances. stage_models is now a six-node admittance network (RFIN, g1, n1,
+g2, x, n2) with these elements. At attempt 4's sizes it read S21 0.5 to 1.8 dB above the schematic at tt, most of it
+M1's bias at the time. The junction capacitances per um (LNA_JUNCTION_F_PER_UM in the kit modules) are in-circuit values
+at tt read off that comparison, not a characterisation sweep, so they follow neither corner nor bias. Attempt 5 adds a
+noise figure of the whole LNA on the same network (nf_db: the three devices' channel noise, the spirals, Rb2 and Rld1,
+the source at 290 K), which the search uses. Its difference from the schematic's .noise is in the last table under
+Results. No test holds nf_db.
 
 ## Rows with no bench yet
 
 | row | limit | status on both kits |
 |---|---|---|
-| enable_settle | 50 ns, at -40 and 85 C at every corner | no enable bench yet; the wake budget (sizes table) is 30.8 ns on SKY130 and 29.9 ns on IHP, estimated at tt |
+| enable_settle | 50 ns, at -40 and 85 C at every corner | no enable bench yet; the wake budget in the Sizes table under Results is an estimate at tt, not a simulation |
 | stability_k, stability_delta | K above 1, abs(det S) below 1, 0.1 to 20 GHz | no stab bench yet |
 | iip3 (stretch) | -10 dBm or better | no two-tone bench yet |
 
 ## Results
 
 <!-- sizing results: begin -->
-Generated by doc/sizing_table.py from make check on 2026-12-24 with attempt 5 (doc/sizing.md's record).
+Generated by doc/sizing_table.py from make all of 2026-12-24 and the signoff runs lna_sky130 and lna_ihp of the same day. Sizes and predictions are those of python -m hayfet.lna.sizing in build/sky130/lna_sizes.json (2026-12-24 02:33 UTC), build/ihp/lna_sizes.json (2026-12-24 02:33 UTC). A simulated cell is the worst value at its corner, over the mismatch samples or temperatures there.
 
 ### Sizes
 
@@ -142,13 +213,13 @@ Generated by doc/sizing_table.py from make check on 2026-12-24 with attempt 5 (d
 | Ld1 (nH), outer size (um), tuned to (GHz) | 4.66, 260, 4.2 | 4.59, 260, 3.9 |
 | Cn1 at M1's drain (fF) | 41 | 134 |
 | Ld2 (nH), outer size (um), tuned to (GHz) | 2.94, 193.55, 4.3 | 3.21, 206.65, 4.3 |
-| Cout (fF): the L-section to 150 ohm (DR-9) | 523 | 523 |
+| Cout (fF), the L-section to 150 ohm | 523 | 523 |
 | Cc1 (fF), Rb2 (kohm) | 689, 4 | 655, 4 |
-| Cg1, Cb2 bypass (fF): 6 x the gate capacitance (DR-2) | 530, 517 | 594, 491 |
+| Cg1, Cb2 bypass (fF), 6 x the gate capacitance | 530, 517 | 594, 491 |
 | mirror references Iref1, Iref2 (uA) | 110, 100 | 136, 100 |
 | supply current at tt, predicted (mA) | 6.68 | 7.26 |
-| wake budget (DR-2): 8 + 10 + 3.5 x the longest time constant (ns) | 38.6 (3.25 ns CS chain) | 25.7 (3.17 ns CS chain) |
-| DR-5: M1 halved | not caught: no candidate that keeps the S11 and S21 margins misses S11 by 1 dB with M1 halved | not caught: no candidate that keeps the S11 and S21 margins misses S11 by 1 dB with M1 halved |
+| wake budget at tt (ns): 8 + the longer slew + 3.5 x the longer time constant | 38.6, CG chain longest: time constants 6.13 (CG) and 3.25 (CS), slews 4.50 (CG) and 9.19 (CS) | 25.7, CS chain longest: time constants 2.62 (CG) and 3.17 (CS), slews 2.99 (CG) and 6.61 (CS) |
+| M1 halved (the width fault) | not caught: no candidate that keeps the S11 and S21 margins misses S11 by 1 dB with M1 halved | not caught: no candidate that keeps the S11 and S21 margins misses S11 by 1 dB with M1 halved |
 
 ### Predicted by the sizing's small-signal model
 
@@ -160,25 +231,51 @@ Generated by doc/sizing_table.py from make check on 2026-12-24 with attempt 5 (d
 | S11, greatest in band (dB) | IHP SG13G2 | -11.40 | -11.23 | -9.82 | max -9 |
 | S11 with M1 halved, greatest in band (dB) | SKY130 | -9.22 | -9.66 | -8.99 | fault: -8 or more |
 | S11 with M1 halved, greatest in band (dB) | IHP SG13G2 | -9.60 | -8.44 | -10.83 | fault: -8 or more |
+| NF of the whole LNA at 4.05 GHz (dB) | SKY130 | 3.21 | 4.58 | 1.82 | max 5 |
+| NF of the whole LNA at 4.05 GHz (dB) | IHP SG13G2 | 3.29 | 4.46 | 2.20 | max 5 |
 | NF of the common-gate stage at 4.05 GHz (dB) | SKY130 | 2.78 | 3.52 | 1.93 | max 5 (whole LNA) |
 | NF of the common-gate stage at 4.05 GHz (dB) | IHP SG13G2 | 2.36 | 2.84 | 1.89 | max 5 (whole LNA) |
 
-### Simulated by signoff on the schematic (every corner)
+### Simulated by signoff on SKY130
 
-| row | kit | tt | ss_hot | ff_cold | limit | margin (worst) |
+signoff 1.6c, run lna_sky130 (report of 2026-12-24 02:19 UTC).
+
+| row | tt | ss_hot | ff_cold | limit | margin (worst) | netlist |
 |---|---|---|---|---|---|---|
-| s21 | SKY130 | 14.14 | not judged here | not judged here | min 12 dB | +2.14 dB |
-| s21_corners | SKY130 | 14.92 | 13.13 | 16.24 | min 12 dB | +1.13 dB |
-| s11 | SKY130 | -11.64 | -12.50 | -9.33 | max -9 dB | +0.33 dB |
-| nf | SKY130 | 3.64 | 4.81 | 2.46 | max 5 dB | +0.19 dB |
-| supply_current | SKY130 | 7.24 | not judged here | not judged here | max 10 mA | +2.76 mA |
-| supply_current_temps | SKY130 | 6.70 | 6.15 | 7.70 | max 10 mA | +2.30 mA |
-| disabled_current | SKY130 | 0.00 | 0.00 | 0.01 | max 1 uA | +0.99 uA |
-| s21 | IHP SG13G2 | 13.79 | not judged here | not judged here | min 12 dB | +1.79 dB |
-| s21_corners | IHP SG13G2 | 14.52 | 12.59 | 15.34 | min 12 dB | +0.59 dB |
-| s11 | IHP SG13G2 | -11.46 | -11.90 | -9.56 | max -9 dB | +0.56 dB |
-| nf | IHP SG13G2 | 3.30 | 4.40 | 2.28 | max 5 dB | +0.60 dB |
-| supply_current | IHP SG13G2 | 7.41 | not judged here | not judged here | max 10 mA | +2.59 mA |
-| supply_current_temps | IHP SG13G2 | 6.88 | 6.05 | 7.86 | max 10 mA | +2.14 mA |
-| disabled_current | IHP SG13G2 | 0.12 | 0.01 | 0.61 | max 1 uA | +0.39 uA |
+| s21 | 14.14 | tt only | tt only | min 12 dB | +2.14 dB | schematic |
+| s11 | -11.64 | -12.50 | -9.33 | max -9 dB | +0.33 dB | schematic |
+| nf | 3.64 | 4.81 | 2.46 | max 5 dB | +0.19 dB | schematic |
+| supply_current | 7.24 | tt only | tt only | max 10 mA | +2.76 mA | schematic |
+| supply_current_temps | 6.70 | 6.15 | 7.70 | max 10 mA | +2.30 mA | schematic |
+| disabled_current (stretch) | 0.0042 | 0.0012 | 0.015 | max 1 uA | +0.99 uA | schematic |
+| s21_corners (stretch) | 14.92 | 13.13 | 16.24 | min 12 dB | +1.13 dB | schematic |
+
+These benches have changed since the run, on the same netlists: build/sky130/benches/noise.sp, build/sky130/benches/off.sp, build/sky130/benches/op.sp, build/sky130/benches/sp.sp.
+
+### Simulated by signoff on IHP SG13G2
+
+signoff 1.6c, run lna_ihp (report of 2026-12-24 02:19 UTC).
+
+| row | tt | ss_hot | ff_cold | limit | margin (worst) | netlist |
+|---|---|---|---|---|---|---|
+| s21 | 13.79 | tt only | tt only | min 12 dB | +1.79 dB | schematic |
+| s11 | -11.46 | -11.90 | -9.56 | max -9 dB | +0.56 dB | schematic |
+| nf | 3.30 | 4.40 | 2.28 | max 5 dB | +0.60 dB | schematic |
+| supply_current | 7.41 | tt only | tt only | max 10 mA | +2.59 mA | schematic |
+| supply_current_temps | 6.88 | 6.05 | 7.86 | max 10 mA | +2.14 mA | schematic |
+| disabled_current (stretch) | 0.12 | 0.013 | 0.61 | max 1 uA | +0.39 uA | schematic |
+| s21_corners (stretch) | 14.52 | 12.59 | 15.34 | min 12 dB | +0.59 dB | schematic |
+
+These benches have changed since the run, on the same netlists: build/ihp/benches/noise.sp, build/ihp/benches/off.sp, build/ihp/benches/op.sp, build/ihp/benches/sp.sp.
+
+### The sizing's model less the simulation
+
+| figure | kit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| S21, least in band (dB) | SKY130 | -0.17 | +0.20 | +0.93 |
+| S21, least in band (dB) | IHP SG13G2 | +0.77 | +0.33 | +2.04 |
+| S11, greatest in band (dB) | SKY130 | +1.41 | +1.36 | +0.69 |
+| S11, greatest in band (dB) | IHP SG13G2 | +0.06 | +0.67 | -0.26 |
+| NF of the whole LNA at 4.05 GHz (dB) | SKY130 | -0.43 | -0.24 | -0.64 |
+| NF of the whole LNA at 4.05 GHz (dB) | IHP SG13G2 | -0.01 | +0.05 | -0.08 |
 <!-- sizing results: end -->
