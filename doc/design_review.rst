@@ -12,7 +12,6 @@ A status is one of the following. A closed or open status names the test or run 
 - **closed**: the named test or run passed.
 - **open**: the fix is missing or incomplete in the repository.
 - **not built yet**: the part that the finding concerns does not exist.
-- **in progress in this change**: the fix is being made in the change that carries this table.
 
 Runs are named by command, date and commit. The figures of the current LNA design are in the generated tables of
 *LNA sizing*, section Results.
@@ -225,10 +224,17 @@ Runs are named by command, date and commit. The figures of the current LNA desig
        v(g2) -4.7e15 V, while the op deck's sample 17 read 8.0 mA. The post script printed S21 -356 dB and S11
        -9.39 dB, so the s11 row read as met on a dead circuit.
      - high
-     - Every bench of the enabled circuit checks the supply current and the bias nodes first and fails the run
-       otherwise. Whether the circuit has a second state is to be found.
-     - Tests just past each edge of the window, and the diverging sample kept as a case.
-     - In progress in this change.
+     - Every bench of the enabled circuit (op, sp, noise) records the operating point that its own analysis used and
+       fails the run unless the supply current lies within 0.5 to 1.5 times the design's and every net of the cell
+       lies inside the rails (hayfet.measure.operating_point). The off bench checks the rails alone. The diverged
+       point is no solution of the circuit: a DC sweep of VDD from 0 V, a 1 us power-up and the op and noise decks
+       all find 8.0 mA, and a nodeset or option noopiter escapes it. No second state was found.
+     - tests/test_measure_operating_point.py: each edge of the window from both sides, a net 1 mV past either rail,
+       missing and garbled records, the wrong analysis's record, and the diverged sample kept as a case.
+     - Closed (signoff sim signoff/lna_ihp.toml sp --corner ff_cold --samples 17, 2026-12-24, commit eeb397e: sample
+       17 fails on its supply current of 356 mA and on g2 and vb2 outside the rails; every other run of 30 samples at
+       every corner on both kits passes the check). The false solution itself stands in signoff/pending
+       (hayfet:bench:sp_false_convergence_ihp).
    * - DR-17
      - The wake is 2.5 times the limit.
      - Enable from 0 to VDD at 10 ns with a -40 dBm tone, the envelope against a run held enabled: 127 ns (SKY130) and
@@ -277,5 +283,5 @@ Runs are named by command, date and commit. The figures of the current LNA desig
      - No constant for a fault's sake. The fault's patch halves M1 in the built views alone.
      - The fault entry input_width_halved, when built, and a test that the built views differ from the nominal in M1's
        width only.
-     - In progress in this change. W1_SCALE is gone from the sizing (commit 93fd8dd), and the fault entry and its
-       test are not built yet.
+     - Open. W1_SCALE is gone from the sizing and no fault constant remains in hayfet/ (commit 93fd8dd). The
+       halved-width S11 stays an analysis of the sizes. The fault entry and its test are not built yet.
