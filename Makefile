@@ -5,9 +5,9 @@
 PYTHON ?= python3
 KITS := sky130 ihp
 KIT ?= sky130
-PRIMS := rf_mos_n rf_mos_p cascode guard_ring spiral
+PRIMS := rf_mos_n rf_mos_p rf_mos_1f cascode guard_ring guard_ring_n guard_ring_n_small guard_ring_p_small spiral
 # The instances whose ring carries the net B (the spiral's, where it has one, is SUB).
-RINGED := rf_mos_n rf_mos_p cascode guard_ring
+RINGED := rf_mos_n rf_mos_p rf_mos_1f cascode guard_ring guard_ring_n guard_ring_n_small guard_ring_p_small
 CONFIGS := prims_sky130 prims_ihp lna_sky130 lna_ihp
 JOBS ?= $(shell nproc)
 SOURCES := $(shell find hayfet -name '*.py')
@@ -47,7 +47,7 @@ include xschem/netlist.mk
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# The guard-ring check stands in for LVS of the lone ring (signoff/pending, the tool: rows); it also holds
+# The guard-ring check stands in for LVS of the lone rings (signoff/pending, the tool: rows); it also holds
 # every primitive's substrate ring to the same rules.
 check-rings: all
 	set -e; for k in $(KITS); do for c in $(RINGED); do \

@@ -1,6 +1,3 @@
-"""The drawn instances: two builds give the same shapes, every RF MOS finger has a gate contact at both ends,
-and every port of the subcircuit is labelled on metal in the top cell. Runs Magic (a few seconds a cell)."""
-
 import klayout.db as db
 import pytest
 
@@ -8,7 +5,8 @@ from hayfet import draw, kits
 from hayfet.__main__ import make_instance
 from hayfet.prims import rf_mos
 
-CELLS = ["rf_mos_n", "rf_mos_p", "cascode", "guard_ring", "spiral"]
+CELLS = ["rf_mos_n", "rf_mos_p", "rf_mos_1f", "cascode", "guard_ring", "guard_ring_n", "guard_ring_n_small",
+         "guard_ring_p_small", "spiral"]
 
 
 def shapes_by_layer(layout, cell):
@@ -54,7 +52,7 @@ def test_every_port_is_labelled(kit_name, cell_name, tmp_path):
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "ihp"])
-@pytest.mark.parametrize("cell_name", ["rf_mos_n", "rf_mos_p"])
+@pytest.mark.parametrize("cell_name", ["rf_mos_n", "rf_mos_p", "rf_mos_1f"])
 def test_every_finger_is_contacted_at_both_ends(kit_name, cell_name, tmp_path):
     """LVS can't see a gate contacted at one end only: count the contacts on each finger's poly, above and
     below its diffusion."""
@@ -72,6 +70,23 @@ def test_every_finger_is_contacted_at_both_ends(kit_name, cell_name, tmp_path):
         above = [c for c in on_gate.each() if c.bbox().bottom >= device.top]
         below = [c for c in on_gate.each() if c.bbox().top <= device.bottom]
         assert above and below, f"finger at x = {gate.bbox().center().x * kit.DBU_UM} um"
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "ihp"])
+def test_n_ring_holds_the_pmos(kit_name, tmp_path):
+    """guard_ring_n's inner box is rf_mos_p's n-well with, on each side, the n-well spacing between nets and the
+    ring's n-well enclosure of its tap (to the grid step), and the PMOS's whole cell fits in it."""
+    kit = kits.load(kit_name)
+    layout, cell, _ = make_instance(kit, "rf_mos_p", str(tmp_path))
+    nwell = db.Region(cell.begin_shapes_rec(draw.layer(layout, kit, "nwell"))).bbox()
+    margin_um = kit.TAP["nwell_space_other_net_um"] + kit.TAP["nwell_enc_um"]
+    ring = kit.INSTANCES["guard_ring_n"]
+    assert ring["kind"] == "n"
+    for inner_um, well_dbu, cell_dbu in ((ring["inner_w_um"], nwell.width(), cell.bbox().width()),
+                                         (ring["inner_h_um"], nwell.height(), cell.bbox().height())):
+        assert inner_um == pytest.approx(well_dbu * kit.DBU_UM + 2 * margin_um, abs=kit.GRID_UM)
+        assert inner_um >= well_dbu * kit.DBU_UM + 2 * margin_um - 1e-9
+        assert cell_dbu * kit.DBU_UM <= inner_um
 
 
 def test_subcircuit_lines(tmp_path):

@@ -101,3 +101,28 @@ def magic_extract_value(lines, key, path, variant, index=0):
     if len(found) != 1:
         raise KitError(f"{path}: {len(found)} lines '{key}' in variant ({variant}), expected one")
     return float(found[0][index])
+
+
+def generator_grid_um(tcl_path, proc, magicrc_path, cifout_path):
+    """The grid of a MOS generator's w and l: twice Magic's internal grid (the GDS scalefactor, halved by the
+    magicrc's scalegrid 1 2), as long as the generator's proc grows its device box by half of w and l each side."""
+    with open(tcl_path) as f:
+        text = f.read()
+    start = text.find(f"proc {proc} {{parameters}} {{")
+    body = text[start:text.find("\n}\n", start)] if start >= 0 else ""
+    halves = ["set hw [/ $w 2.0]", "set hl [/ $l 2.0]", "box grow n ${hw}um", "box grow s ${hw}um",
+              "box grow e ${hl}um", "box grow w ${hl}um"]
+    missing = [line for line in halves if line not in body]
+    if missing:
+        raise KitError(f"{tcl_path}: proc {proc} lacks {missing[0]!r}, so its grid for w and l is not known")
+    with open(magicrc_path) as f:
+        if "scalegrid 1 2" not in [line.strip() for line in f]:
+            raise KitError(f"{magicrc_path}: no 'scalegrid 1 2', so Magic's internal grid is not known")
+    with open(cifout_path) as f:
+        lines = [line.split() for line in f]
+    style = next((i for i, words in enumerate(lines) if words == ["style", "gdsii"]), None)
+    scale = next((words for words in lines[style + 1:] if words[:1] == ["scalefactor"]), []) if style is not None else []
+    if len(scale) < 3 or scale[2] != "nanometers" or not scale[1].isdigit():
+        raise KitError(f"{cifout_path}: no 'scalefactor N nanometers' in style gdsii")
+    internal_um = int(scale[1]) / 1000 / 2
+    return 2 * internal_um

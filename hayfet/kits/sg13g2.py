@@ -7,7 +7,7 @@ that the kit's own PCells use (sg13g2_tech.json, named by rule: Cnt_a, M1_b ...)
 import json
 import os
 
-from hayfet.kits import kit_file, pdk_root, pick, read_lyp
+from hayfet.kits import generator_grid_um, kit_file, pdk_root, pick, read_lyp
 
 NAME = "ihp"
 SIGNOFF_KIT = "ihp-sg13g2"
@@ -28,6 +28,7 @@ _R = pick(_TECH, [
     "grid", "Act_a", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "M1_a", "M1_b", "M1_c1", "V1_a", "V1_b", "V1_c1",
     "Mn_a", "Mn_b", "Mn_c1", "M1_e", "Mn_e", "M1_d", "Mn_d", "Cnt_b1", "Cnt_b1_nr", "V1_b1", "V1_b1_nr", "Vn_b1", "Vn_b1_nr", "Vn_a", "Vn_b", "Vn_c1", "TV1_a", "TV1_b", "TV1_c", "TV1_d", "TM1_a", "TM1_b",
     "TV2_a", "TV2_b", "TV2_c", "TV2_d", "TM2_a", "TM2_b", "pSD_c", "NW_e", "NW_c",
+    "Act_b", "Act_e", "pSD_b", "pSD_l", "NW_a", "NW_b", "NW_b1",
 ], TECH_JSON)
 GRID_UM = _R["grid"]
 
@@ -60,6 +61,8 @@ SPACE_UM = {"m1": _R["M1_e"], "m2": _R["Mn_e"], "m3": _R["Mn_e"], "m4": _R["Mn_e
             "tm1": _R["TM1_b"], "tm2": _R["TM2_b"]}
 # Minimum area (M1_d, Mn_d).
 MIN_AREA_UM2 = {"m1": _R["M1_d"], "m2": _R["Mn_d"]}
+# Least area of a hole in a layer (Act_e).
+MIN_HOLE_AREA_UM2 = {"tap": _R["Act_e"]}
 
 # Cuts: size, spacing, enclosure below and above (the endcap form, the larger, applied all round); in an array
 # of array_nr rows and columns or more the spacing is space_array_um (Cnt_b1, V1_b1, Vn_b1).
@@ -74,11 +77,19 @@ CUT = {
     "tv2": {"size_um": _R["TV2_a"], "space_um": _R["TV2_b"], "below_um": {"tm1": _R["TV2_c"]}, "above_um": _R["TV2_d"]},
 }
 
-# Taps: pSD over a p-tap (pSD_c), n-well over an n-tap (NW_e), and tap to diffusion spacing.
-TAP = {"implant_enc_um": _R["pSD_c"], "nwell_enc_um": _R["NW_e"], "diff_space_um": 0.21, "nwell_space_um": 0.62}
+# Taps: pSD over a p-tap (pSD_c), n-well over an n-tap (NW_e), and tap to tap and diffusion spacing (Act_b).
+# pSD: spacing and least hole area (pSD_b, pSD_l). NWell: width (NW_a), spacing within one net (NW_b) and
+# between nets (NW_b1).
+TAP = {"implant_enc_um": _R["pSD_c"], "nwell_enc_um": _R["NW_e"], "diff_space_um": _R["Act_b"],
+       "nwell_space_um": _R["NW_b"], "nwell_space_other_net_um": _R["NW_b1"], "implant_space_um": _R["pSD_b"],
+       "implant_hole_um2": _R["pSD_l"], "nwell_width_um": _R["NW_a"]}
 
 # The implant over a guard ring's tap, by ring kind (p: substrate tap; n: n-well tap).
 TAP_IMPLANT = {"p": "p_implant", "n": None}
+
+# The rules behind a guard ring's least inner box, for the size check's message: the tap's spacing across the hole
+# and a Cont column on each side between the corner arrays, and the least hole in Activ.
+RING_RULES = {"side": "Act.b, Cnt.a, Cnt.b, Cnt.c", "area": "Act.e"}
 
 DEVICE = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 GENERATOR = {"nmos": "sg13g2::sg13_lv_nmos", "pmos": "sg13g2::sg13_lv_pmos"}
@@ -93,6 +104,12 @@ L_MIN_UM = {"nmos": 0.13, "pmos": 0.13}
 W_MIN_UM = {"nmos": 0.15, "pmos": 0.15}
 W_MAX_UM = 100.0
 FINGERS_MAX = 200
+
+
+# Magic's mos_device centres the device and grows it by w / 2 and l / 2 on each side, each snapped to Magic's 5 nm
+# grid, so a size off 10 nm is drawn rounded (l 0.135 as 0.14) and fails LVS where that moves it by over 1 %.
+GENERATOR_GRID_UM = generator_grid_um(kit_file(PDK, "libs.tech", "magic", "ihp-sg13g2-fet.tcl"), "sg13g2::mos_device",
+                                      MAGICRC, kit_file(PDK, "libs.tech", "magic", "ihp-sg13g2-cifout.tech"))
 
 
 def mos_generator_params(w_um, l_um, fingers, joined_gates=True, y_to_guard_um=None):
@@ -133,6 +150,14 @@ INSTANCES = {
     "cascode": {"prim": "cascode", "w_um": 2.5, "l_um": 0.13, "fingers": 32},
     "guard_ring": {"prim": "guard_ring", "inner_w_um": 10.0, "inner_h_um": 10.0, "kind": "p"},
     "spiral": {"prim": "spiral", "turns": 3, "w_um": 8.0, "s_um": 2.0, "d_um": 150.0},
+    # An n ring whose inner box holds rf_mos_p: the PMOS's n-well (6.02 x 4.10 um) and on each side the NWell
+    # spacing between nets to the ring's well (NW_b1, 1.8 um) and that well's enclosure of the tap (NW_e, 0.24 um).
+    "guard_ring_n": {"prim": "guard_ring", "inner_w_um": 10.1, "inner_h_um": 8.18, "kind": "n"},
+    # Sizes at the primitives' limits (tests/cases/sweep_sizes.toml): one finger at the least width for the
+    # straps, and rings at the least inner side and with their implant and n-well filled.
+    "rf_mos_1f": {"prim": "rf_mos", "kind": "nmos", "w_um": 1.72, "l_um": 0.13, "fingers": 1},
+    "guard_ring_n_small": {"prim": "guard_ring", "inner_w_um": 0.38, "inner_h_um": 0.59, "kind": "n"},
+    "guard_ring_p_small": {"prim": "guard_ring", "inner_w_um": 0.4, "inner_h_um": 0.4, "kind": "p"},
 }
 
 

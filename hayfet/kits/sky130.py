@@ -6,7 +6,7 @@ named by rule, since the kit ships no machine-readable rule table; the generator
 
 import os
 
-from hayfet.kits import kit_file, pdk_root, pick, read_lyp
+from hayfet.kits import generator_grid_um, kit_file, pdk_root, pick, read_lyp
 
 NAME = "sky130"
 SIGNOFF_KIT = "sky130"
@@ -46,6 +46,8 @@ WIDTH_UM = {"li": 0.17, "m1": 0.14, "m2": 0.14, "m3": 0.30, "m4": 0.30, "m5": 1.
 SPACE_UM = {"li": 0.17, "m1": 0.14, "m2": 0.14, "m3": 0.30, "m4": 0.30, "m5": 1.60}
 # Minimum area (m1.6, m2.6).
 MIN_AREA_UM2 = {"m1": 0.083, "m2": 0.0676}
+# Least area of a hole in a layer (m1.7, m2.7).
+MIN_HOLE_AREA_UM2 = {"m1": 0.14, "m2": 0.14}
 
 # Cuts: size, spacing, and enclosure by the layer below and above, the larger of each rule's two forms applied
 # all round (licon.1/.2/.5c/.7, li.5; ct.1/.2/.4, m1.5; via.1a/.2/.5a, m2.5; via2.1a/.2/.4a, m3.4; via3.1/.2/.5, m4.3;
@@ -59,11 +61,19 @@ CUT = {
     "via4": {"size_um": 0.80, "space_um": 0.80, "below_um": {"m4": 0.19}, "above_um": 0.31},
 }
 
-# Taps: implant over tap (psd.5a, nsd.5a), n-well over n-tap (difftap.9), tap spacing to diffusion (difftap.3).
-TAP = {"implant_enc_um": 0.125, "nwell_enc_um": 0.18, "diff_space_um": 0.27, "nwell_space_um": 1.27}
+# Taps: implant over tap (psd.5a, nsd.5a), n-well over n-tap (difftap.9), tap spacing to tap and diffusion
+# (difftap.3). Implants: spacing and least hole area (psd.2, psd.11, the same for nsdm). N-well: width (nwell.1)
+# and spacing, which holds between wells of any nets (nwell.2a).
+TAP = {"implant_enc_um": 0.125, "nwell_enc_um": 0.18, "diff_space_um": 0.27, "nwell_space_um": 1.27,
+       "nwell_space_other_net_um": 1.27, "implant_space_um": 0.38, "implant_hole_um2": 0.265,
+       "nwell_width_um": 0.84}
 
 # The implant over a guard ring's tap, by ring kind (p: substrate tap; n: n-well tap).
 TAP_IMPLANT = {"p": "p_implant", "n": "n_implant"}
+
+# The rules behind a guard ring's least inner box, for the size check's message: the tap's spacing across the hole
+# and a licon column on each side between the corner arrays, and the least hole in m1.
+RING_RULES = {"side": "difftap.3, licon.2, licon.7", "area": "m1.7"}
 
 # Devices: model names, Magic generators, and the generator options that give a gate contact at both ends of every
 # finger at minimum length (the default alternates them below min_allc; min_effl widens the pitch so both fit).
@@ -82,6 +92,12 @@ W_MIN_UM = {"nmos": 0.42, "pmos": 0.42}
 # The generator's own limits on a finger (sky130::*_defaults: wmax, lmax are not set; 100 um bounds a sane RF finger).
 W_MAX_UM = 100.0
 FINGERS_MAX = 200
+
+
+# Magic's mos_device centres the device and grows it by w / 2 and l / 2 on each side, each snapped to Magic's 5 nm
+# grid, so a size off 10 nm is drawn rounded (w 1.445 as 1.45) and fails LVS where that moves it by over 1 %.
+GENERATOR_GRID_UM = generator_grid_um(kit_file(PDK, "libs.tech", "magic", "sky130A.tcl"), "sky130::mos_device",
+                                      MAGICRC, kit_file(PDK, "libs.tech", "magic", "sky130A.tech"))
 
 
 def mos_generator_params(w_um, l_um, fingers, joined_gates=True, y_to_guard_um=None):
@@ -123,6 +139,14 @@ INSTANCES = {
     "cascode": {"prim": "cascode", "w_um": 4.0, "l_um": 0.15, "fingers": 12},
     "guard_ring": {"prim": "guard_ring", "inner_w_um": 10.0, "inner_h_um": 10.0, "kind": "p"},
     "spiral": {"prim": "spiral", "turns": 3, "w_um": 8.0, "s_um": 2.0, "d_um": 150.0},
+    # An n ring whose inner box holds rf_mos_p: the PMOS's n-well (6.07 x 4.19 um) and on each side the n-well
+    # spacing to the ring's well (nwell.2a, 1.27 um) and that well's enclosure of the tap (0.18 um).
+    "guard_ring_n": {"prim": "guard_ring", "inner_w_um": 8.97, "inner_h_um": 7.09, "kind": "n"},
+    # Sizes at the primitives' limits (tests/cases/sweep_sizes.toml): one finger at the least width for the
+    # straps, and rings whose implant and n-well holes are filled.
+    "rf_mos_1f": {"prim": "rf_mos", "kind": "nmos", "w_um": 1.42, "l_um": 0.15, "fingers": 1},
+    "guard_ring_n_small": {"prim": "guard_ring", "inner_w_um": 0.325, "inner_h_um": 0.59, "kind": "n"},
+    "guard_ring_p_small": {"prim": "guard_ring", "inner_w_um": 0.45, "inner_h_um": 0.45, "kind": "p"},
 }
 
 

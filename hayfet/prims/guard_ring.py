@@ -1,7 +1,3 @@
-"""Guard ring: a closed, contacted ring of substrate tap (kind p) or n-well tap (kind n) around a given box,
-strapped in metal 1, with a pin for its net. Also the m1 strap of the ring that Magic's MOS generator draws.
-"""
-
 import klayout.db as db
 
 from hayfet import draw
@@ -25,16 +21,35 @@ def ring_rects(cell, kit, layer_name, outer, width_um):
         draw.rect(cell, kit, layer_name, *side)
 
 
-def ring_cuts(cell, kit, cut, outer, width_um, inset_um):
+def ring_or_plate(cell, kit, layer_name, outer, hole, space_um, hole_area_um2=0.0):
+    """A layer from box `outer` in to box `hole`, or all of `outer` where the hole would be narrower than space_um
+    or smaller than hole_area_um2."""
+    x1, y1, x2, y2 = outer
+    hx1, hy1, hx2, hy2 = hole
+    if min(hx2 - hx1, hy2 - hy1) < space_um - 1e-9 or (hx2 - hx1) * (hy2 - hy1) < hole_area_um2 - 1e-9:
+        draw.rect(cell, kit, layer_name, *outer)
+        return
+    for box in ((x1, y1, x2, hy1), (x1, hy2, x2, y2), (x1, hy1, hx1, hy2), (hx2, hy1, x2, hy2)):
+        draw.rect(cell, kit, layer_name, *box)
+
+
+def grown(box, by_um):
+    x1, y1, x2, y2 = box
+    return (x1 - by_um, y1 - by_um, x2 + by_um, y2 + by_um)
+
+
+def ring_cuts(cell, kit, cut, outer, width_um, inset_um, every_side=True):
     """Cut arrays along a ring of width width_um, inset inset_um from its edges; the side arrays keep the
-    cut spacing from the corner arrays."""
+    cut spacing from the corner arrays. With every_side False, sides too short for one cut are left without."""
     x1, y1, x2, y2 = outer
     t, e = width_um, inset_um
     space = kit.CUT[cut]["space_um"]
     draw.cut_array(cell, kit, cut, x1 + e, y1 + e, x2 - e, y1 + t - e)
     draw.cut_array(cell, kit, cut, x1 + e, y2 - t + e, x2 - e, y2 - e)
-    draw.cut_array(cell, kit, cut, x1 + e, y1 + t - e + space, x1 + t - e, y2 - t + e - space)
-    draw.cut_array(cell, kit, cut, x2 - t + e, y1 + t - e + space, x2 - e, y2 - t + e - space)
+    side_y1, side_y2 = y1 + t - e + space, y2 - t + e - space
+    if every_side or side_y2 - side_y1 >= kit.CUT[cut]["size_um"] - 1e-9:
+        draw.cut_array(cell, kit, cut, x1 + e, side_y1, x1 + t - e, side_y2)
+        draw.cut_array(cell, kit, cut, x2 - t + e, side_y1, x2 - e, side_y2)
 
 
 def min_width_um(kit):
@@ -48,24 +63,43 @@ def min_width_um(kit):
     return draw.snap_up(kit, need)
 
 
+def least_inner_um(kit):
+    """The least inner side and area of a ring: the tap's spacing across the hole, a column of first contacts on
+    each side between the corner arrays, and the least hole of every layer drawn as a ring."""
+    cut = kit.CUT[kit.CUT_BELOW[kit.CONDUCTORS[0]]]
+    column = cut["size_um"] + 2 * cut["space_um"] - 2 * max(cut["below_um"]["tap"], cut["above_um"])
+    conductors = kit.CONDUCTORS[:kit.CONDUCTORS.index("m1") + 1]
+    side = max([kit.TAP["diff_space_um"], column] + [kit.SPACE_UM[name] for name in conductors])
+    area = max(kit.MIN_HOLE_AREA_UM2.get(name, 0.0) for name in ["tap"] + conductors)
+    return draw.snap_up(kit, side), area
+
+
 def draw_ring(cell, kit, outer, width_um, kind):
     """Tap, implant (and n-well for kind n), contacts and every conductor up to m1 along a ring."""
-    ring_rects(cell, kit, "tap", outer, width_um)
+    t = width_um
+    inner = grown(outer, -t)
+    ring_rects(cell, kit, "tap", outer, t)
+
+    # An implant or n-well hole under the kit's spacing or least hole is filled, so the ring leaves no notch.
     implant = kit.TAP_IMPLANT[kind]
-    enc = kit.TAP["implant_enc_um"]
     if implant:
-        x1, y1, x2, y2 = outer
-        ring_rects(cell, kit, implant, (x1 - enc, y1 - enc, x2 + enc, y2 + enc), width_um + 2 * enc)
+        enc = kit.TAP["implant_enc_um"]
+        ring_or_plate(cell, kit, implant, grown(outer, enc), grown(inner, -enc), kit.TAP["implant_space_um"],
+                      kit.TAP["implant_hole_um2"])
     if kind == "n":
+        # The n-well grows outward to its least width; inward it keeps its enclosure of the tap.
         enc = kit.TAP["nwell_enc_um"]
-        x1, y1, x2, y2 = outer
-        ring_rects(cell, kit, "nwell", (x1 - enc, y1 - enc, x2 + enc, y2 + enc), width_um + 2 * enc)
+        out = max(enc, draw.snap_up(kit, kit.TAP["nwell_width_um"] - t - enc))
+        ring_or_plate(cell, kit, "nwell", grown(outer, out), grown(inner, -enc), kit.TAP["nwell_space_um"])
+
+    # The first contact lies on every side; a cut above it may leave out a short side, which the conductor
+    # below joins to the corners.
     below = "tap"
     for name in kit.CONDUCTORS[:kit.CONDUCTORS.index("m1") + 1]:
         cut = kit.CUT_BELOW[name]
         inset = max(kit.CUT[cut]["below_um"][below], kit.CUT[cut]["above_um"])
-        ring_cuts(cell, kit, cut, outer, width_um, inset)
-        ring_rects(cell, kit, name, outer, width_um)
+        ring_cuts(cell, kit, cut, outer, t, inset, every_side=below == "tap")
+        ring_rects(cell, kit, name, outer, t)
         below = name
 
 
@@ -105,20 +139,32 @@ def strap_generator_ring(cell, kit):
     return m1
 
 
-def guard_ring(kit, inner_w_um, inner_h_um, kind="p", width_um=None, name="guard_ring"):
-    """A ring of width width_um (default: the narrowest that holds its contacts) around an inner box of
-    inner_w_um x inner_h_um with its lower-left corner at the origin; returns (layout, cell, subcircuit)."""
+def check_sizes(kit, inner_w_um, inner_h_um, kind="p", width_um=None):
+    """The ring width to draw (width_um, or by default the narrowest that holds its contacts); raises SizeError
+    for a ring that this primitive cannot draw."""
     if kind not in kit.TAP_IMPLANT:
         raise SizeError(f"kind {kind!r}: a guard ring is 'p' (substrate tap) or 'n' (n-well tap)")
     least = min_width_um(kit)
     width_um = least if width_um is None else width_um
-    if width_um < least:
-        raise SizeError(f"ring width {width_um} um: at least {least} um on kit {kit.NAME}")
-    if inner_w_um < kit.WIDTH_UM["m1"] or inner_h_um < kit.WIDTH_UM["m1"]:
-        raise SizeError(f"inner box {inner_w_um} x {inner_h_um} um is too small")
+    if width_um < least - 1e-9:
+        raise SizeError(f"ring width {width_um} um: at least {least:g} um on kit {kit.NAME}")
+    for what, value in (("ring width", width_um), ("inner width", inner_w_um), ("inner height", inner_h_um)):
+        if abs(value / kit.GRID_UM - round(value / kit.GRID_UM)) > 1e-6:
+            raise SizeError(f"{what} {value} um is off the {kit.GRID_UM} um grid of kit {kit.NAME}")
+    side, area = least_inner_um(kit)
+    if min(inner_w_um, inner_h_um) < side - 1e-9 or inner_w_um * inner_h_um < area - 1e-9:
+        raise SizeError(f"inner box {inner_w_um} x {inner_h_um} um: at least {side:g} um a side and {area:g} um2 "
+                        f"on kit {kit.NAME} (the tap's spacing across the hole and a contact column on each side, "
+                        f"{kit.RING_RULES['side']}; the least hole, {kit.RING_RULES['area']})")
+    return width_um
+
+
+def guard_ring(kit, inner_w_um, inner_h_um, kind="p", width_um=None, name="guard_ring"):
+    """A ring of width width_um (default: the narrowest that holds its contacts) around an inner box of
+    inner_w_um x inner_h_um with its lower-left corner at the origin; returns (layout, cell, subcircuit)."""
+    t = check_sizes(kit, inner_w_um, inner_h_um, kind, width_um)
     layout = draw.new_layout(kit)
     cell = layout.create_cell(name)
-    t = width_um
     outer = (-t, -t, inner_w_um + t, inner_h_um + t)
     draw_ring(cell, kit, outer, t, kind)
     ring_pin(cell, kit, {"box": outer, "width_um": t}, "B")

@@ -1,10 +1,4 @@
-"""Multi-finger RF MOS: Magic's device with gate contacts at both ends of every finger, the gate heads strapped in
-metal at top and bottom and joined outside the ring, source and drain straps across the fingers, and the
-generator's substrate ring close around, strapped in metal 1.
-
-Pins: D and S on m2 at the right, G on m2 at the left, B on the ring's m1. The outer finger columns are the
-source (fingers // 2 + 1 of them), so the drain has the smaller junction.
-"""
+import math
 
 from hayfet import draw, magic
 from hayfet.prims import guard_ring
@@ -28,9 +22,13 @@ def check_sizes(kit, kind, w_um, l_um, fingers, straps=2):
         raise SizeError(f"finger width {w_um} um: from {kit.W_MIN_UM[kind]} to {kit.W_MAX_UM} um on kit {kit.NAME}")
     if l_um < kit.L_MIN_UM[kind]:
         raise SizeError(f"length {l_um} um: at least {kit.L_MIN_UM[kind]} um on kit {kit.NAME}")
-    if abs(w_um / kit.GRID_UM - round(w_um / kit.GRID_UM)) > 1e-6 or \
-            abs(l_um / kit.GRID_UM - round(l_um / kit.GRID_UM)) > 1e-6:
-        raise SizeError(f"width {w_um} um and length {l_um} um must lie on the {kit.GRID_UM} um grid")
+    grid = kit.GENERATOR_GRID_UM
+    for name, value in (("finger width", w_um), ("length", l_um)):
+        if abs(value / grid - round(value / grid)) > 1e-6:
+            # Magic snaps each half of the size to half this grid, a half step up (probed on both kits).
+            drawn = math.floor(value / grid + 0.5 + 1e-9) * grid
+            raise SizeError(f"{name} {value} um is off the {grid:g} um grid on which Magic's generator draws w and "
+                            f"l on kit {kit.NAME} (it would draw {drawn:g} um)")
     strap_room = straps * STRAP_H_UM + (straps + 1) * kit.SPACE_UM["m2"]
     if w_um < strap_room:
         raise SizeError(f"finger width {w_um} um: under {strap_room:.2f} um the {straps} straps across the fingers "
@@ -71,7 +69,8 @@ def gate_bar(cell, kit, heads, outward_up):
     """One m2 bar over a row of gate heads: on a kit whose generator stops at m1, an m1 bar and via1 first."""
     x1, y1, x2, y2 = _span(heads)
     if kit.GATE_HEAD_METAL == "m1":
-        # The generator's m1 pads are lower than a via1 needs: the bar grows away from the device.
+        # The generator's m1 pads are smaller than a via1 needs: the bar grows away from the device, and about
+        # its middle where a lone finger's head is narrower than the via.
         cut = kit.CUT["via1"]
         need = cut["size_um"] + 2 * max(cut["below_um"]["m1"], cut["above_um"])
         if y2 - y1 < need:
@@ -79,6 +78,9 @@ def gate_bar(cell, kit, heads, outward_up):
                 y2 = y1 + need
             else:
                 y1 = y2 - need
+        if x2 - x1 < need:
+            x1 = draw.snap_down(kit, (x1 + x2 - need) / 2)
+            x2 = x1 + draw.snap_up(kit, need)
         draw.via_stack(cell, kit, "m1", "m2", x1, y1, x2, y2)
     else:
         draw.rect(cell, kit, "m2", x1, y1, x2, y2)

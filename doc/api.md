@@ -16,8 +16,8 @@ tables, built by `make KIT=sky130 prims` (`python -m hayfet build KIT CELL`) int
 | parameter | unit | meaning | limits |
 |---|---|---|---|
 | kind | | "nmos" or "pmos" (the kit's 1.8 V or 1.2 V core devices) | |
-| w_um | um | width of one finger | kit minimum (0.42 SKY130, 0.15 IHP) to 100; room for two straps (1.42 SKY130, 1.72 IHP); on the grid |
-| l_um | um | gate length | kit minimum (0.15 SKY130, 0.13 IHP); on the grid |
+| w_um | um | width of one finger | kit minimum (0.42 SKY130, 0.15 IHP) to 100; room for two straps (1.42 SKY130, 1.72 IHP); on the generator's 0.01 um grid |
+| l_um | um | gate length | kit minimum (0.15 SKY130, 0.13 IHP); on the generator's 0.01 um grid |
 | fingers | | number of gate fingers | 1 to 200 |
 
 | pin | layer | where | net |
@@ -31,6 +31,14 @@ Magic's generator draws the device with a gate contact at both ends of every fin
 (SKY130: `min_allc 0`, `min_effl 0.26`, which widen the finger pitch to 0.55 um so both contacts fit at 0.15 um). hayfet
 joins the gate heads in m2 bars, draws the source and drain straps in m2 with a via1 column on each finger of the net, and
 straps the ring in m1 (on SKY130 the generator's ring stops at li).
+
+Magic's generators on both kits centre the device and grow it by half of w and half of l on each side, on Magic's 5 nm
+grid (`mos_device` in the kit's Magic Tcl), so w and l are drawn on a 0.01 um grid. A size off that grid would be drawn
+rounded (SKY130 w 1.445 um as 1.45 um, IHP l 0.135 um as 0.14 um) and fail LVS, so the size check refuses it and names
+the size it would be drawn at. The grid is read from the kit's files (`GENERATOR_GRID_UM`), and the cascode is held
+to it too. On SKY130 a lone finger's gate head is an m1 pad 0.29 um wide, narrower than a via1 with its enclosure
+(0.32 um): its gate bar is widened about the head to hold the via. The instance rf_mos_1f is one finger at the least
+width for the straps (1.42 x 0.15 um on SKY130, 1.72 x 0.13 um on IHP).
 
 ## cascode: common-source and cascode devices sharing the middle diffusion
 
@@ -62,17 +70,37 @@ to leave room for a via1 on every head.
 
 | parameter | unit | meaning | limits |
 |---|---|---|---|
-| inner_w_um, inner_h_um | um | the box that the ring surrounds, its lower-left corner at the origin | at least the m1 width |
+| inner_w_um, inner_h_um | um | the box that the ring surrounds, its lower-left corner at the origin | the least inner side and area below; on the grid |
 | kind | | "p": substrate tap in p implant; "n": n-well tap in an n-well ring | |
-| width_um | um | ring width (default: the narrowest that holds one row of contacts, 0.41 SKY130, 0.30 IHP) | at least that default |
+| width_um | um | ring width (default: the narrowest that holds one row of contacts, 0.41 SKY130, 0.30 IHP) | at least that default; on the grid |
 
 | pin | layer | where | net |
 |---|---|---|---|
 | B | m1 | middle of the bottom side | the ring's net |
 
 Tap, implant, contacts and every conductor up to m1 run all round; the side arrays keep the cut spacing from the corner
-arrays. `python -m hayfet.checks.rings KIT GDS CELL NET...` checks that each ring is closed, contacted on every side,
-strapped in a closed m1 ring over every contact and labelled; it stands in for the lone ring's LVS (signoff/pending).
+arrays. The first contact (licon, Cont) lies on every side. On SKY130 a side shorter than 0.43 um holds licon but no
+mcon, and its li joins it to the corners. An implant hole or an n-well hole that the kit's spacing or least hole would
+forbid is filled, so a small ring stands on a plate of implant or n-well. The n-well ring is grown outward to the
+well's least width (on SKY130 0.25 um beyond the tap at the default width); inward it keeps its enclosure of the tap.
+
+| limit | SKY130 | IHP SG13G2 |
+|---|---|---|
+| least inner side | 0.27 um (difftap.3; a licon column between the corner arrays, licon.2, licon.7) | 0.38 um (a Cont column, Cnt.a, Cnt.b, Cnt.c; Act.b) |
+| least inner area | 0.14 um2 (m1.7) | 0.15 um2 (Act.e) |
+| implant hole kept from | 0.38 um across and 0.265 um2 (psd.2, psd.11, the same for nsdm) | 0.31 um across and 0.25 um2 (pSD.b, pSD.l) |
+| n-well hole kept from | 1.27 um across (nwell.2a) | 0.62 um across (NW.b) |
+| n-well ring width | at least 0.84 um (nwell.1) | at least 0.62 um (NW.a) |
+
+Signoff runs DRC on a p ring (guard_ring, around 10 x 10 um) and an n ring (guard_ring_n) on each kit. The inner box of
+guard_ring_n holds rf_mos_p: the PMOS's n-well and on each side the n-well spacing between nets (SKY130 1.27 um, IHP
+1.8 um, NW.b1) and the ring's n-well enclosure of its tap, which gives 8.97 x 7.09 um on SKY130 and 10.1 x 8.18 um on
+IHP. The instances guard_ring_n_small and guard_ring_p_small are small rings whose holes are filled (SKY130 n 0.325 x
+0.59 um and p 0.45 x 0.45 um; IHP n 0.38 x 0.59 um and p 0.4 x 0.4 um).
+
+`python -m hayfet.checks.rings KIT GDS CELL NET...` checks that each ring is closed, contacted on every side,
+strapped in a closed m1 ring over every contact and labelled. It stands in for the LVS of every lone ring
+(signoff/pending), and `make check-rings` runs it on every instance with a ring.
 
 ## spiral: square spiral inductor
 
@@ -135,7 +163,11 @@ area and fringe capacitances at the cap corner; substrate resistance and capacit
 | rf_mos_n | 20 fingers of 4.0 x 0.15 um | 20 fingers of 2.5 x 0.13 um |
 | rf_mos_p | 8 fingers of 2.0 x 0.15 um | 8 fingers of 2.0 x 0.13 um |
 | cascode | 12 + 12 fingers of 4.0 x 0.15 um | 32 + 32 fingers of 2.5 x 0.13 um |
+| rf_mos_1f | 1 finger of 1.42 x 0.15 um | 1 finger of 1.72 x 0.13 um |
 | guard_ring | p, around 10 x 10 um | p, around 10 x 10 um |
+| guard_ring_n | n, around 8.97 x 7.09 um (room for rf_mos_p) | n, around 10.1 x 8.18 um (room for rf_mos_p) |
+| guard_ring_n_small | n, around 0.325 x 0.59 um | n, around 0.38 x 0.59 um |
+| guard_ring_p_small | p, around 0.45 x 0.45 um | p, around 0.4 x 0.4 um |
 | spiral | 3 turns, w 8, s 2, outer 150 um (met5 over met4) | 3 turns, w 8, s 2, outer 150 um (TopMetal2 over TopMetal1), tap ring at 10 um |
 
 | cell | SKY130 | IHP SG13G2 |
@@ -143,7 +175,11 @@ area and fringe capacitances at the cap corner; substrate resistance and capacit
 | rf_mos_n | ![](figures/sky130_rf_mos_n.png) | ![](figures/ihp_rf_mos_n.png) |
 | rf_mos_p | ![](figures/sky130_rf_mos_p.png) | ![](figures/ihp_rf_mos_p.png) |
 | cascode | ![](figures/sky130_cascode.png) | ![](figures/ihp_cascode.png) |
+| rf_mos_1f | ![](figures/sky130_rf_mos_1f.png) | ![](figures/ihp_rf_mos_1f.png) |
 | guard_ring | ![](figures/sky130_guard_ring.png) | ![](figures/ihp_guard_ring.png) |
+| guard_ring_n | ![](figures/sky130_guard_ring_n.png) | ![](figures/ihp_guard_ring_n.png) |
+| guard_ring_n_small | ![](figures/sky130_guard_ring_n_small.png) | ![](figures/ihp_guard_ring_n_small.png) |
+| guard_ring_p_small | ![](figures/sky130_guard_ring_p_small.png) | ![](figures/ihp_guard_ring_p_small.png) |
 | spiral | ![](figures/sky130_spiral.png) | ![](figures/ihp_spiral.png) |
 
 ## Characterisation on the extracted netlists
