@@ -1,18 +1,14 @@
-# hayfet's flow. `make all` builds every layout and netlist of both kits from source; `make check` runs the
-# tests, the own layout checks and every signoff configuration (each in its own build/signoff/NAME folder,
-# in parallel up to the cores).
-
 PYTHON ?= python3
 KITS := sky130 ihp
 KIT ?= sky130
-PRIMS := rf_mos_n rf_mos_p rf_mos_1f cascode guard_ring guard_ring_n guard_ring_n_small guard_ring_p_small spiral
+PRIMS := rf_mos_n rf_mos_p rf_mos_1f cascode guard_ring guard_ring_n guard_ring_n_small guard_ring_p_small spiral mim_1p mim_3p mim_20p mirror_n mirror_p
 # The instances whose ring carries the net B (the spiral's, where it has one, is SUB).
-RINGED := rf_mos_n rf_mos_p rf_mos_1f cascode guard_ring guard_ring_n guard_ring_n_small guard_ring_p_small
+RINGED := rf_mos_n rf_mos_p rf_mos_1f cascode guard_ring guard_ring_n guard_ring_n_small guard_ring_p_small mirror_n mirror_p
 CONFIGS := prims_sky130 prims_ihp lna_sky130 lna_ihp
 JOBS ?= $(shell nproc)
 SOURCES := $(shell find hayfet -name '*.py')
 
-.PHONY: all deps lna prims test check check-rings check-spirals check-ideal signoff figures spec-table clean
+.PHONY: all deps lna prims test check check-rings check-spirals check-ideal check-ihp-rules signoff figures spec-table clean
 .DELETE_ON_ERROR:
 
 all: deps
@@ -63,6 +59,11 @@ check-ideal: all
 	set -e; for k in $(KITS); do \
 	  $(PYTHON) -m hayfet.checks.ideal $$k build/$$k/lna.spice lna --models build/$$k/lna_spirals.spice; done
 
+# The own rule script on every IHP layout (LU.b and the spaces beside wide lines); every cell is measured before the
+# target fails.
+check-ihp-rules: all
+	status=0; for g in build/ihp/*.gds; do $(PYTHON) -m hayfet.checks.latchup_space ihp $$g || status=1; done; exit $$status
+
 signoff: all
 	$(MAKE) -j$(JOBS) $(addprefix signoff-,$(CONFIGS))
 
@@ -72,7 +73,7 @@ signoff-%:
 	@status=0; start=$$(date +%s); signoff run signoff/$*.toml -v > build/runs/$*.out 2>&1 || status=$$?; \
 	  cat build/runs/$*.out; echo "$* took $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-check: test check-rings check-spirals check-ideal signoff
+check: test check-rings check-spirals check-ideal check-ihp-rules signoff
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending
 
 figures: all

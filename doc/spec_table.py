@@ -1,11 +1,3 @@
-"""Writes the characterisation table of doc/api.md from the last signoff runs of the prims configurations.
-
-    python3 doc/spec_table.py RUN_NOTE     (make spec-table; RUN_NOTE names the run, e.g. its date and commit)
-
-Reads build/signoff/prims_KIT/spec/values.csv and report.json, and the rows' limits from signoff/prims_KIT.toml;
-fails on a missing file or a row with no value at a corner.
-"""
-
 import csv
 import json
 import os
@@ -15,6 +7,20 @@ import tomllib
 KITS = {"sky130": "SKY130", "ihp": "IHP SG13G2"}
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 BEGIN, END = "<!-- spec table: begin -->", "<!-- spec table: end -->"
+USAGE = "usage: python3 doc/spec_table.py RUN_NOTE (make spec-table RUN=...; the note names the signoff runs)"
+
+
+def row_cells(values, row, folder):
+    """The row's value at each corner; a mismatch statistic is one figure at the typical corner."""
+    if "samples" in row and "statistic" in row:
+        found = [v for (name, where), v in values.items() if name == row["name"] and where.startswith("tt, ")]
+        if len(found) != 1:
+            raise SystemExit(f"{folder}/spec/values.csv: {len(found)} values of {row['name']} at tt, expected one")
+        return [f"{found[0]:.3g} ({row['statistic']} of {row['samples']} samples)", "tt only", "tt only"]
+    missing = [c for c in CORNERS if (row["name"], c) not in values]
+    if missing:
+        raise SystemExit(f"{folder}/spec/values.csv: {row['name']} has no value at {', '.join(missing)}")
+    return [f"{values[(row['name'], c)]:.3g}" for c in CORNERS]
 
 
 def table(run_note):
@@ -29,12 +35,15 @@ def table(run_note):
         values = {}
         with open(os.path.join(folder, "spec", "values.csv")) as f:
             for rec in csv.DictReader(f):
-                values[(rec["row"], rec["where"])] = float(rec["value"])
+                key = (rec["row"], rec["where"])
+                if key in values:
+                    raise SystemExit(f"{folder}/spec/values.csv: {key[0]} at {key[1]} given twice")
+                values[key] = float(rec["value"])
         status = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
         for row in rows:
             if row["name"] not in status:
                 raise SystemExit(f"{folder}/report.json has no spec item {row['name']}")
-            cells = [f"{values[(row['name'], c)]:.3g}" for c in CORNERS]
+            cells = row_cells(values, row, folder)
             bounds = [f"min {row['min']:g}"] if "min" in row else []
             bounds += [f"max {row['max']:g}"] if "max" in row else []
             limit = ", ".join(bounds)
@@ -45,7 +54,7 @@ def table(run_note):
 
 def main():
     if len(sys.argv) != 2:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     with open("doc/api.md") as f:
         text = f.read()
@@ -54,8 +63,10 @@ def main():
         return 1
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
+    # the table is made before the file is opened, so a failed run leaves the document as it was
+    generated = table(sys.argv[1])
     with open("doc/api.md", "w") as f:
-        f.write(head + BEGIN + "\n" + table(sys.argv[1]) + "\n" + END + tail)
+        f.write(head + BEGIN + "\n" + generated + "\n" + END + tail)
     return 0
 
 

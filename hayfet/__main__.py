@@ -1,16 +1,9 @@
-"""hayfet's command line, which the Makefile calls.
-
-    python -m hayfet build KIT CELL [--out build]   one instance of kit.INSTANCES: build/KIT/CELL.gds and CELL.model.spice
-    python -m hayfet sizes KIT [--out build]        build/KIT/sizes.tcl: every instance's sizes, for the xschem schematics
-    python -m hayfet cells KIT                      the instance names, one a line
-"""
-
 import argparse
 import os
 import sys
 
 from hayfet import kits, spiral_model
-from hayfet.prims import cascode, guard_ring, rf_mos, spiral
+from hayfet.prims import cascode, guard_ring, mim_array, mirror, rf_mos, spiral
 
 
 def make_instance(kit, cell_name, build_dir):
@@ -29,6 +22,12 @@ def make_instance(kit, cell_name, build_dir):
                              name=cell_name)
     if prim == "guard_ring":
         return guard_ring.guard_ring(kit, sizes["inner_w_um"], sizes["inner_h_um"], sizes["kind"], name=cell_name)
+    if prim == "mim_array":
+        return mim_array.mim_array(kit, sizes["rows"], sizes["columns"], sizes["side_um"], build_dir, name=cell_name,
+                                   damp_ohm=sizes.get("damp_ohm"))
+    if prim == "mirror":
+        return mirror.mirror(kit, sizes["kind"], sizes["n"], sizes["w_um"], sizes["l_um"], build_dir,
+                             unit_fingers=sizes["unit_fingers"], name=cell_name)
     raise KeyError(f"unknown primitive {prim!r}")
 
 
@@ -68,6 +67,9 @@ def sizes_tcl(kit_name):
             lines.append(f"set hayfet({cell_name}.inner_um) {inner:g}")
             if "res_len_um" in kit.SPIRAL:
                 lines.append(f"set hayfet({cell_name}.res_len_um) {kit.SPIRAL['res_len_um']:g}")
+        if sizes.get("prim") == "mim_array":
+            for key, value in mim_array.schematic_sizes(kit, sizes).items():
+                lines.append(f"set hayfet({cell_name}.{key}) {value:g}")
     return "\n".join(lines) + "\n"
 
 

@@ -1,9 +1,3 @@
-"""IHP SG13G2 (ihp-sg13g2) with its 1.2 V CMOS: every kit fact that hayfet uses.
-
-Layer numbers are read from the kit's KLayout layer properties, and the drawing rules from the technology parameters
-that the kit's own PCells use (sg13g2_tech.json, named by rule: Cnt_a, M1_b ...).
-"""
-
 import json
 import os
 
@@ -104,6 +98,11 @@ L_MIN_UM = {"nmos": 0.13, "pmos": 0.13}
 W_MIN_UM = {"nmos": 0.15, "pmos": 0.15}
 W_MAX_UM = 100.0
 FINGERS_MAX = 200
+# A mirror's buses: plates from Metal3 up to this metal over its source and output straps (Magic's extraction takes
+# Metal2 to Metal5 at 88 mohm/sq, ihp-sg13g2-extract.tech, resist). TopMetal1 is left for routing.
+MIRROR_BUS_METAL = "m5"
+# The widest line that keeps SPACE_UM: a wider one keeps 0.6 um on Metal2 to Metal5 (Mn_f_w, Mn_f).
+WIDE_LINE_UM = {name: _TECH["Mn_f_w"] for name in ("m2", "m3", "m4", "m5")}
 
 
 # Magic's mos_device centres the device and grows it by w / 2 and l / 2 on each side, each snapped to Magic's 5 nm
@@ -158,6 +157,16 @@ INSTANCES = {
     "rf_mos_1f": {"prim": "rf_mos", "kind": "nmos", "w_um": 1.72, "l_um": 0.13, "fingers": 1},
     "guard_ring_n_small": {"prim": "guard_ring", "inner_w_um": 0.38, "inner_h_um": 0.59, "kind": "n"},
     "guard_ring_p_small": {"prim": "guard_ring", "inner_w_um": 0.4, "inner_h_um": 0.4, "kind": "p"},
+    # Bias mirrors: the CS stage's Mb2 : M2 (100 uA to 4 mA), and the VGS/R reference's PMOS feed, one unit at
+    # the core branch's 50 uA and two at Mb2's 100 uA. Long units, for the ratio across the corners and for matching
+    # (Primitives, section mirror).
+    "mirror_n": {"prim": "mirror", "kind": "nmos", "n": 40, "w_um": 6.45, "l_um": 4.0, "unit_fingers": 2},
+    "mirror_p": {"prim": "mirror", "kind": "pmos", "n": 2, "w_um": 16.0, "l_um": 2.0, "unit_fingers": 2},
+    # MIM arrays: 1 pF and 3 pF of one 250 fF unit, and a 20 pF decoupling array of units near the generator's
+    # largest side, damped by 10 ohm (Q about 0.7 with 1 nH of bond wire)
+    "mim_1p": {"prim": "mim_array", "rows": 2, "columns": 2, "side_um": 12.86},
+    "mim_3p": {"prim": "mim_array", "rows": 3, "columns": 4, "side_um": 12.86},
+    "mim_20p": {"prim": "mim_array", "rows": 4, "columns": 4, "side_um": 28.81, "damp_ohm": 10.0},
 }
 
 
@@ -453,4 +462,151 @@ CHARACTERISATION = {
     "element": "n.{x}.n{device}",
     "family": "PSP 103 via OSDI",
     "cap": {"cgg": ("cgg", "cgsol", "cgdol"), "cgs": ("cgs", "cgsol"), "cgd": ("cgd", "cgdol")},
+}
+
+
+# The own rule script (hayfet.checks.latchup_space): LU.b and the spaces beside wide lines, at the values that the kit's
+# KLayout deck checks (its rule file's drc_rules, which win over the tech file's), each held to the PCells' technology
+# parameters where those state it. The layers and their derivation follow the deck: N+ is Activ under neither pSD nor
+# nSD.block, the substrate is what lies outside NWell and PWell.block, and TopMetal2 under IND is never a wide line
+# (TM2.bR is not checked within inductors).
+_RULE_FILE = kit_file(PDK, "libs.tech", "klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
+with open(_RULE_FILE) as _f:
+    _DECK_RULES = json.load(_f)["drc_rules"]
+
+
+def _deck_rule_um(key):
+    """A value of the deck's rule file; where the PCells' parameters state the same key, they must agree."""
+    if key not in _DECK_RULES:
+        raise _KitError(f"{_RULE_FILE} states no {key}")
+    value = float(_DECK_RULES[key])
+    if key in _TECH and float(_TECH[key]) != value:
+        raise _KitError(f"{_RULE_FILE}: {key} = {value}, but {TECH_JSON} states {_TECH[key]}")
+    return value
+
+
+def _wide_space(rule, metal, key, exempt=None):
+    return {"rule": rule, "metal": metal, "space_um": _deck_rule_um(key), "width_um": _deck_rule_um(f"{key}_w"),
+            "run_um": _deck_rule_um(f"{key}_cr"), "exempt": exempt}
+
+
+_RULE_LAYERS = {
+    "diff": "Activ.drawing", "p_implant": "pSD.drawing", "n_implant_block": "nSD.block", "nwell": "NWell.drawing",
+    "pwell_block": "PWell.block", "cont": "Cont.drawing", "m1": "Metal1.drawing", "m2": "Metal2.drawing",
+    "m3": "Metal3.drawing", "m4": "Metal4.drawing", "m5": "Metal5.drawing", "tm2": "TopMetal2.drawing",
+    "ind": "IND.drawing",
+}
+_RULE_FOUND = pick(_LYP, _RULE_LAYERS.values(), LYP)
+RULE_SCRIPT = {
+    "layers": {name: _RULE_FOUND[key] for name, key in _RULE_LAYERS.items()},
+    "names": {name: key.removesuffix(".drawing") for name, key in _RULE_LAYERS.items()},
+    "tie_metal": "m1",
+    # the kit's own deck on the same rules, for the comparison in tests/test_latchup_space.py
+    "deck": {"runner": kit_file(PDK, "libs.tech", "klayout", "tech", "drc", "run_drc.py"),
+             "tables": ["latchup", "metal1", "metaln", "topmetal2"]},
+    "latchup": {"rule": "LU.b", "distance_um": _deck_rule_um("LU_b")},
+    "wide_space": [_wide_space("M1.e", "m1", "M1_e"), _wide_space("M1.f", "m1", "M1_f")]
+    + [_wide_space(f"M{n}.e", f"m{n}", "Mn_e") for n in range(2, 6)]
+    + [_wide_space(f"M{n}.f", f"m{n}", "Mn_f") for n in range(2, 6)]
+    + [_wide_space("TM2.bR", "tm2", "TM2_bR", exempt="ind")],
+    "sources": {
+        "LU.b": "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json, LU_b; the same in sg13g2_tech.json",
+        "M1.e, M1.f": "the same rule file, M1_e, M1_e_w, M1_e_cr, M1_f, M1_f_w, M1_f_cr; the same in sg13g2_tech.json",
+        "M2.e to M5.f": "the same rule file, Mn_e, Mn_e_w, Mn_e_cr, Mn_f, Mn_f_w, Mn_f_cr; the same in sg13g2_tech.json",
+        "TM2.bR": "the same rule file, TM2_bR, TM2_bR_w, TM2_bR_cr (sg13g2_tech.json states none)",
+        "derivation": "libs.tech/klayout/tech/drc/ihp-sg13g2.drc (nactiv, pwell, ptap) and rule_decks/feol/7_2_latchup.drc, "
+                      "beol/5_16_metal1.drc, 5_17_metaln.drc, 5_25_topmetal2.drc",
+    },
+}
+
+
+# MIM array: the unit of LNA_MIM from Magic's generator, its model at each cap corner (cap_carea of cornerCAP.lib,
+# written there as a product such as 0.9*1.5E-15; CJSW does not follow the corner), the spacing between units
+# (Mim_b) and the poly resistor that damps a decoupling array. The model's TC1 and TC2 move C by under 0.03 % over
+# -40 to 85 C and are left out of the hand value.
+def mim_carea(path, section):
+    """cap_carea (F/um2, as the subcircuit takes w and l in um) of one .LIB section of a corner file."""
+    with open(path) as f:
+        text = f.read()
+    body = _re.search(rf"^\.LIB\s+{section}\s*$(.*?)^\.ENDL", text, _re.S | _re.M | _re.I)
+    value = body and _re.search(r"^\s*\.param\s+cap_carea\s*=\s*([-+\d.eE*]+)\s*$", body[1], _re.M)
+    if not value:
+        raise _KitError(f"{path}: section {section} sets no cap_carea")
+    product = 1.0
+    for factor in value[1].split("*"):
+        try:
+            product *= float(factor)
+        except ValueError:
+            raise _KitError(f"{path}: section {section}: cap_carea = {value[1]} is not a product of numbers") from None
+    return product
+
+
+def mim_generator_grid_um(path, proc):
+    """The grid of a generator proc that grows its box by half of w and l on each side, as mos_device does."""
+    with open(path) as f:
+        text = f.read()
+    start = text.find(f"proc {proc} {{parameters}} {{")
+    body = text[start:text.find("\n}\n", start)] if start >= 0 else ""
+    halves = ["set hw [/ $w 2.0]", "set hl [/ $l 2.0]", "box grow e ${hw}um", "box grow w ${hw}um",
+              "box grow n ${hl}um", "box grow s ${hl}um"]
+    missing = [line for line in halves if line not in body]
+    if missing:
+        raise _KitError(f"{path}: proc {proc} lacks {missing[0]!r}, so its grid for w and l is not known")
+    return GENERATOR_GRID_UM
+
+
+MIM_ARRAY = {
+    "generator": "sg13g2::cap_cmim",
+    # no guard ring: with one the generator draws a cap_rfcmim
+    "generator_params": {"nx": 1, "ny": 1, "square": 0, "guard": 0, "doports": 0},
+    "grid_um": mim_generator_grid_um(_LNA_MAGIC["cap"], "sg13g2::cap_device"),
+    "mim": "mim", "bottom_metal": "m5", "top_metal": "tm1", "mim_space_um": _TECH["Mim_b"],
+    "top_space_um": SPACE_UM["tm1"],
+    "corners": {corner: {"c_area_f_um2": mim_carea(_SPIRAL_CORNER_CAP, f"cap_{section}"),
+                         "c_perimeter_f_um": LNA_MIM["c_perimeter_f_um"], "dw_um": 0.0}
+                for corner, section in _SPIRAL_SECTION.items()},
+    # one unit in the model's own parameters, for the testbenches
+    "spice_unit_c": "cap_carea * {w} * {l} + " + f"{LNA_MIM['c_perimeter_f_um']:.6g}" + " * 2 * ({w} + {l})",
+    # Magic's TopMetal1-over-Metal5 capacitance, which the MIM's plane (ordered between the two) shields under
+    # each unit
+    "top_bottom_overlap_af_um2": magic_extract_value(read_magic_extract(_SPIRAL_MAGIC, ""),
+                                                     "defaultoverlap allm6 metal6 allm5 metal5", _SPIRAL_MAGIC, ""),
+}
+LAYER["mim"] = pick(_LYP, ["MIM.drawing"], LYP)["MIM.drawing"]
+LAYER["extblock"] = pick(_LYP, ["EXTBlock.drawing"], LYP)["EXTBlock.drawing"]
+
+
+def mim_line(name, top, bottom, w_um, l_um, units=1):
+    """The MIM as the kit's xschem symbol netlists it for LVS: PLUS, the top plate, first."""
+    return f"C{name} {top} {bottom} {LNA_MIM['device']} w={w_um:g}u l={l_um:g}u m={units}"
+
+
+# the damping resistor: LNA_RES, rppd, drawn wide and short. Its two ends (rzspec over the width each) and body:
+# R = head_ohm_um / w + rsh (l + dl) / (w + dw). Magic writes it without EXTBlock, which is added over the
+# generator's pSD; 'bar 0' keeps the contact bars off (CntB.h1). The body goes to the substrate.
+MIM_DAMP_RES = {
+    "device": "rppd", "model": "rppd", "symbol": "sg13g2_pr/rppd.sym",
+    "generator": "sg13g2::rppd",
+    "generator_params": {"nx": 1, "m": 1, "guard": 0, "bar": 0, "doports": 0},
+    "grid_um": mim_generator_grid_um(_LNA_MAGIC["res"], "sg13g2::res_device"),
+    "rsh_ohm": LNA_RES["rsh_ohm"], "dw_um": LNA_RES["dw_um"], "dl_um": LNA_RES["dl_um"],
+    "head_ohm_um": LNA_RES["head_ohm"] * LNA_RES["w_um"],
+    "w_min_um": _lna_magic_limits("res", "rppd")["wmin"],
+    "l_min_um": LNA_RES["l_min_um"],
+    "marker": "extblock", "marker_over": "p_implant",
+}
+
+
+def mim_damp_res_line(name, a, b, w_um, l_um, r_ohm):
+    """The damping resistor as the kit's xschem symbol netlists it for LVS."""
+    return f"R{name} {a} {b} {r_ohm:.5g} $SUB=sub! $[{MIM_DAMP_RES['device']}] w={w_um:g}u l={l_um:g}u b=0 m=1"
+
+
+MIM_SOURCES = {
+    "MIM_ARRAY": "generator and its grid: libs.tech/magic/ihp-sg13g2-cap.tcl, sg13g2::cap_device; corners: "
+                 "libs.tech/ngspice/models/cornerCAP.lib (cap_carea of .LIB cap_typ, cap_wcs, cap_bcs) and "
+                 "capacitors_mod.lib (.model cmim_core CJSW); mim_space_um: sg13g2_tech.json, Mim_b; "
+                 "top_bottom_overlap_af_um2: libs.tech/magic/ihp-sg13g2-extract.tech, extract style ngspice, "
+                 "defaultoverlap allm6 metal6 allm5 metal5",
+    "MIM_DAMP_RES": "LNA_RES's sources; wmin: libs.tech/magic/ihp-sg13g2-res.tcl, sg13g2::rppd_defaults",
 }

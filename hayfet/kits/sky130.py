@@ -1,9 +1,3 @@
-"""SKY130 (sky130A) with its 1.8 V devices: every kit fact that hayfet uses.
-
-Layer numbers are read from the kit's KLayout layer properties; the drawing rules are the SkyWater periphery rules,
-named by rule, since the kit ships no machine-readable rule table; the generator's own rule set is in its Magic Tcl.
-"""
-
 import os
 
 from hayfet.kits import generator_grid_um, kit_file, pdk_root, pick, read_lyp
@@ -92,6 +86,12 @@ W_MIN_UM = {"nmos": 0.42, "pmos": 0.42}
 # The generator's own limits on a finger (sky130::*_defaults: wmax, lmax are not set; 100 um bounds a sane RF finger).
 W_MAX_UM = 100.0
 FINGERS_MAX = 200
+# A mirror's buses: plates from met3 up to this metal over its source and output straps (Magic's extraction takes
+# met2 at 125 and met3, met4 at 47 mohm/sq, sky130A.tech, extract style ngspice, resist).
+MIRROR_BUS_METAL = "m4"
+# The widest line that keeps SPACE_UM: a wider one keeps 0.28 um on met2 and 0.4 um on met3 and met4 (met2.3b,
+# met3.3d, met4.5b).
+WIDE_LINE_UM = {"m2": 3.0, "m3": 3.0, "m4": 3.0}
 
 
 # Magic's mos_device centres the device and grows it by w / 2 and l / 2 on each side, each snapped to Magic's 5 nm
@@ -147,6 +147,16 @@ INSTANCES = {
     "rf_mos_1f": {"prim": "rf_mos", "kind": "nmos", "w_um": 1.42, "l_um": 0.15, "fingers": 1},
     "guard_ring_n_small": {"prim": "guard_ring", "inner_w_um": 0.325, "inner_h_um": 0.59, "kind": "n"},
     "guard_ring_p_small": {"prim": "guard_ring", "inner_w_um": 0.45, "inner_h_um": 0.45, "kind": "p"},
+    # Bias mirrors: the CS stage's Mb2 : M2 (100 uA to 4 mA), and the VGS/R reference's PMOS feed, one unit at
+    # the core branch's 50 uA and two at Mb2's 100 uA. Long units, for the ratio across the corners and for matching
+    # (Primitives, section mirror).
+    "mirror_n": {"prim": "mirror", "kind": "nmos", "n": 40, "w_um": 4.0, "l_um": 2.0, "unit_fingers": 2},
+    "mirror_p": {"prim": "mirror", "kind": "pmos", "n": 2, "w_um": 16.0, "l_um": 2.0, "unit_fingers": 2},
+    # MIM arrays: 1 pF and 3 pF of one 250 fF unit, and a 20 pF decoupling array of units near the generator's
+    # largest side, damped by 10 ohm (Q about 0.7 with 1 nH of bond wire)
+    "mim_1p": {"prim": "mim_array", "rows": 2, "columns": 2, "side_um": 11.03},
+    "mim_3p": {"prim": "mim_array", "rows": 3, "columns": 4, "side_um": 11.03},
+    "mim_20p": {"prim": "mim_array", "rows": 3, "columns": 4, "side_um": 28.72, "damp_ohm": 10.0},
 }
 
 
@@ -455,4 +465,104 @@ CHARACTERISATION = {
     "element": "m.{x}.m{device}",
     "family": "BSIM4",
     "cap": {"cgg": ("cgg", "cgso", "cgdo", "cgbo"), "cgs": ("-cgs", "cgso"), "cgd": ("-cgd", "cgdo")},
+}
+
+
+# MIM array: the unit of LNA_MIM from Magic's generator, its model at each cap corner, the spacing between units
+# (capm.2a) and of the wide top straps, and the poly resistor that damps a decoupling array.
+_MIM_CAP_FILES = {corner: kit_file(_COMBINED, "continuous", f"parameters_cap_{word}.spice")
+                  for corner, word in (("typ", "nom"), ("high", "high"), ("low", "low"))}
+
+
+def mim_generator_grid_um(path, proc):
+    """The grid of a generator proc that grows its box by half of w and l on each side, as mos_device does."""
+    with open(path) as f:
+        text = f.read()
+    start = text.find(f"proc {proc} {{parameters}} {{")
+    body = text[start:text.find("\n}\n", start)] if start >= 0 else ""
+    halves = ["set hw [/ $w 2.0]", "set hl [/ $l 2.0]", "box grow e ${hw}um", "box grow w ${hw}um",
+              "box grow n ${hl}um", "box grow s ${hl}um"]
+    missing = [line for line in halves if line not in body]
+    if missing:
+        raise _KitError(f"{path}: proc {proc} lacks {missing[0]!r}, so its grid for w and l is not known")
+    return GENERATOR_GRID_UM
+
+
+def mim_corner(path):
+    """sw_cap_mim_ca (F/um2, as the model takes w and l in um) and sw_cap_mim_dw (um) of one cap corner file."""
+    return {"c_area_f_um2": _continuous(path, "sw_cap_mim_ca", _corner_factor()), "c_perimeter_f_um": 0.0,
+            "dw_um": _continuous(path, "sw_cap_mim_dw", _corner_factor()) * 1e6}
+
+
+MIM_ARRAY = {
+    "generator": "sky130::sky130_fd_pr__cap_mim_m3_1",
+    "generator_params": {"nx": 1, "ny": 1, "square": 0},
+    "grid_um": mim_generator_grid_um(_LNA_MAGIC_TCL, "sky130::cap_device"),
+    "mim": "capm", "bottom_metal": "m3", "top_metal": "m4", "mim_space_um": 0.84,
+    # m4 wider than 3 um keeps 0.4 um from other nets (met4.5b)
+    "top_space_um": 0.4,
+    "corners": {corner: mim_corner(path) for corner, path in _MIM_CAP_FILES.items()},
+    # one unit in the model's own parameters, for the testbenches
+    "spice_unit_c": "sw_cap_mim_ca * ({w} + sw_cap_mim_dw * 1e6) * ({l} + sw_cap_mim_dw * 1e6)",
+    # Magic's met4-over-met3 capacitance, which its extraction also counts under each unit's top plate: the kit
+    # orders capm's plane above every metal, so the capm plate between the two shields nothing
+    "top_bottom_overlap_af_um2": magic_extract_value(read_magic_extract(_SPIRAL_MAGIC, ""),
+                                                     "defaultoverlap allm4 metal4 allm3 metal3", _SPIRAL_MAGIC, ""),
+}
+LAYER["capm"] = pick(_LYP, ["capm.drawing"], LYP)["capm.drawing"]
+
+
+def mim_line(name, top, bottom, w_um, l_um, units=1):
+    """The MIM as the kit's xschem symbol netlists it for LVS: the top plate (c0) first."""
+    return f"X{name} {top} {bottom} {LNA_MIM['device']} W={w_um:g} L={l_um:g} m={units}"
+
+
+def mim_res_endcont_um(path):
+    """The generator's distance from the body of res_generic_po to its row of end contacts (res_to_endcont)."""
+    with open(path) as f:
+        body = _re.search(r"proc sky130::sky130_fd_pr__res_generic_po_draw \{parameters\} \{(.*?)\n\}", f.read(),
+                          _re.S)
+    found = _re.search(r"\bres_to_endcont\s+([\d.]+)\s", body[1] if body else "")
+    if not found:
+        raise _KitError(f"{path}: sky130::sky130_fd_pr__res_generic_po_draw sets no res_to_endcont")
+    return float(found[1])
+
+
+# the damping resistor: the 48.2 ohm/sq n+ poly, since 10 ohm of res_high_po would take some twenty devices in
+# parallel (its model adds 221 ohm of head to each). models_resistors.spice, sky130_fd_pr__res_generic_po: R = sw_rp1 l / (w - 1e6
+# (4 sw_polycd - poly_dw)); sw_rp1 of parameters_res_nom.spice, sw_polycd zero at tt. Two terminals, no body.
+# The model holds no head, but Magic's generator puts its one row of end contacts res_to_endcont from the body,
+# so each head adds that much unmarked poly and a row of licons of rcp1 each, one a licon pitch. head_ohm_um
+# holds both heads, over the width.
+_MIM_LICON = CUT["licon"]
+MIM_DAMP_RES = {
+    "device": "sky130_fd_pr__res_generic_po", "model": "res_generic_po", "symbol": "sky130_fd_pr/res_generic_po.sym",
+    "generator": "sky130::sky130_fd_pr__res_generic_po",
+    "generator_params": {"nx": 1, "m": 1, "guard": 0},
+    "grid_um": mim_generator_grid_um(_LNA_MAGIC_TCL, "sky130::res_device"),
+    "rsh_ohm": _continuous(_LNA_RES_PARAMS, "sw_rp1", _corner_factor()),
+    "dw_um": _lna_model_number(_SPIRAL_RES_MODELS, r"\+ poly_dw = (-?[\d.]+)u", "poly_dw")
+    - 4e6 * _continuous(_LNA_FET_PARAMS, "sw_polycd", _corner_factor()),
+    "head_ohm_um": 2 * (_continuous(_LNA_RES_PARAMS, "sw_rp1", _corner_factor())
+                        * (mim_res_endcont_um(_LNA_MAGIC_TCL) - _MIM_LICON["size_um"] / 2)
+                        + _param(_SPIRAL_RESCAP["typ"], "rcp1") * (_MIM_LICON["size_um"] + _MIM_LICON["space_um"])),
+    "w_min_um": _lna_magic_limits("sky130_fd_pr__res_generic_po")["wmin"],
+    "l_min_um": _lna_magic_limits("sky130_fd_pr__res_generic_po")["lmin"],
+}
+
+
+def mim_damp_res_line(name, a, b, w_um, l_um, r_ohm=None):
+    """The damping resistor as the kit's xschem symbol netlists it, which states no value."""
+    return f"X{name} {a} {b} {MIM_DAMP_RES['device']} W={w_um:g} L={l_um:g} m=1"
+
+
+MIM_SOURCES = {
+    "MIM_ARRAY": "generator and its grid: libs.tech/magic/sky130A.tcl, sky130::cap_device; corners: "
+                 "libs.tech/combined/continuous/parameters_cap_{nom,high,low}.spice (sw_cap_mim_ca, sw_cap_mim_dw); "
+                 "mim_space_um, top_space_um: the periphery rules capm.2a, met4.5b; top_bottom_overlap_af_um2: "
+                 "libs.tech/magic/sky130A.tech, extract style ngspice, defaultoverlap allm4 metal4 allm3 metal3",
+    "MIM_DAMP_RES": "libs.tech/combined/continuous/models_resistors.spice (sky130_fd_pr__res_generic_po, poly_dw), "
+                    "parameters_res_nom.spice (sw_rp1), parameters_fet_tt.spice (sw_polycd); wmin, lmin: "
+                    "sky130A.tcl, sky130::sky130_fd_pr__res_generic_po_defaults; heads: res_to_endcont of "
+                    "sky130::sky130_fd_pr__res_generic_po_draw, rcp1 of rescap/res_typical__cap_typical.spice",
 }
