@@ -103,18 +103,25 @@ def magic_extract_value(lines, key, path, variant, index=0):
     return float(found[0][index])
 
 
-def generator_grid_um(tcl_path, proc, magicrc_path, cifout_path):
-    """The grid of a MOS generator's w and l: twice Magic's internal grid (the GDS scalefactor, halved by the
-    magicrc's scalegrid 1 2), as long as the generator's proc grows its device box by half of w and l each side."""
+def check_halves(tcl_path, proc, across="w", along="l"):
+    """Fails unless a generator proc grows its box by half of its two sizes on each side (as mos_device does, `across`
+    north and south), so that each size lands on twice Magic's internal grid."""
     with open(tcl_path) as f:
         text = f.read()
     start = text.find(f"proc {proc} {{parameters}} {{")
     body = text[start:text.find("\n}\n", start)] if start >= 0 else ""
-    halves = ["set hw [/ $w 2.0]", "set hl [/ $l 2.0]", "box grow n ${hw}um", "box grow s ${hw}um",
-              "box grow e ${hl}um", "box grow w ${hl}um"]
+    names = {"w": "hw", "l": "hl"}
+    halves = ["set hw [/ $w 2.0]", "set hl [/ $l 2.0]", f"box grow n ${{{names[across]}}}um",
+              f"box grow s ${{{names[across]}}}um", f"box grow e ${{{names[along]}}}um", f"box grow w ${{{names[along]}}}um"]
     missing = [line for line in halves if line not in body]
     if missing:
         raise KitError(f"{tcl_path}: proc {proc} lacks {missing[0]!r}, so its grid for w and l is not known")
+
+
+def generator_grid_um(tcl_path, proc, magicrc_path, cifout_path):
+    """The grid of a MOS generator's w and l: twice Magic's internal grid (the GDS scalefactor, halved by the
+    magicrc's scalegrid 1 2), as long as the generator's proc grows its device box by half of w and l each side."""
+    check_halves(tcl_path, proc)
     with open(magicrc_path) as f:
         if "scalegrid 1 2" not in [line.strip() for line in f]:
             raise KitError(f"{magicrc_path}: no 'scalegrid 1 2', so Magic's internal grid is not known")

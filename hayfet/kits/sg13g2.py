@@ -1,7 +1,7 @@
 import json
 import os
 
-from hayfet.kits import generator_grid_um, kit_file, pdk_root, pick, read_lyp
+from hayfet.kits import check_halves, generator_grid_um, kit_file, pdk_root, pick, read_lyp
 
 NAME = "ihp"
 SIGNOFF_KIT = "ihp-sg13g2"
@@ -542,16 +542,8 @@ def mim_carea(path, section):
 
 
 def mim_generator_grid_um(path, proc):
-    """The grid of a generator proc that grows its box by half of w and l on each side, as mos_device does."""
-    with open(path) as f:
-        text = f.read()
-    start = text.find(f"proc {proc} {{parameters}} {{")
-    body = text[start:text.find("\n}\n", start)] if start >= 0 else ""
-    halves = ["set hw [/ $w 2.0]", "set hl [/ $l 2.0]", "box grow e ${hw}um", "box grow w ${hw}um",
-              "box grow n ${hl}um", "box grow s ${hl}um"]
-    missing = [line for line in halves if line not in body]
-    if missing:
-        raise _KitError(f"{path}: proc {proc} lacks {missing[0]!r}, so its grid for w and l is not known")
+    """The grid of a generator proc that grows its box by half of l north and south and of w east and west."""
+    check_halves(path, proc, across="l", along="w")
     return GENERATOR_GRID_UM
 
 
