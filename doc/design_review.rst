@@ -63,7 +63,11 @@ Runs are named by command, date and commit. The figures of the current LNA desig
      - The enable deck also runs with the enable held high from .op. settle.py takes the settled gain from that run
        and fails if the stepped run never enters the 1 dB window or ends more than 0.1 dB from it.
      - Tests of RC envelopes that cross 1 dB at 49 and 51 ns, and of a flat -40 dB envelope, which must fail.
-     - Not built yet. Neither the enable bench nor settle.py exists at commit 5124933.
+     - Closed (pytest tests/test_settle.py, 2026-12-24, on commit ada0657 with the enable bench added). RC envelopes
+       read 49.02 and 51.02 ns against 49 and 51 ns by hand, and a flat -40 dB envelope, a run that ends 0.2 dB off
+       and a reference that has not settled all fail. In the signoff runs of lna_sky130 and lna_ihp (same date and
+       tree), the enable bench runs the stepped and the held transient in one deck, and every run is judged against
+       its own held run.
    * - DR-4
      - The spiral model is fixed at typical sheet resistance.
      - At SKY130 ss_hot, met5 is 36 instead of 28.5 mOhm/sq and 19 % higher at 85 C, so the coil has 1.40 times the
@@ -116,8 +120,10 @@ Runs are named by command, date and commit. The figures of the current LNA desig
      - stability_k and stability_delta; a test of each refusal; tests/test_spiral_model.py holds mutual_nh against
        Grover's formula for two coaxial squares.
      - Open. The mutual inductance is built and tested (pytest tests/test_spiral_model.py, 2026-12-24, commit
-       5124933: two 100 um squares 20 um apart give 82.68 pH by both methods). The stab bench and rollett.py are not
-       built yet, and no extracted netlist exists to carry the coupling.
+       5124933: two 100 um squares 20 um apart give 82.68 pH by both methods). The stab bench sweeps 0.1 to 20 GHz at
+       2136 points a decade (0.108 % steps, both ends on the grid). rollett.py refuses a span short of either end, a
+       step over 1 %, a NaN or infinity and a file it cannot read (pytest tests/test_rollett.py, 2026-12-24, on commit
+       ada0657 with the stab bench added). No extracted netlist exists yet to carry the coupling.
    * - DR-8
      - The ring fault is caught on the wrong kit or not at all.
      - One patch of the shared layout code drops rings on both kits while one shared check catches it on SKY130
@@ -195,7 +201,9 @@ Runs are named by command, date and commit. The figures of the current LNA desig
        less over 3.1 to 5 GHz).
      - s21_ripple at every corner.
      - Open. The sizing still picks Ld1 at 4.2 GHz and 260 um and Ld2 at 4.3 GHz, ends of its ranges
-       (python -m hayfet.lna.sizing in make all, 2026-12-24, commit 93fd8dd), and no s21_ripple row exists.
+       (python -m hayfet.lna.sizing in make all, 2026-12-24, commit 93fd8dd). The stretch row s21_ripple now measures
+       it on the schematic and misses at every corner: 10.30 / 7.58 / 13.97 dB on SKY130 and 6.84 / 5.67 / 8.77 dB on
+       IHP at tt / ss_hot / ff_cold (signoff run of lna_KIT with the twotone and sp_pad benches, 2026-12-24).
    * - DR-14
      - There is no supply decoupling.
      - M3's gate, Ld1 and Ld2 go straight to VDD. With 1 nH in series with VDD, S11 reads +4 dB in band, the S21 peak
@@ -205,8 +213,11 @@ Runs are named by command, date and commit. The figures of the current LNA desig
      - An on-chip MIM decap on VDD with a series resistance, and M3's gate decoupled at M3. The stab bench feeds VDD
        through 1 nH.
      - stability_k and stability_delta.
-     - Open. Neither schematic holds a decap on VDD (xschem/KIT/lna.sch at commit 5124933), and the stab bench is not
-       built yet.
+     - Open. Neither schematic holds a decap on VDD (xschem/KIT/lna.sch at commit 5124933). The stab bench feeds VDD
+       through 1 nH, and on the schematic K reads -18.81 at ff_cold on SKY130 and -4.97 at ss_hot on IHP. The
+       greatest abs(det S) is 4.05 (SKY130) and 1.15 (IHP), both at ff_cold. With an ideal supply K is at least 3.45
+       (SKY130) and 7.55 (IHP), both at ff_cold (signoff run of lna_sky130 and lna_ihp, 2026-12-24, on commit
+       ada0657 with the stab bench added).
    * - DR-15
      - RFIN holds no pad or wiring capacitance.
      - C_PAD_F is 0. With the sizes held, the model's S11 at SKY130 ff_cold goes from -8.64 to -7.92 dB at 50 fF and
@@ -216,8 +227,10 @@ Runs are named by command, date and commit. The figures of the current LNA desig
      - A 100 fF allowance in the sizing with an own stretch row s11_pad, and the extracted RFIN wiring counted once
        the layout exists.
      - s11_pad; spec s11 on the extracted netlist.
-     - Open. The design description still sets C_PAD_F to 0 (hayfet/lna/design.py at commit 5124933), no s11_pad row
-       exists, and the layout is not built yet.
+     - Open. The design description still sets C_PAD_F to 0 (hayfet/lna/design.py at commit 5124933), and the layout
+       is not built yet. The stretch row s11_pad (the sp bench with 100 fF from RFIN to ground) misses on SKY130 at
+       ff_cold, -8.24 dB, and meets elsewhere (SKY130 -9.69 / -10.40 dB at tt / ss_hot, IHP -10.87 / -11.58 /
+       -9.65 dB) (signoff run of lna_KIT with the sp_pad bench, 2026-12-24).
    * - DR-16
      - Benches accept any operating point.
      - IHP, ff_cold, mismatch sample 17 (run outside CI): the sp deck converged to idd 356 mA, v(vb2) -9.2 V and
@@ -247,8 +260,12 @@ Runs are named by command, date and commit. The figures of the current LNA desig
        nothing asleep are allowed on g1 and the references' mirror gates, and the mirrors are shortened where
        matching allows.
      - enable_settle at -40 and 85 C at every corner.
-     - Open. The enable bench is not built yet, and the sizing's budget still leaves the mirror gates out (38.6 ns on
-       SKY130, 25.7 ns on IHP; python -m hayfet.lna.sizing in make all, 2026-12-24, commit 93fd8dd).
+     - Open. The enable bench measures the wake, and it misses the 50 ns limit at every corner and temperature on
+       both kits (signoff run of lna_sky130 and lna_ihp, 2026-12-24, on commit ada0657 with the enable bench added).
+       On SKY130 it reads 154.4 and 115.6 ns at tt (-40 and 85 C), 406.3 and 235.7 ns at ss_hot, and 73.7 and 63.2
+       ns at ff_cold. On IHP it reads 110.4 and 111.2 ns at tt, 280.4 and 226.9 ns at ss_hot, and 59.1 and 63.6 ns
+       at ff_cold. The sizing's budget still leaves the mirror gates out (38.6 ns on SKY130, 25.7 ns on IHP;
+       python -m hayfet.lna.sizing in make all, 2026-12-24, commit 93fd8dd).
    * - DR-18
      - IHP devices are simulated without the kit's RF mode.
      - The kit's MOS subcircuits default to rfmode=0 (no gate resistance, bulk network or NQS). With rfmode=1 on M1 to

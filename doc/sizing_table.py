@@ -161,6 +161,7 @@ class SignoffRun:
             with open(os.path.join(root, report_path)) as f:
                 report = json.load(f)
             self.version, inputs = report["version"], report["inputs"]
+            self.notes = [note for note in report["checks"]["spec"].get("notes", []) if isinstance(note, str)]
         except FileNotFoundError:
             raise TableError(f"{values_path} exists without {report_path} (a run still going?)") from None
         except (json.JSONDecodeError, KeyError, TypeError) as error:
@@ -207,8 +208,14 @@ class SignoffRun:
         return pick(here) if here else None
 
 
+def row_bounds(row):
+    bounds = [f"min {row['min']:g}"] if "min" in row else []
+    return ", ".join(bounds + ([f"max {row['max']:g}"] if "max" in row else []))
+
+
 def simulated_table(run):
     rows = run.rows
+    unmeasured = []
     lines = ["| row | " + " | ".join(CORNERS) + " | limit | margin (worst) | netlist |",
              "|---|" + "---|" * len(CORNERS) + "---|---|---|"]
     known = {row["name"] for row in rows}
@@ -218,7 +225,15 @@ def simulated_table(run):
     for row in rows:
         name, unit = row["name"], row.get("unit", "")
         if name not in run.values:
-            raise TableError(f"{run.name} holds no value of {name}")
+            # signoff keeps no value of a row whose runs failed, and says why in its notes
+            why = [note for note in run.notes if f"row {name}, not measured" in note]
+            if not why:
+                raise TableError(f"{run.name} holds no value of {name}")
+            label = f"{name} (stretch)" if row.get("stretch") else name
+            lines.append(f"| {label} | " + " | ".join(["not measured"] * len(CORNERS)) + " | "
+                         f"{row_bounds(row)} {unit} | not measured | |")
+            unmeasured.append(why[0].split(": ", 1)[-1])
+            continue
         judged = ["tt"] if "samples" in row else row.get("corners", CORNERS)
         cells = []
         for corner in CORNERS:
@@ -227,17 +242,17 @@ def simulated_table(run):
                 raise TableError(f"{run.name} holds no value of {name} at {corner}")
             cells.append("tt only" if worst is None else number_text(worst))
         every = [value for _, value, _ in run.values[name]]
-        margins, bounds = [], []
+        margins = []
         if "min" in row:
             margins.append(min(every) - row["min"])
-            bounds.append(f"min {row['min']:g}")
         if "max" in row:
             margins.append(row["max"] - max(every))
-            bounds.append(f"max {row['max']:g}")
         netlists = ", ".join(sorted({netlist for _, _, netlist in run.values[name]}))
         label = f"{name} (stretch)" if row.get("stretch") else name
-        lines.append(f"| {label} | " + " | ".join(cells) + f" | {', '.join(bounds)} {unit} | "
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {row_bounds(row)} {unit} | "
                      f"{min(margins):+.2f} {unit} | {netlists} |")
+    if unmeasured:
+        lines += [""] + [f"Not measured: {reason}" for reason in unmeasured]
     return lines
 
 

@@ -46,10 +46,18 @@ def values_lines():
         for temp, current in ((-40, 7.5), (85, 7.7)):
             lines += [("supply_current_temps", f"{corner} temp={temp}", current),
                       ("disabled_current", f"{corner} temp={temp}", current / 100)]
+    for corner, k, delta, k_ideal in (("tt", 2.0, 0.7, 12.0), ("ss_hot", 3.0, 0.6, 40.0), ("ff_cold", 1.5, 0.8, 4.0)):
+        lines += [("stability_k", corner, k), ("stability_delta", corner, delta),
+                  ("stability_k_ideal_supply", corner, k_ideal)]
+    for corner, cold_ns, hot_ns in (("tt", 40.0, 45.0), ("ss_hot", 48.0, 44.0), ("ff_cold", 30.0, 35.0)):
+        lines += [("enable_settle", f"{corner} temp=-40", cold_ns), ("enable_settle", f"{corner} temp=85", hot_ns)]
+    for corner, iip3, ripple, s11_pad in (("tt", -9.0, 2.5, -9.5), ("ss_hot", -8.0, 2.0, -10.0),
+                                          ("ff_cold", -9.5, 2.9, -9.1)):
+        lines += [("iip3", corner, iip3), ("s21_ripple", corner, ripple), ("s11_pad", corner, s11_pad)]
     return lines
 
 
-def signoff_run(root, kit, lines, inputs=None):
+def signoff_run(root, kit, lines, inputs=None, notes=None):
     folder = root / "build" / "signoff" / f"lna_{kit}"
     text = "row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},x,schematic\n"
                                                        for row, where, value in lines)
@@ -57,6 +65,7 @@ def signoff_run(root, kit, lines, inputs=None):
     write(root / "build" / kit / "lna.spice", "* netlist\n")
     digest = hashlib.sha256(b"* netlist\n").hexdigest()
     report = {"version": "test", "inputs": {f"build/{kit}/lna.spice": digest} if inputs is None else inputs}
+    report["checks"] = {"spec": {"notes": notes or []}}
     write(folder / "report.json", json.dumps(report))
 
 
@@ -184,3 +193,20 @@ def test_doc_without_markers_fails(tree, capsys):
     write(tree / "doc" / "sizing.md", "# LNA sizing\n")
     assert run(tree) == 1
     assert "needs one" in capsys.readouterr().err
+
+
+def test_row_that_signoff_did_not_measure_is_written_so(tree):
+    lines = [line for line in values_lines() if line[0] != "iip3"]
+    note = "stretch row iip3, not measured: 1 of 3 runs gave no value: at ff_cold, the post of bench twotone exited with 1"
+    signoff_run(tree, "ihp", lines, notes=["stretch row disabled_current, met on the schematic", note])
+    assert run(tree) == 0
+    text = doc_text(tree)
+    assert "| iip3 (stretch) | not measured | not measured | not measured | min -10 dBm | not measured | |" in text
+    assert "Not measured: 1 of 3 runs gave no value: at ff_cold, the post of bench twotone exited with 1" in text
+
+
+def test_row_missing_without_a_note_still_fails(tree, capsys):
+    lines = [line for line in values_lines() if line[0] != "iip3"]
+    signoff_run(tree, "ihp", lines, notes=["stretch row nf_other, not measured: elsewhere"])
+    assert run(tree) == 1
+    assert "holds no value of iip3" in capsys.readouterr().err

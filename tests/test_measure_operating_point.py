@@ -173,8 +173,8 @@ def test_another_analysis_plot_fails(bench, plot):
 
 
 def test_unknown_bench_fails():
-    with pytest.raises(MeasureError, match="no bench 'twotone'"):
-        op.check(*record(), "twotone", DESIGN_MA)
+    with pytest.raises(MeasureError, match="no bench 'nobench'"):
+        op.check(*record(), "nobench", DESIGN_MA)
 
 
 # missing values
@@ -353,7 +353,7 @@ def test_post_without_signoff_dir_fails(tmp_path):
 
 
 def test_post_of_an_unknown_bench_fails(tmp_path):
-    run = post(tmp_path, "twotone")
+    run = post(tmp_path, "nobench")
     assert run.returncode != 0
 
 
@@ -372,6 +372,7 @@ ELEMENTS = {
     "off": ["Rin in 0 50", "Rout out 0 50"],
     "sp": ["Vport1 in 0 dc 0 ac 1 portnum 1 z0 50", "Vport2 out 0 dc 0 ac 1 portnum 2 z0 50"],
     "noise": ["Vsrc src 0 dc 0 ac 1", "Rsrc src in 50", "Rload out 0 50 noisy=0"],
+    "sp_pad": ["Vport1 in 0 dc 0 ac 1 portnum 1 z0 50", "Vport2 out 0 dc 0 ac 1 portnum 2 z0 50", "Cpad in 0 100f"],
 }
 
 
@@ -383,7 +384,7 @@ def bench_control(kit, bench):
     return found.group(0).splitlines()
 
 
-@pytest.mark.parametrize("bench", ["op", "off", "sp", "noise"])
+@pytest.mark.parametrize("bench", ["op", "off", "sp", "noise", "sp_pad"])
 @pytest.mark.parametrize("kit", ["sky130", "ihp"])
 def test_bench_records_its_own_analysis_point(tmp_path, kit, bench):
     """The supply is moved from 1.0 to 1.2 V just before the bench's analysis, after an op at 1.0 V: the record must
@@ -391,7 +392,7 @@ def test_bench_records_its_own_analysis_point(tmp_path, kit, bench):
     exe = shutil.which("ngspice")
     assert exe, "ngspice is not on PATH: the benches' control code cannot run"
     control = bench_control(kit, bench)
-    keyword = {"off": "op"}.get(bench, bench)
+    keyword = {"off": "op", "sp_pad": "sp"}.get(bench, bench)
     analysis = next(i for i, line in enumerate(control) if line.split()[:1] == [keyword])
     control[analysis:analysis] = ["op", "alter vdd dc = 1.2"]
     deck = "\n".join([f"* stand-in for the {bench} bench", STAND_IN, "Xdut in out vdd 0 en lna", "Vdd vdd 0 1.0",
@@ -408,3 +409,93 @@ def test_bench_records_its_own_analysis_point(tmp_path, kit, bench):
     sizes = sizes_file(tmp_path, json.dumps({"idd_ma_tt": STAND_IN_MA}))
     checked = post(tmp_path, bench, str(sizes))
     assert checked.returncode == 0, checked.stderr
+
+
+@pytest.mark.parametrize("kit", ["sky130", "ihp"])
+def test_stab_bench_records_each_of_its_two_analyses(tmp_path, kit):
+    """The stab bench runs sp twice, with the bond wire and with it set to 0 H: the supply is moved to 1.2 V before
+    the first and to 1.1 V before the second, and each record must hold its own analysis's solution."""
+    exe = shutil.which("ngspice")
+    assert exe, "ngspice is not on PATH: the bench's control code cannot run"
+    control = bench_control(kit, "stab")
+    analyses = [i for i, line in enumerate(control) if line.split()[:1] == ["sp"]]
+    assert len(analyses) == 2, control
+    control[analyses[1]:analyses[1]] = ["alter vdd dc = 1.1"]
+    control[analyses[0]:analyses[0]] = ["op", "alter vdd dc = 1.2"]
+    deck = "\n".join(["* stand-in for the stab bench", STAND_IN, "Xdut in out vdd 0 en lna", "Vdd supply 0 1.0",
+                      "Lbond supply vdd 1n", "Ven en 0 1.0"] + ELEMENTS["sp"] + control + [".end"])
+    (tmp_path / "run.sp").write_text(deck + "\n")
+    run = subprocess.run([exe, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    sizes = sizes_file(tmp_path, json.dumps({"idd_ma_tt": STAND_IN_MA}))
+    for name, vdd_v in (("operating_point.txt", 1.2), ("operating_point_ideal_supply.txt", 1.1)):
+        plot, values = op.read_record(str(tmp_path / name))
+        assert plot == op.PLOTS["stab"]
+        assert values["vdd"] == pytest.approx(vdd_v)
+        assert -1000 * values["vdd#branch"] == pytest.approx(STAND_IN_MA * vdd_v / 1.2, rel=1e-3)
+        checked = post(tmp_path, "stab", str(sizes), "--file", str(tmp_path / name))
+        assert checked.returncode == 0, checked.stderr
+
+
+@pytest.mark.parametrize("kit", ["sky130", "ihp"])
+def test_enable_bench_records_its_held_run(tmp_path, kit):
+    """The enable bench runs tran twice, stepped and then held: the supply is moved to 1.2 V before the held run,
+    after its reset, and the record must hold that run's first sample, the enable high at the deck's 1.0 V."""
+    exe = shutil.which("ngspice")
+    assert exe, "ngspice is not on PATH: the bench's control code cannot run"
+    control = bench_control(kit, "enable")
+    analyses = [i for i, line in enumerate(control) if line.split()[:1] == ["tran"]]
+    assert len(analyses) == 2, control
+    control[analyses[1]:analyses[1]] = ["alter vdd dc = 1.2"]
+    deck = "\n".join(["* stand-in for the enable bench", STAND_IN, "Xdut in out vdd 0 en lna", ".param vdd=1.0",
+                      ".param en_held=0", "Vdd vdd 0 {vdd}",
+                      "Ven en 0 pulse({en_held*vdd} {vdd} 10n 98.765432p 98.765432p 1 2)",
+                      "Vrf src 0 dc 0 sin(0 6.32456m 4.05g)", "Rsrc src in 50", "Rload out 0 50"]
+                     + control + [".end"])
+    (tmp_path / "run.sp").write_text(deck + "\n")
+    run = subprocess.run([exe, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    plot, values = op.read_record(str(tmp_path / op.RECORD))
+    assert plot == op.PLOTS["enable"]
+    assert values["time"] == 0
+    assert values["vdd"] == pytest.approx(1.2)
+    assert values["en"] == pytest.approx(1.0)
+    assert -1000 * values["vdd#branch"] == pytest.approx(STAND_IN_MA, rel=1e-3)
+    sizes = sizes_file(tmp_path, json.dumps({"idd_ma_tt": STAND_IN_MA}))
+    checked = post(tmp_path, "enable", str(sizes))
+    assert checked.returncode == 0, checked.stderr
+
+
+@pytest.mark.parametrize("kit", ["sky130", "ihp"])
+def test_twotone_bench_records_each_transients_point(tmp_path, kit):
+    """The twotone bench runs tran at two levels, with a reset between: the supply is moved to 1.2 V before the
+    first and to 1.1 V before the second, and each record must hold its own run's first sample."""
+    exe = shutil.which("ngspice")
+    assert exe, "ngspice is not on PATH: the bench's control code cannot run"
+    control = bench_control(kit, "twotone")
+    analyses = [i for i, line in enumerate(control) if line.split()[:1] == ["tran"]]
+    assert len(analyses) == 2, control
+    control[analyses[1]:analyses[1]] = ["alter vdd dc = 1.1"]
+    control[analyses[0]:analyses[0]] = ["op", "alter vdd dc = 1.2"]
+    deck = "\n".join(["* stand-in for the twotone bench", STAND_IN, "Xdut in out vdd 0 en lna", "Vdd vdd 0 1.0",
+                      "Ven en 0 1.0", ".param a_v=11.2468m", "V1 src1 0 dc 0 sin(0 {a_v} 4.025g)",
+                      "V2 src src1 dc 0 sin(0 {a_v} 4.075g)", "Rsrc src in 50", "Rload out 0 50"]
+                     + control + [".end"])
+    (tmp_path / "run.sp").write_text(deck + "\n")
+    run = subprocess.run([exe, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    sizes = sizes_file(tmp_path, json.dumps({"idd_ma_tt": STAND_IN_MA}))
+    for name, vdd_v in ((op.RECORD, 1.2), ("operating_point_2.txt", 1.1)):
+        plot, values = op.read_record(str(tmp_path / name))
+        assert plot == op.PLOTS["twotone"]
+        assert values["time"] == 0
+        assert values["vdd"] == pytest.approx(vdd_v)
+        assert -1000 * values["vdd#branch"] == pytest.approx(STAND_IN_MA * vdd_v / 1.2, rel=1e-3)
+        checked = post(tmp_path, "twotone", str(sizes), "--file", str(tmp_path / name))
+        assert checked.returncode == 0, checked.stderr

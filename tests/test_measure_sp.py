@@ -141,6 +141,38 @@ def test_greatest_s11(tmp_path, where):
     assert found["s11_max_f_hz"] == freqs[where]
 
 
+@pytest.mark.parametrize("peak, dip", [(0, -1), (-1, 0), (7, 12), (12, 7)],
+                         ids=["peak-first", "dip-first", "peak-inside", "dip-inside"])
+def test_s21_ripple(tmp_path, peak, dip):
+    freqs = grid(3.1e9, 5e9, 20)
+    s11, s21 = flat(freqs)
+    s21 = [0.8 + 0.001 * k for k in range(20)]
+    s21[peak] = 4.0j
+    s21[dip] = -0.5
+    found = sp.figures(write_sp(tmp_path / "sp.txt", freqs, s11, s21))
+    assert found["s21_ripple_db"] == pytest.approx(db(4.0) - db(0.5), abs=1e-6)
+    assert db(4.0) - db(0.5) == pytest.approx(18.0618, abs=1e-4)
+    assert (found["s21_max_f_hz"], found["s21_min_f_hz"]) == (freqs[peak], freqs[dip])
+
+
+def test_flat_s21_has_no_ripple(tmp_path):
+    freqs = grid(3.1e9, 5e9, 20)
+    found = sp.figures(write_sp(tmp_path / "sp.txt", freqs, *flat(freqs)))
+    assert found["s21_ripple_db"] == 0
+    done = post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert printed(done.stdout)["s21_ripple_db"] == 0
+
+
+def test_ripple_leaves_out_points_outside_the_band(tmp_path):
+    freqs = grid(3.0e9, 5.2e9, 23)
+    s11, s21 = flat(freqs)
+    s21[0] = 8.0
+    s21[-1] = 0.1
+    s21[5] = 0.4
+    assert sp.figures(write_sp(tmp_path / "sp.txt", freqs, s11, s21))["s21_ripple_db"] == pytest.approx(db(2), abs=1e-6)
+
+
 def test_columns_by_name_not_position(tmp_path):
     """S21 written before S11, and with one frequency column (wr_singlescale): the same figures."""
     freqs = grid(3.1e9, 5e9, 20)
@@ -267,7 +299,7 @@ def figures_via_post(work, deck):
     done = post(work)
     assert done.returncode == 0, done.stderr
     found = printed(done.stdout)
-    assert set(found) == {"s21_min_db", "s11_max_db"}
+    assert set(found) == {"s21_min_db", "s11_max_db", "s21_ripple_db"}
     return found
 
 
@@ -302,6 +334,14 @@ def test_shunt_1_pf(tmp_path):
     assert columns["s_1_1"][i] == pytest.approx(s11_hand, abs=1e-6)
     assert columns["s_2_1"][i] == pytest.approx(s21_hand, abs=1e-6)
     assert db(s21_hand) == pytest.approx(-1.4759, abs=1e-4) and db(s11_hand) == pytest.approx(-5.4044, abs=1e-4)
+
+
+def test_shunt_1_pf_ripple(tmp_path):
+    """S21 of a shunt 1 pF falls across the band, so its ripple is S21 at 3.1 GHz over S21 at 5 GHz."""
+    found = figures_via_post(tmp_path, "sp_shunt_1pf.sp")
+    ripple_db = db(shunt_c(3.1e9, 1e-12)[1]) - db(shunt_c(5e9, 1e-12)[1])
+    assert found["s21_ripple_db"] == pytest.approx(ripple_db, abs=5e-4)
+    assert ripple_db == pytest.approx(1.1626, abs=1e-4)
 
 
 def test_series_1_pf(tmp_path):

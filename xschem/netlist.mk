@@ -41,7 +41,7 @@ build/sky130/lna.spice build/ihp/lna.spice: XSCHEM_TCL = ; source $(@D)/lna_size
 
 # The LNA's test benches: xschem/KIT/tb_NAME.sch to the plain ngspice deck build/KIT/benches/NAME.sp that
 # signoff/lna_KIT.toml runs. No sizes: a bench names the cell lna (xschem/symbols/lna.sym), which signoff supplies.
-LNA_BENCHES := op off sp noise
+LNA_BENCHES := op off sp noise enable stab twotone sp_pad
 lna-benches: $(foreach k,$(LNA_KITS),$(foreach b,$(LNA_BENCHES),build/$(k)/benches/$(b).sp))
 lna-netlists: $(foreach k,$(LNA_KITS),build/$(k)/lna.spice) lna-benches
 .PHONY: lna-benches lna-netlists

@@ -16,8 +16,14 @@ PLOTS = {
     "sp": "AC Operating Point",
     "noise": "NOISE Operating Point",
     "off": "Operating Point",
+    "stab": "AC Operating Point",
+    # the row at t = 0 of the transient, which is the operating point it solved
+    "twotone": "Transient Analysis (cut out)",
+    "sp_pad": "AC Operating Point",
+    # the held run's row at t = 0, likewise
+    "enable": "Transient Analysis (cut out)",
 }
-ENABLED = ("op", "sp", "noise")
+ENABLED = ("op", "sp", "noise", "stab", "twotone", "sp_pad", "enable")
 
 BIAS_NODES = ("g1", "vb2", "g2", "n1", "x", "n2", "vp1", "d1", "vr", "st1", "vp2", "vr2", "st2")
 

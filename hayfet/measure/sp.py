@@ -2,10 +2,11 @@
 
     python3 -m hayfet.measure.sp [FILE]        FILE defaults to $SIGNOFF_DIR/sp.txt
 
-| figure     | condition                                   | unit |
-|------------|---------------------------------------------|------|
-| s21_min_db | least 20 log10 abs(S21), 3.1 to 5 GHz       | dB   |
-| s11_max_db | greatest 20 log10 abs(S11), 3.1 to 5 GHz    | dB   |
+| figure        | condition                                             | unit |
+|---------------|-------------------------------------------------------|------|
+| s21_min_db    | least 20 log10 abs(S21), 3.1 to 5 GHz                 | dB   |
+| s11_max_db    | greatest 20 log10 abs(S11), 3.1 to 5 GHz              | dB   |
+| s21_ripple_db | greatest minus least 20 log10 abs(S21), 3.1 to 5 GHz  | dB   |
 
 The deck's lines (two 50-ohm ports; the grid must hold both band edges, so a linear sweep from edge to edge):
 
@@ -137,7 +138,7 @@ def magnitude_db(value, name, f_hz, path):
 
 
 def figures(path):
-    """{'s21_min_db', 's11_max_db'} and the frequencies where they fall."""
+    """{'s21_min_db', 's11_max_db', 's21_ripple_db'} and the frequencies where they fall."""
     freqs, columns = read_wrdata(path)
     s11 = complex_column(columns, "s_1_1", path)
     s21 = complex_column(columns, "s_2_1", path)
@@ -145,9 +146,11 @@ def figures(path):
     s21_db = [(magnitude_db(s21[i], "S21", freqs[i], path), freqs[i]) for i in inside]
     s11_db = [(magnitude_db(s11[i], "S11", freqs[i], path), freqs[i]) for i in inside]
     s21_min = min(s21_db)
+    s21_max = max(s21_db)
     s11_max = max(s11_db)
     return {"s21_min_db": s21_min[0], "s21_min_f_hz": s21_min[1],
-            "s11_max_db": s11_max[0], "s11_max_f_hz": s11_max[1], "points": len(inside)}
+            "s11_max_db": s11_max[0], "s11_max_f_hz": s11_max[1],
+            "s21_ripple_db": s21_max[0] - s21_min[0], "s21_max_f_hz": s21_max[1], "points": len(inside)}
 
 
 def number(value):
@@ -173,11 +176,13 @@ def main(argv=None):
     except MeasureError as error:
         print(f"hayfet.measure.sp: {error}", file=sys.stderr)
         return 1
-    # Where the figures fall, for the run's log; no "name = number" here, so signoff judges only the two figures.
+    # Where the figures fall, for the run's log; no "name = number" here, so signoff judges only the figures below.
     print(f"sp: {found['points']} points from 3.1 to 5 GHz; least S21 at {found['s21_min_f_hz'] / 1e9:g} GHz, "
-          f"greatest S11 at {found['s11_max_f_hz'] / 1e9:g} GHz", file=sys.stderr)
+          f"greatest S21 at {found['s21_max_f_hz'] / 1e9:g} GHz, greatest S11 at {found['s11_max_f_hz'] / 1e9:g} GHz",
+          file=sys.stderr)
     print(f"s21_min_db = {number(found['s21_min_db'])}")
     print(f"s11_max_db = {number(found['s11_max_db'])}")
+    print(f"s21_ripple_db = {number(found['s21_ripple_db'])}")
     return 0
 
 
