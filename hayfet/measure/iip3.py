@@ -5,6 +5,7 @@ import sys
 
 import numpy
 
+from hayfet.measure import wrdata
 from hayfet.measure.sp import MeasureError, number
 
 SCALE = "time"
@@ -38,52 +39,12 @@ SLOPE_DB_PER_DB = (2.5, 3.5)
 
 def read_window(path):
     """(times, {name: values}) of a wrdata file written under wr_vecnames, each vector after its own time column."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file; the deck must write it with wrdata")
-    with open(path) as f:
-        lines = [(n, line.split()) for n, line in enumerate(f, 1) if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: empty")
-    header_line, header = lines[0]
-    if any(_is_number(word) for word in header):
-        raise MeasureError(f"{path}:{header_line}: no header of vector names; `set wr_vecnames` before wrdata")
-    names = [word.lower() for word in header]
-    if names[0] != SCALE:
-        raise MeasureError(f"{path}:{header_line}: the first column is {header[0]!r}, not {SCALE}")
-    scales = [i for i, name in enumerate(names) if name == SCALE]
-    vectors = {}
-    for i, name in enumerate(names):
-        if name == SCALE:
-            continue
-        if name in vectors:
-            raise MeasureError(f"{path}:{header_line}: vector {name} written twice")
-        vectors[name] = i
-
-    rows = []
-    for n, words in lines[1:]:
-        if len(words) != len(names):
-            raise MeasureError(f"{path}:{n}: {len(words)} numbers where the header names {len(names)} columns")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{n}: not a number in {' '.join(words)!r}") from None
-        if not all(math.isfinite(v) for v in values):
-            raise MeasureError(f"{path}:{n}: NaN or infinity in {' '.join(words)!r}")
-        if any(values[k] != values[0] for k in scales[1:]):
-            raise MeasureError(f"{path}:{n}: the time columns differ")
-        rows.append(values)
+    names, header_line, rows = wrdata.read(path, SCALE)
+    vectors = wrdata.real_vectors(path, names, header_line, SCALE)
     if len(rows) < MIN_SAMPLES:
         raise MeasureError(f"{path}: {len(rows)} rows, fewer than {MIN_SAMPLES}")
-    data = numpy.array(rows)
+    data = numpy.array([values for _, values in rows])
     return data[:, 0], {name: data[:, k] for name, k in vectors.items()}
-
-
-def _is_number(word):
-    try:
-        float(word)
-    except ValueError:
-        return False
-    return True
 
 
 def column(columns, name, path):

@@ -3,6 +3,7 @@ import math
 import os
 import sys
 
+from hayfet.measure import wrdata
 from hayfet.measure.sp import MeasureError, number
 
 STEPPED = "enable_stepped.txt"
@@ -36,59 +37,13 @@ HIGH_FRACTION = 0.9
 
 def read_waveform(path):
     """{name: [values]} of an ngspice wrdata file written under wr_vecnames, time first."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file; the deck must write it with wrdata")
-    with open(path) as f:
-        lines = [(n, line.split()) for n, line in enumerate(f, 1) if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: empty")
-
-    header_line, header = lines[0]
-    names = [word.lower() for word in header]
-    if any(_is_number(word) for word in names):
-        raise MeasureError(f"{path}:{header_line}: no header of vector names; `set wr_vecnames` before wrdata")
-    if names[0] != SCALE:
-        raise MeasureError(f"{path}:{header_line}: the first column is {header[0]!r}, not {SCALE}")
-    scales = [k for k, name in enumerate(names) if name == SCALE]
-    vectors = {}
-    for k, name in enumerate(names):
-        if name == SCALE:
-            continue
-        if name in vectors:
-            raise MeasureError(f"{path}:{header_line}: vector {name} written twice")
-        vectors[name] = k
-
-    rows = lines[1:]
-    if not rows:
-        raise MeasureError(f"{path}: a header and no data")
-    columns = {name: [] for name in [SCALE, *vectors]}
-    for n, words in rows:
-        if len(words) != len(names):
-            raise MeasureError(f"{path}:{n}: {len(words)} numbers where the header names {len(names)} columns")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{n}: not a number in {' '.join(words)!r}") from None
-        if not all(math.isfinite(v) for v in values):
-            raise MeasureError(f"{path}:{n}: NaN or infinity in {' '.join(words)!r}")
-        t_s = values[scales[0]]
-        if any(values[k] != t_s for k in scales[1:]):
-            raise MeasureError(f"{path}:{n}: the time columns differ")
-        columns[SCALE].append(t_s)
-        for name, k in vectors.items():
-            columns[name].append(values[k])
+    names, header_line, rows = wrdata.read(path, SCALE)
+    vectors = wrdata.real_vectors(path, names, header_line, SCALE)
+    columns = {name: [values[k] for _, values in rows] for name, k in [(SCALE, 0), *vectors.items()]}
     for name in (OUTPUT, SOURCE, ENABLE):
         if name not in columns:
             raise MeasureError(f"{path}: no column {name}; the deck must write it with wrdata")
     return columns
-
-
-def _is_number(word):
-    try:
-        float(word)
-    except ValueError:
-        return False
-    return True
 
 
 def fixed_step(times, path):

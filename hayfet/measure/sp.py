@@ -33,6 +33,9 @@ import math
 import os
 import sys
 
+from hayfet.measure import wrdata
+from hayfet.measure.wrdata import MeasureError
+
 F_LOW_HZ = 3.1e9
 F_HIGH_HZ = 5.0e9
 MIN_POINTS = 20
@@ -41,32 +44,16 @@ EDGE_REL = 1e-6
 SCALE = "frequency"
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_wrdata(path):
     """Columns of an ngspice wrdata file written under wr_vecnames: (frequencies, {name: values}).
 
     A name heading two neighbouring columns is a complex vector (real, imaginary); a name heading one is real.
     """
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file; the deck must write it with wrdata")
-    with open(path) as f:
-        lines = [(n, line.split()) for n, line in enumerate(f, 1) if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: empty")
-    header_line, header = lines[0]
-    if any(_is_number(word) for word in header):
-        raise MeasureError(f"{path}:{header_line}: no header of vector names; `set wr_vecnames` before wrdata")
-    names = [word.lower() for word in header]
-    if names[0] != SCALE:
-        raise MeasureError(f"{path}:{header_line}: the first column is {header[0]!r}, not {SCALE}")
-    scales, vectors, i = [], {}, 0
+    names, header_line, rows = wrdata.read(path, SCALE)
+    vectors, i = {}, 0
     while i < len(names):
         name = names[i]
         if name == SCALE:
-            scales.append(i)
             i += 1
             continue
         if name in vectors:
@@ -74,36 +61,15 @@ def read_wrdata(path):
         width = 2 if i + 1 < len(names) and names[i + 1] == name else 1
         vectors[name] = (i, width)
         i += width
-    rows = lines[1:]
-    if not rows:
-        raise MeasureError(f"{path}: a header and no data")
     freqs, columns = [], {name: [] for name in vectors}
-    for n, words in rows:
-        if len(words) != len(names):
-            raise MeasureError(f"{path}:{n}: {len(words)} numbers where the header names {len(names)} columns")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{n}: not a number in {' '.join(words)!r}") from None
-        if not all(math.isfinite(v) for v in values):
-            raise MeasureError(f"{path}:{n}: NaN or infinity in {' '.join(words)!r}")
-        f_hz = values[scales[0]]
-        if any(values[k] != f_hz for k in scales[1:]):
-            raise MeasureError(f"{path}:{n}: the frequency columns differ")
+    for n, values in rows:
+        f_hz = values[0]
         if freqs and f_hz <= freqs[-1]:
             raise MeasureError(f"{path}:{n}: frequency {f_hz:g} Hz does not rise")
         freqs.append(f_hz)
         for name, (k, width) in vectors.items():
             columns[name].append(complex(values[k], values[k + 1]) if width == 2 else values[k])
     return freqs, columns
-
-
-def _is_number(word):
-    try:
-        float(word)
-    except ValueError:
-        return False
-    return True
 
 
 def complex_column(columns, name, path):
