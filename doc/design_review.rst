@@ -162,9 +162,10 @@ Runs are named by command, date and commit. The figures of the current LNA desig
        fault build remakes only its own kit and view, ring and enable faults need no extraction, tones are at least
        50 MHz apart, enable runs last 100 ns or less, and .ci/run schedules the runs over the cores.
      - CI's timing of each run (.ci/run on 2 cores).
-     - Open. The runs that exist are timed (clean-clone .ci/run, 2026-12-23: 81 s in all, prims_sky130 13 s,
-       prims_ihp 16 s, lna_sky130 13 s and lna_ihp 14 s wall, two at a time). No LNA layout, extraction or fault run
-       exists yet, and no core-minute budget is kept.
+     - Open. The runs that exist are timed (clean-clone .ci/run, 2026-12-24, commit 4b27b1d: 5 min 21 s in all,
+       tests 99 s, prims_sky130 46 s, prims_ihp 101 s, lna_sky130 83 s and lna_ihp 130 s wall, two at a time, with
+       the stab, enable (two 511 ns transients a run, six runs a kit) and two-tone benches). No LNA layout,
+       extraction or fault run exists yet, and no core-minute budget is kept.
    * - DR-11
      - Constant-gm bias overruns 10 mA at a crossing.
      - With gm held at 1/R, the current grows as gm squared over mobility, so hot with low resistance 7 mA becomes 9.5

@@ -26,9 +26,9 @@ item that failed stands in signoff/pending with its reason, and `make check` pri
 |---|---|
 | hayfet/kits | every kit fact the code uses: layers, drawing rules, devices, generators, supply, grid, read from the kits' files |
 | hayfet/prims | the primitives, each a function (kit, sizes) -> cell plus its SPICE subcircuit |
-| hayfet/checks | own layout checks (guard rings, spirals) |
+| hayfet/checks | own checks: guard rings, spirals, no ideal element in the LNA's schematic, IHP's LU.b and wide-line spacing |
 | hayfet/lna | the LNA's design description and its sizing |
-| hayfet/measure | the figures that benches derive (S-parameters, noise figure, the spiral bench) |
+| hayfet/measure | the figures that benches derive: operating point, S-parameters, noise figure, Rollett K, settling, IIP3, the spiral bench |
 | characterisation | device tables per kit, with their generator |
 | xschem | schematics of the instances, per kit, netlisted by xschem for LVS |
 | benches | ngspice decks that signoff runs on the extracted netlists |

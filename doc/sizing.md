@@ -189,13 +189,12 @@ noise figure of the whole LNA on the same network (nf_db: the three devices' cha
 the source at 290 K), which the search uses. Its difference from the schematic's .noise is in the last table under
 Results. No test holds nf_db.
 
-## Rows with no bench yet
+## Rows measured on the schematic only
 
-| row | limit | status on both kits |
-|---|---|---|
-| enable_settle | 50 ns, at -40 and 85 C at every corner | no enable bench yet; the wake budget in the Sizes table under Results is an estimate at tt, not a simulation |
-| stability_k, stability_delta | K above 1, abs(det S) below 1, 0.1 to 20 GHz | no stab bench yet |
-| iip3 (stretch) | -10 dBm or better | no two-tone bench yet |
+Every row of the specification now has a bench on both kits. The stab, enable and two-tone benches, and the own
+stretch rows s21_ripple and s11_pad, were added after the record of attempts above, so no attempt was sized against
+them. Their figures on today's schematic are in the Results tables below. The stability rows miss with the 1 nH bond
+wire in VDD, the wake misses 50 ns at every corner, and s21_ripple misses everywhere. The redesign takes these up.
 
 ## Results
 
