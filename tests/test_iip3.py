@@ -10,6 +10,9 @@ import pytest
 from hayfet.measure import iip3
 from hayfet.measure.sp import MeasureError
 
+import postscript
+from postscript import printed
+
 ROOT = Path(__file__).resolve().parents[1]
 
 STEP_S = 5e-12
@@ -83,18 +86,8 @@ def products(p_dbm, gain_db=20.0, iip3_dbm=(-10.0, -10.0)):
 
 
 def post(work, *args, env=None):
-    """The post script as signoff runs it: python3 from the project's root, SIGNOFF_DIR set to the run's folder."""
-    env = dict(os.environ, SIGNOFF_DIR=str(work)) if env is None else env
-    return subprocess.run(["python3", "-m", "hayfet.measure.iip3", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
+    return postscript.run("hayfet.measure.iip3", work, *args, env=env)
 
-
-def printed(stdout):
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.M):
-        assert name not in found, f"{name} printed twice"
-        found[name] = float(value)
-    return found
 
 
 def two_levels(tmp_path, write, low_dbm=LOW_DBM, high_dbm=HIGH_DBM):

@@ -19,6 +19,9 @@ import pytest
 
 from hayfet.measure import nf, sp
 
+import postscript
+from postscript import printed
+
 ROOT = Path(__file__).resolve().parents[1]
 CHECKS = ROOT / "benches" / "checks"
 K_J_K = 1.380649e-23
@@ -48,19 +51,9 @@ def write_noise(path, rows):
     return path
 
 
-def post(work, *args):
-    """The post script as signoff runs it: python3 from the project's root, SIGNOFF_DIR set to the run's folder."""
-    env = dict(os.environ, SIGNOFF_DIR=str(work))
-    return subprocess.run(["python3", "-m", "hayfet.measure.nf", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=60)
+def post(work, *args, env=None):
+    return postscript.run("hayfet.measure.nf", work, *args, env=env)
 
-
-def printed(stdout):
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.M):
-        assert name not in found, f"{name} printed twice"
-        found[name] = float(value)
-    return found
 
 
 # Limits and bad input ------------------------------------------------------------------------------------------

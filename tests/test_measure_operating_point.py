@@ -10,6 +10,8 @@ import pytest
 from hayfet.measure import operating_point as op
 from hayfet.measure.sp import MeasureError
 
+import postscript
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SOUND_OP = CASES / "operating_point_ihp_ff_cold_17_op.txt"
@@ -40,10 +42,8 @@ def write_record(path, plot, values):
     return path
 
 
-def post(work, *args):
-    env = dict(os.environ, SIGNOFF_DIR=str(work))
-    return subprocess.run(["python3", "-m", "hayfet.measure.operating_point", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=60)
+def post(work, *args, env=None):
+    return postscript.run("hayfet.measure.operating_point", work, *args, env=env)
 
 
 def sizes_file(tmp_path, text):

@@ -8,7 +8,6 @@ S21 = 2 Z0 / (Z + 2 Z0), S11 = Z / (Z + 2 Z0).
 
 import math
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -16,6 +15,9 @@ from pathlib import Path
 import pytest
 
 from hayfet.measure import sp
+
+import postscript
+from postscript import printed
 
 ROOT = Path(__file__).resolve().parents[1]
 CHECKS = ROOT / "benches" / "checks"
@@ -52,19 +54,9 @@ def db(x):
     return 20 * math.log10(abs(x))
 
 
-def post(work, *args):
-    """The post script as signoff runs it: python3 from the project's root, SIGNOFF_DIR set to the run's folder."""
-    env = dict(os.environ, SIGNOFF_DIR=str(work))
-    return subprocess.run(["python3", "-m", "hayfet.measure.sp", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=60)
+def post(work, *args, env=None):
+    return postscript.run("hayfet.measure.sp", work, *args, env=env)
 
-
-def printed(stdout):
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.M):
-        assert name not in found, f"{name} printed twice"
-        found[name] = float(value)
-    return found
 
 
 # Limits: points, band edges ------------------------------------------------------------------------------------
@@ -207,8 +199,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_no_file_and_no_signoff_dir_fails():
     env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
-    done = subprocess.run(["python3", "-m", "hayfet.measure.sp"], cwd=ROOT, env=env, capture_output=True, text=True,
-                          timeout=60)
+    done = post(None, env=env)
     assert done.returncode == 1
     assert "SIGNOFF_DIR is not set" in done.stderr
 

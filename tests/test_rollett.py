@@ -10,6 +10,9 @@ import pytest
 from hayfet.measure import rollett
 from hayfet.measure.sp import MeasureError
 
+import postscript
+from postscript import printed
+
 ROOT = Path(__file__).resolve().parents[1]
 F_START_HZ = 0.1e9
 F_STOP_HZ = 20e9
@@ -56,19 +59,9 @@ def flat(freqs, case=STABLE):
     return [case["s"]] * len(freqs)
 
 
-def post(work, *args):
-    """The post script as signoff runs it: python3 from the project's root, SIGNOFF_DIR set to the run's folder."""
-    env = dict(os.environ, SIGNOFF_DIR=str(work))
-    return subprocess.run(["python3", "-m", "hayfet.measure.rollett", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
+def post(work, *args, env=None):
+    return postscript.run("hayfet.measure.rollett", work, *args, env=env)
 
-
-def printed(stdout):
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.M):
-        assert name not in found, f"{name} printed twice"
-        found[name] = float(value)
-    return found
 
 
 # hand-built matrices

@@ -10,6 +10,8 @@ import pytest
 from hayfet.measure import settle
 from hayfet.measure.sp import MeasureError
 
+import postscript
+
 ROOT = Path(__file__).resolve().parents[1]
 
 F_HZ = 4.05e9
@@ -84,11 +86,8 @@ def measured(tmp_path, envelope, **options):
     return settle.measure(*runs(tmp_path, envelope, **options))
 
 
-def post(work, *args):
-    """The post script as signoff runs it: python3 from the project's root, SIGNOFF_DIR set to the run's folder."""
-    env = dict(os.environ, SIGNOFF_DIR=str(work))
-    return subprocess.run(["python3", "-m", "hayfet.measure.settle", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=60)
+def post(work, *args, env=None):
+    return postscript.run("hayfet.measure.settle", work, *args, env=env)
 
 
 # RC envelopes against the hand calculation
