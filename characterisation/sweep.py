@@ -1,31 +1,3 @@
-"""Device sweeps per kit: gm/Id tables of each kit's NMOS and PMOS at minimum length, at the specification's corners.
-
-    python3 characterisation/sweep.py KIT DEVICE        KIT: sky130 or ihp; DEVICE: nmos or pmos
-
-writes one ngspice deck per corner into build/characterisation/KIT_DEVICE/, runs `ngspice -b` on each (one thread,
-one run at a time), and writes characterisation/KIT_DEVICE.csv; characterisation/tables.py reads it.
-
-| column        | condition                                                                        | unit  |
-|---------------|----------------------------------------------------------------------------------|-------|
-| corner        | the specification's corners (signoff/lna_KIT.limits.toml): process, supply, temperature | |
-| vds_v         | VDD/2 and VDD - 0.5 V at the corner's supply; source and body at 0 V              | V     |
-| vgs_v         | fixed 20 mV steps from 0 V; rows from gm/Id just above 20 to just below 5 1/V     | V     |
-| id_a_per_um   | drain current over the total width                                               | A/um  |
-| gm_s_per_um   | Re Y21 at 10 MHz (drain held), over the width                                    | S/um  |
-| gds_s_per_um  | Re Y22 at 10 MHz (gate held), over the width                                     | S/um  |
-| gm_id_per_v   | gm / Id                                                                          | 1/V   |
-| cgs, cgd, cgg | the model's operating-point capacitances, intrinsic plus overlap, over the width  | F/um  |
-| ft_hz         | gm / (2 pi cgg)                                                                  | Hz    |
-| gamma         | S_id / (4 k T gm), S_id the drain current noise of every generator but flicker   | 1     |
-
-A PMOS row holds magnitudes: |VGS|, |VDS| (source to gate, source to drain) and |Id|. Small-signal figures are
-terminal values: Y21 and Y22 include the model's series resistances, which the model's own gm and gds leave out.
-The capacitances are held to within CAP_AGREE of Cgg to Im(Y)/omega from the same AC run. Flicker is taken out of
-the noise by generator (ngspice's per-generator noise summary), not by frequency: at 10 to 100 MHz it is not below the
-thermal noise (SKY130's NMOS at gm/Id 10: 17 times it at 10 MHz, 2.5 times at 100 MHz); what remains must agree
-within NOISE_FLAT between 10 and 100 MHz.
-"""
-
 import hashlib
 import math
 import os
@@ -53,14 +25,15 @@ GM_ID_RANGE = (5.0, 20.0)
 # 10 and at 100 MHz; a larger gap stops the run.
 CAP_AGREE = 0.05
 NOISE_FLAT = 0.02
+# Largest gap between a body capacitance from AC and the model's op sum, as a share of the AC value. A PMOS at the
+# fast cold corner reaches 5.1 %.
+JUNCTION_AGREE = 0.08
 K_B = 1.380649e-23
 CORNERS = ("tt", "ss_hot", "ff_cold")
 # A noise generator whose name ends so is the model's flicker noise (BSIM4: .1overf; PSP via OSDI: _flicker).
 FLICKER = re.compile(r"(1overf|flicker)$")
 
-# Kit facts that hayfet/kits does not hold (yet), keyed by hayfet's kit name: the MOS corner library and its
-# section per process, the ngspice init file, the model's element inside the kit's subcircuit, and the op values
-# that sum to each capacitance ('-' flips a term signed as dQg/dV).
+
 class SweepError(RuntimeError):
     """A run that did not give every figure it should."""
 
@@ -83,8 +56,16 @@ def corners(kit):
 
 
 def vds_points(vdd_v):
-    """VDD/2 (the cascode pair), VDD - 0.5 V, and VDD (the common-gate device: drain at VDD through Ld1, source at 0)."""
-    return [round(vdd_v / 2, 6), round(vdd_v - 0.5, 6), round(vdd_v, 6)]
+    """VDD/2 (the cascode pair), 0.7 VDD, VDD - 0.5 V, and VDD (the common-gate device: drain at VDD through Ld1)."""
+    return [round(vdd_v / 2, 6), round(0.7 * vdd_v, 6), round(vdd_v - 0.5, 6), round(vdd_v, 6)]
+
+
+def vsb_points(vdd_v, kind):
+    """Source to body: 0, VDD/12, VDD/6, VDD/3 and 2 VDD/3 on the NMOS, whose sources sit above the substrate in the
+    LNA; 0 only on the PMOS."""
+    if kind != "nmos":
+        return [0.0]
+    return [0.0] + [round(vdd_v * share, 6) for share in (1 / 12, 1 / 6, 1 / 3, 2 / 3)]
 
 
 def vgs_points(vdd_v):
@@ -93,8 +74,16 @@ def vgs_points(vdd_v):
 
 def _instance(kit, kind, name, d, g, s, b):
     line = kit.mos_line(name, d, g, s, b, kind, FINGER_W_UM, kit.L_MIN_UM[kind], FINGERS)
-    # ngspice instantiates the kit's subcircuit from an X line only (on IHP mos_line writes xschem's M form).
+    params = kit.CHARACTERISATION["instance_params"].get(kind)
+    if params:
+        line += f" {params}"
+    # ngspice instantiates the kit's subcircuit from an X line only, and some kits' mos_line writes xschem's M form.
     return line if line[0] in "Xx" else "X" + line
+
+
+def ac_caps(kit, kind):
+    """Whether the table's gate capacitances come from the AC run rather than the model's op values."""
+    return kind in kit.CHARACTERISATION["ac_caps"]
 
 
 def element(kit, kind, copy="g"):
@@ -112,12 +101,14 @@ def _op(path, terms):
 
 
 def deck(kit, kind, corner):
-    """One corner's deck: three copies of the device at one bias, each driven at one terminal at AC (gate: Y11,
-    Y21; drain: Y12, Y22; source: Cgs), and the gate-driven copy's drain current read as noise through a 1-ohm
-    CCVS. Every (VDS, VGS) point runs op, ac and noise; the noise plot of each is appended to noise.raw."""
+    """One corner's deck: four copies of the device at one bias, each driven at one terminal at AC (gate: Y11,
+    Y21; drain: Y12, Y22; source: Cgs; body: gmb), each with its own body source, and the gate-driven copy's drain
+    current read as noise through a 1-ohm CCVS. Every (VSB, VDS, VGS) point runs op, ac and noise; the noise plot
+    of each is appended to noise.raw."""
     m = model(kit)
     sign = -1 if kind == "pmos" else 1
     w_rad = 2 * math.pi * AC_F_HZ
+    copies = "gdsb"
     lines = [
         f"* hayfet characterisation: {kit.DEVICE[kind]} at {corner['name']} ({corner['process']}, "
         f"{corner['vdd_v']:g} V, {corner['temp_c']:g} C); written by characterisation/sweep.py",
@@ -125,50 +116,61 @@ def deck(kit, kind, corner):
         ".option seed=1",
         f".temp {corner['temp_c']:g}",
         "* copy g: gate driven at AC; its drain current also feeds the noise output",
-        _instance(kit, kind, "g", "dg", "gg", "0", "0"),
+        _instance(kit, kind, "g", "dg", "gg", "0", "bg"),
         "vd_g dg 0 0",
         "vg_g gg 0 0 ac 1",
+        "vb_g bg 0 0",
         "hnoise out 0 vd_g 1",
         "* copy d: drain driven at AC",
-        _instance(kit, kind, "d", "dd", "gd", "0", "0"),
+        _instance(kit, kind, "d", "dd", "gd", "0", "bd"),
         "vd_d dd 0 0 ac 1",
         "vg_d gd 0 0",
+        "vb_d bd 0 0",
         "* copy s: source driven at AC",
-        _instance(kit, kind, "s", "ds", "gs", "ss", "0"),
+        _instance(kit, kind, "s", "ds", "gs", "ss", "bs"),
         "vd_s ds 0 0",
         "vg_s gs 0 0",
         "vs_s ss 0 0 ac 1",
+        "vb_s bs 0 0",
+        "* copy b: body driven at AC",
+        _instance(kit, kind, "b", "db", "gb", "0", "bb"),
+        "vd_b db 0 0",
+        "vg_b gb 0 0",
+        "vb_b bb 0 0 ac 1",
         ".control",
         "set numdgt=10",
         "set filetype=ascii",
         "set appendwrite",
-        f"foreach vds {' '.join(f'{sign * v:g}' for v in vds_points(corner['vdd_v']))}",
-        "  alter @vd_g[dc] = $vds",
-        "  alter @vd_d[dc] = $vds",
-        "  alter @vd_s[dc] = $vds",
-        f"  foreach vgs {' '.join(f'{sign * v:g}' for v in vgs_points(corner['vdd_v']))}",
-        "    alter @vg_g[dc] = $vgs",
-        "    alter @vg_d[dc] = $vgs",
-        "    alter @vg_s[dc] = $vgs",
-        "    echo point $vds $vgs",
-        "    op",
-        "    let id_a = -i(vd_g)",
+        f"foreach vb {' '.join(f'{-sign * v:g}' if v else '0' for v in vsb_points(corner['vdd_v'], kind))}",
+        *(f"  alter @vb_{c}[dc] = $vb" for c in copies),
+        f"  foreach vds {' '.join(f'{sign * v:g}' for v in vds_points(corner['vdd_v']))}",
+        *(f"    alter @vd_{c}[dc] = $vds" for c in copies),
+        f"    foreach vgs {' '.join(f'{sign * v:g}' for v in vgs_points(corner['vdd_v']))}",
+        *(f"      alter @vg_{c}[dc] = $vgs" for c in copies),
+        "      echo point $vb $vds $vgs",
+        "      op",
+        "      let id_a = -i(vd_g)",
     ]
     for cap, terms in m["cap"].items():
-        lines.append(f"    let {cap}_op = {_op(element(kit, kind), terms)}")
+        lines.append(f"      let {cap}_op = {_op(element(kit, kind), terms)}")
     lines += [
-        "    print id_a cgg_op cgs_op cgd_op",
-        f"    ac lin 1 {AC_F_HZ:g} {AC_F_HZ:g}",
-        "    let gm_s = real(-i(vd_g))",
-        "    let gds_s = real(-i(vd_d))",
-        f"    let cgg_ac = imag(-i(vg_g)) / {w_rad:.10g}",
-        f"    let cgd_ac = imag(i(vg_d)) / {w_rad:.10g}",
-        f"    let cgs_ac = imag(i(vg_s)) / {w_rad:.10g}",
-        "    print gm_s gds_s cgg_ac cgs_ac cgd_ac",
-        f"    noise v(out) vg_g dec 1 {NOISE_F_HZ[0]:g} {NOISE_F_HZ[1]:g} 1",
-        "    setplot noise1",
-        "    write noise.raw",
-        "    destroy all",
+        f"      let gmb_op = @{element(kit, kind)}[{m['gmb']}]",
+        "      print id_a gmb_op cgg_op cgs_op cgd_op cdb_op csb_op",
+        f"      ac lin 1 {AC_F_HZ:g} {AC_F_HZ:g}",
+        "      let gm_s = real(-i(vd_g))",
+        "      let gds_s = real(-i(vd_d))",
+        "      let gmb_s = real(-i(vd_b))",
+        f"      let cgg_ac = imag(-i(vg_g)) / {w_rad:.10g}",
+        f"      let cgd_ac = imag(i(vg_d)) / {w_rad:.10g}",
+        f"      let cgs_ac = imag(i(vg_s)) / {w_rad:.10g}",
+        f"      let cdb_ac = imag(i(vb_d)) / {w_rad:.10g}",
+        f"      let csb_ac = imag(i(vb_s)) / {w_rad:.10g}",
+        "      print gm_s gds_s gmb_s cgg_ac cgs_ac cgd_ac cdb_ac csb_ac",
+        f"      noise v(out) vg_g dec 1 {NOISE_F_HZ[0]:g} {NOISE_F_HZ[1]:g} 1",
+        "      setplot noise1",
+        "      write noise.raw",
+        "      destroy all",
+        "    end",
         "  end",
         "end",
         "echo sweep done",
@@ -195,7 +197,7 @@ def init_text(kit):
 
 def run_ngspice(kit, folder, name):
     """Runs `ngspice -b NAME.spice` in folder (one thread, no time limit); returns its output, kept in NAME.log."""
-    # The IHP .spiceinit finds its OSDI files from $PDK_ROOT/$PDK.
+    # a kit's .spiceinit can find its OSDI files from $PDK_ROOT/$PDK
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=kits.pdk_root(), PDK=kit.PDK)
     log_path = os.path.join(folder, f"{name}.log")
     with open(log_path, "w") as log:
@@ -243,23 +245,31 @@ def read_raw(path):
     return plots
 
 
-_POINT = re.compile(r"^point (\S+) (\S+)$")
+_POINT = re.compile(r"^point (\S+) (\S+) (\S+)$")
 _VALUE = re.compile(r"^(\w+) = (\S+)$")
-POINT_VALUES = ("id_a", "cgg_op", "cgs_op", "cgd_op", "gm_s", "gds_s", "cgg_ac", "cgs_ac", "cgd_ac")
+POINT_VALUES = ("id_a", "gmb_op", "cgg_op", "cgs_op", "cgd_op", "cdb_op", "csb_op", "gm_s", "gds_s", "gmb_s",
+                "cgg_ac", "cgs_ac", "cgd_ac", "cdb_ac", "csb_ac")
 
 
 def read_points(log, where):
-    """The printed figures of each (VDS, VGS) point of a deck's log, in the order run."""
+    """The printed figures of each (VB, VDS, VGS) point of a deck's log, in the order run."""
     points = []
     for line in log.splitlines():
         if match := _POINT.match(line):
-            points.append({"vds": float(match[1]), "vgs": float(match[2])})
+            points.append({"vb": float(match[1]), "vds": float(match[2]), "vgs": float(match[3])})
         elif (match := _VALUE.match(line)) and points and match[1] in POINT_VALUES:
-            points[-1][match[1]] = float(match[2])
+            try:
+                value = float(match[2])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise SweepError(f"{where}: point VB {points[-1]['vb']} VDS {points[-1]['vds']} VGS "
+                                 f"{points[-1]['vgs']}: {match[1]} = {match[2]!r} is not a number")
+            points[-1][match[1]] = value
     for p in points:
         missing = [v for v in POINT_VALUES if v not in p]
         if missing:
-            raise SweepError(f"{where}: point VDS {p['vds']} VGS {p['vgs']} lacks {', '.join(missing)}")
+            raise SweepError(f"{where}: point VB {p['vb']} VDS {p['vds']} VGS {p['vgs']} lacks {', '.join(missing)}")
     if "sweep done" not in log:
         raise SweepError(f"{where}: the sweep did not finish")
     return points
@@ -279,36 +289,49 @@ def flicker_free_noise(plot, element, where):
     return [named["onoise_spectrum"][k] ** 2 - sum(v[k] ** 2 for v in flicker) for k in range(len(freq))]
 
 
+def _gap(value, reference, scale):
+    # a zero or negative scale cannot be judged, so it reads as a gap past every limit
+    return abs(value - reference) / scale if scale > 0 else math.inf
+
+
 def figures(kit, kind, corner, points, noise_plots, where):
-    """Per-um rows of one corner, every point, each with the gaps that check() holds: op against AC capacitance,
-    and the flicker-free noise at 10 against 100 MHz."""
-    expected = len(vds_points(corner["vdd_v"])) * len(vgs_points(corner["vdd_v"]))
+    """Per-um rows of one corner, every point, each with the gaps that check() holds: op against AC capacitance
+    of the gate and of the body, and the flicker-free noise at 10 against 100 MHz."""
+    vdd_v = corner["vdd_v"]
+    expected = len(vsb_points(vdd_v, kind)) * len(vds_points(vdd_v)) * len(vgs_points(vdd_v))
     if not len(points) == len(noise_plots) == expected:
         raise SweepError(f"{where}: {len(points)} points and {len(noise_plots)} noise plots, expected {expected}")
     dut = element(kit, kind)
+    gate = "ac" if ac_caps(kit, kind) else "op"
     t_k = corner["temp_c"] + 273.15
     rows = []
     for p, plot in zip(points, noise_plots):
         s_10, s_100 = flicker_free_noise(plot, dut, where)
-        at = f"{where}: VDS {p['vds']:g} V, VGS {p['vgs']:g} V"
-        id_a, gm_s = abs(p["id_a"]), p["gm_s"]
-        row = {"corner": corner["name"], "vds_v": abs(p["vds"]), "vgs_v": abs(p["vgs"]),
+        at = f"{where}: VSB {abs(p['vb']):g} V, VDS {p['vds']:g} V, VGS {p['vgs']:g} V"
+        id_a, gm_s, cgg_f = abs(p["id_a"]), p["gm_s"], p[f"cgg_{gate}"]
+        row = {"corner": corner["name"], "vds_v": abs(p["vds"]), "vsb_v": abs(p["vb"]), "vgs_v": abs(p["vgs"]),
                "id_a_per_um": id_a / W_UM, "gm_s_per_um": gm_s / W_UM, "gds_s_per_um": p["gds_s"] / W_UM,
-               "gm_id_per_v": gm_s / id_a if id_a > 0 else 0.0,
-               "cgs_f_per_um": p["cgs_op"] / W_UM, "cgd_f_per_um": p["cgd_op"] / W_UM,
-               "cgg_f_per_um": p["cgg_op"] / W_UM, "ft_hz": gm_s / (2 * math.pi * p["cgg_op"]),
-               "gamma": s_100 / (4 * K_B * t_k * gm_s) if gm_s > 0 else 0.0,
-               "_check": {"cap": max(abs(p[f"{c}_op"] - p[f"{c}_ac"]) / p["cgg_ac"] for c in ("cgg", "cgs", "cgd")),
-                          "noise": abs(s_10 / s_100 - 1), "at": at}}
+               "gmb_s_per_um": p["gmb_s"] / W_UM, "gm_id_per_v": gm_s / id_a if id_a > 0 else 0.0,
+               "cgs_f_per_um": p[f"cgs_{gate}"] / W_UM, "cgd_f_per_um": p[f"cgd_{gate}"] / W_UM,
+               "cgg_f_per_um": cgg_f / W_UM, "cdb_f_per_um": p["cdb_ac"] / W_UM, "csb_f_per_um": p["csb_ac"] / W_UM,
+               "ft_hz": gm_s / (2 * math.pi * cgg_f),
+               "gamma": s_100 / (4 * K_B * t_k * gm_s) if gm_s > 0 else 0.0}
+        gaps = {"cap": max(_gap(p[f"{c}_op"], p[f"{c}_ac"], p["cgg_ac"]) for c in ("cgg", "cgs", "cgd")),
+                "noise": abs(s_10 / s_100 - 1), "at": at}
+        if gate == "ac":
+            gaps["drain_junction"] = _gap(p["cdb_op"], p["cdb_ac"], p["cdb_ac"])
+        else:
+            gaps["junction"] = max(_gap(p[f"{c}_op"], p[f"{c}_ac"], p[f"{c}_ac"]) for c in ("cdb", "csb"))
+        row["_check"] = gaps
         rows.append(row)
     return rows
 
 
 def in_range(rows, where):
-    """The rows of one (corner, VDS) sweep over which gm/Id falls strictly from the first at or above 20 to the
-    first at or below 5 1/V, found from the top of the sweep down: from the supply down to where gm/Id passes 5,
-    then down while gm/Id still rises, up to the first row at 20 or more. Below the peak, leakage holds Id; a model
-    whose gm/Id dips on the way down ends the table at the dip's top."""
+    """The rows of one (corner, VSB, VDS) sweep over which gm/Id falls strictly from the first at or above 20 to
+    the first at or below 5 1/V, found from the top of the sweep down: from the supply down to where gm/Id passes
+    5, then down while gm/Id still rises, up to the first row at 20 or more. Below the peak, leakage holds Id; a
+    model whose gm/Id dips on the way down ends the table at the dip's top."""
     low, high = GM_ID_RANGE
     gm_id = [r["gm_id_per_v"] for r in rows]
     end = len(rows) - 1
@@ -322,15 +345,26 @@ def in_range(rows, where):
     return rows[start:end + 1]
 
 
-def check(rows, where):
-    """The op capacitances against AC, and the flicker-free noise at 10 against 100 MHz, on the table's rows."""
-    for key, limit, what in (("cap", CAP_AGREE, "op and AC capacitance"),
-                             ("noise", NOISE_FLAT, "flicker-free noise at 10 and 100 MHz")):
+def checks(kit, kind):
+    """The gaps held on one device's rows: key, limit and what differs. With AC gate capacitances the model's op
+    values of its intrinsic charges are not held, and of the body only the drain junction is."""
+    noise = ("noise", NOISE_FLAT, "flicker-free noise at 10 and 100 MHz")
+    if ac_caps(kit, kind):
+        return [("drain_junction", JUNCTION_AGREE, "op and AC drain-body capacitance"), noise]
+    return [("cap", CAP_AGREE, "op and AC capacitance"), ("junction", JUNCTION_AGREE, "op and AC body capacitance"),
+            noise]
+
+
+def check(rows, held):
+    """Every gap of `held` on the table's rows; returns the worst of each."""
+    worst = {}
+    for key, limit, what in held:
         bad = max(rows, key=lambda r: r["_check"][key])
-        if bad["_check"][key] > limit:
+        if not bad["_check"][key] <= limit:
             raise SweepError(f"{bad['_check']['at']}: {what} differ by {100 * bad['_check'][key]:.2f} % "
                              f"(limit {100 * limit:g} %)")
-    return {key: max(r["_check"][key] for r in rows) for key in ("cap", "noise")}
+        worst[key] = bad["_check"][key]
+    return worst
 
 
 def _number(value):
@@ -357,7 +391,8 @@ def sweep(kit_name, kind, out_dir=None, build_dir=None):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write(init_text(kit))
-    table, short, worst, version = [], [], {"cap": 0.0, "noise": 0.0}, "ngspice"
+    held = checks(kit, kind)
+    table, short, worst, version = [], [], {}, "ngspice"
     for corner in corners(kit):
         name = corner["name"]
         with open(os.path.join(folder, f"{name}.spice"), "w") as f:
@@ -373,39 +408,62 @@ def sweep(kit_name, kind, out_dir=None, build_dir=None):
         with open(os.path.join(folder, f"{name}.noise.raw")) as f:
             version = re.search(r"^Command: (ngspice-\S+)", f.read(), re.M)[1].rstrip(",")
         rows = figures(kit, kind, corner, points, plots, where)
-        for vds in vds_points(corner["vdd_v"]):
-            chosen = in_range([r for r in rows if abs(r["vds_v"] - vds) < 1e-9], f"{where}, VDS {vds:g} V")
-            for key, value in check(chosen, where).items():
-                worst[key] = max(worst[key], value)
-            top, bottom = chosen[0]["gm_id_per_v"], chosen[-1]["gm_id_per_v"]
-            if top < GM_ID_RANGE[1] or bottom > GM_ID_RANGE[0]:
-                short.append(f"{name} at VDS {vds:g} V: {bottom:.2f} to {top:.2f} 1/V (|VGS| "
-                             f"{chosen[0]['vgs_v']:g} to {chosen[-1]['vgs_v']:g} V)")
-            table.extend(chosen)
+        for vsb in vsb_points(corner["vdd_v"], kind):
+            for vds in vds_points(corner["vdd_v"]):
+                chosen = in_range([r for r in rows if abs(r["vds_v"] - vds) < 1e-9 and abs(r["vsb_v"] - vsb) < 1e-9],
+                                  f"{where}, VSB {vsb:g} V, VDS {vds:g} V")
+                check(chosen, held)
+                for key in chosen[0]["_check"]:
+                    if key != "at":
+                        worst[key] = max([worst.get(key, 0.0)] + [r["_check"][key] for r in chosen])
+                top, bottom = chosen[0]["gm_id_per_v"], chosen[-1]["gm_id_per_v"]
+                if top < GM_ID_RANGE[1] or bottom > GM_ID_RANGE[0]:
+                    short.append(f"{name} at VDS {vds:g} V, VSB {vsb:g} V: {bottom:.2f} to {top:.2f} 1/V (|VGS| "
+                                 f"{chosen[0]['vgs_v']:g} to {chosen[-1]['vgs_v']:g} V)")
+                table.extend(chosen)
+
     rel = os.path.relpath(folder, ROOT)
     corner_text = "; ".join(
         f"{c['name']}: .lib {os.path.relpath(m['lib'], kits.pdk_root())} {m['section'][c['process']]}, "
         f"{c['vdd_v']:g} V, {c['temp_c']:g} C" for c in corners(kit))
-    caps = " ".join(f"{c} = {' + '.join(m['cap'][c]).replace('+ -', '- ')};" for c in ("cgg", "cgs", "cgd"))
+    sums = "; ".join(f"{c} = {' + '.join(m['cap'][c]).replace('+ -', '- ')}"
+                     for c in ("cgg", "cgs", "cgd", "cdb", "csb"))
+    params = m["instance_params"].get(kind)
+    ac_mhz = f"{AC_F_HZ / 1e6:g} MHz"
+    if ac_caps(kit, kind):
+        gate = (f"cgs, cgd, cgg: Im(Y)/omega at {ac_mhz} (cgg from the gate's own current with the gate driven, "
+                "cgd from the gate's with the drain driven, cgs from the gate's with the source driven), not the "
+                "model's op values, which do not follow its AC response in this mode; they lie up to "
+                f"{100 * worst['cap']:.1f} % of cgg away")
+        body = f"cdb is within {100 * worst['drain_junction']:.2f} %"
+    else:
+        gate = (f"capacitances cgs, cgd, cgg: the model's op values, intrinsic plus overlap; each is within "
+                f"{100 * worst['cap']:.2f} % of cgg of Im(Y)/omega at {ac_mhz} on every row (the gap grows with gm Rs)")
+        body = f"each is within {100 * worst['junction']:.2f} %"
     comments = [
         f"generated by characterisation/sweep.py from run {rel} (decks tt.spice ss_hot.spice ff_cold.spice, "
         f"sha256 {deck_digest(kit, kind)}, {version}); do not edit",
         f"device {kit.DEVICE[kind]} ({m['family']}), L = {kit.L_MIN_UM[kind]:g} um, {FINGERS} fingers x "
-        f"{FINGER_W_UM:g} um (W = {W_UM:g} um); per-um figures over W; source and body at 0 V"
-        + ("; magnitudes: |VGS|, |VDS|, |Id|" if kind == "pmos" else ""),
+        f"{FINGER_W_UM:g} um (W = {W_UM:g} um)" + (f", instance parameter {params} on every copy" if params else "")
+        + "; per-um figures over W; source at 0 V, body at -vsb_v"
+        + ("; magnitudes: |VGS|, |VDS|, |Id|, body at the source" if kind == "pmos" else ""),
         f"corners as signoff/lna_{kit.NAME}.limits.toml states them, models under $PDK_ROOT: {corner_text}; "
         "a MOS alone, so the R and C corners do not enter",
-        f"vds_v: VDD/2, VDD - 0.5 V and VDD at the corner's supply; vgs_v in fixed {1000 * VGS_STEP_V:g} mV steps from 0 "
-        f"to VDD; the rows kept are those over which gm/Id falls strictly from the first at or above "
-        f"{GM_ID_RANGE[1]:g} to the first at or below {GM_ID_RANGE[0]:g} 1/V",
-        f"id: -i(Vdrain) at op; gm, gds: Re Y21, Re Y22 at {AC_F_HZ / 1e6:g} MHz from an AC run (terminal values, "
-        "series resistances included); gm_id = gm / id",
-        f"capacitances: the model's op values, intrinsic plus overlap ({caps.rstrip(';')}); each is within "
-        f"{100 * worst['cap']:.2f} % of cgg of Im(Y)/omega at {AC_F_HZ / 1e6:g} MHz on every row "
-        "(the gap grows with gm Rs)",
+        "vds_v: VDD/2, 0.7 VDD, VDD - 0.5 V and VDD at the corner's supply; vsb_v: "
+        + ("0, VDD/12, VDD/6, VDD/3 and 2 VDD/3, every vds_v at every vsb_v" if kind == "nmos" else "0 only")
+        + f"; vgs_v in fixed {1000 * VGS_STEP_V:g} mV steps from 0 to VDD; the rows kept are those over which gm/Id "
+        f"falls strictly from the first at or above {GM_ID_RANGE[1]:g} to the first at or below {GM_ID_RANGE[0]:g} 1/V",
+        f"id: -i(Vdrain) at op; gm, gds, gmb: Re of the drain current with the gate, the drain or the body driven at "
+        f"{ac_mhz} in an AC run, all else held (terminal values, series resistances included); gm_id = gm / id; "
+        "gmb is positive when raising the body raises the current into the drain",
+        gate,
+        "cdb, csb: Im of the current out of the body into its source over omega, with the drain or the source "
+        f"driven at {ac_mhz}, signed as cgd and cgs (a plain capacitor reads positive), junction plus intrinsic body "
+        f"charge; {body} of the model's op values on every row (op sums: {sums})",
         f"ft_hz = gm / (2 pi cgg); gamma = S_id / (4 k T gm) at {NOISE_F_HZ[1] / 1e6:g} MHz and the corner's T, "
-        "S_id from .noise: the drain current of every generator but the model's flicker (the flicker-free density "
-        f"at {NOISE_F_HZ[0] / 1e6:g} MHz is within {100 * worst['noise']:.3f} % of it)",
+        "S_id from .noise: the drain current of every generator but the model's flicker, gate and body resistances "
+        f"included where the model has them (the flicker-free density at {NOISE_F_HZ[0] / 1e6:g} MHz is within "
+        f"{100 * worst['noise']:.3f} % of it)",
     ]
     if short:
         comments.append("gm/Id short of 5 to 20 1/V (the model's gm/Id stops falling there): " + "; ".join(short))

@@ -261,12 +261,14 @@ Runs are named by command, date and commit. The figures of the current LNA desig
        nothing asleep are allowed on g1 and the references' mirror gates, and the mirrors are shortened where
        matching allows.
      - enable_settle at -40 and 85 C at every corner.
-     - Open. The enable bench measures the wake, and it misses the 50 ns limit at every corner and temperature on
-       both kits (signoff run of lna_sky130 and lna_ihp, 2026-12-24, on commit ada0657 with the enable bench added).
-       On SKY130 it reads 154.4 and 115.6 ns at tt (-40 and 85 C), 406.3 and 235.7 ns at ss_hot, and 73.7 and 63.2
-       ns at ff_cold. On IHP it reads 110.4 and 111.2 ns at tt, 280.4 and 226.9 ns at ss_hot, and 59.1 and 63.6 ns
-       at ff_cold. The sizing's budget still leaves the mirror gates out (38.6 ns on SKY130, 25.7 ns on IHP;
-       python -m hayfet.lna.sizing in make all, 2026-12-24, commit 93fd8dd).
+     - Closed on the schematic (signoff run of lna_sky130 and lna_ihp, 2026-12-24, attempt 6 first half). An NMOS
+       diode Mcl from d1 to g1 passes the CG mirror's whole current to Cg1 while it slews and is off at the operating
+       point. The CS start-up injects into vb2 from VDD through a PMOS until the mirror's own gate falls. The PMOS
+       mirrors are shorter (6 and 2 times the least length). The wake reads 13.7 / 16.6 ns at tt (-40 / 85 C), 19.3 /
+       21.8 ns at ss_hot and 10.4 / 12.4 ns at ff_cold on SKY130, and 18.5 / 23.7, 27.6 / 36.4 and 14.8 / 15.6 ns on
+       IHP. The disabled current stays at 0.11 uA (SKY130) and 0.77 uA (IHP) at worst. The sizing's budget counts
+       both mirrors' gates as C V_SG / I (32.7 ns on SKY130, 22.9 ns on IHP). Cg1 grows in the RF re-sizing, so the
+       row is judged again there.
    * - DR-18
      - IHP devices are simulated without the kit's RF mode.
      - The kit's MOS subcircuits default to rfmode=0 (no gate resistance, bulk network or NQS). With rfmode=1 on M1 to
@@ -276,8 +278,16 @@ Runs are named by command, date and commit. The figures of the current LNA desig
        extracted netlist. On SKY130 the fingers' gate resistance is estimated from the poly sheet resistance and
        counted where it matters.
      - The rows on both kits with the RF mode in place.
-     - Open. No characterisation table, schematic or kit module sets the RF mode at commit 5124933, so every IHP
-       figure of the LNA stands without it.
+     - Fixed on the tables and the schematic (attempt 6 first half, 2026-12-24). The IHP NMOS table is swept with
+       rfmode=1, and M1 to M3 carry rfmode=1 in the schematic. The RF model adds a 40-ohm gate offset once an
+       instance, so M1 drawn as one instance of 63 fingers saw 42 ohm at its gate (NF 5.90 dB at tt), and the signal
+       path is drawn as parallel units of 10 fingers at most (about 4.5 ohm for M1). The sizing's model counts that
+       resistance. The IHP rows s21, s11 and nf miss with it in place (s21 11.45 dB on tt sample 25, s11 -8.29 dB at
+       ff_cold, nf 5.30 dB at ss_hot), and the RF re-sizing takes them up. signoff's LVS ignores rfmode and its
+       extraction writes none (hayfet:lna:rfmode_extraction in signoff/pending). On SKY130 the drawn gate resistance
+       is 1.6 ohm for M1 and 2.5 ohm for M2 and M3 by the kit's poly and contact resistances. The sizing's model
+       counts M3's, which exceeds a tenth of its gate's path to VDD, and leaves M1's out, which is under a tenth of
+       Cg1's 55.6 ohm. The kit's models carry none (hayfet:miss:sky130_gate_resistance).
    * - DR-19
      - The bias is fitted to the LNA's own runs.
      - M1 runs at 18.3 uA/um and 1.8 V VDS, Mb1 at 6.5 uA/um and 0.9 to 1.26 V, so the ratio of currents (20) is not
@@ -290,9 +300,11 @@ Runs are named by command, date and commit. The figures of the current LNA desig
        voltages. A source-body sweep and junction columns in the characterisation, Rgm from a run of the bias cell
        alone, and the match equation with gm + gmb.
      - gm1 from .op at every corner against the sizing's prediction, within 5 %.
-     - Open. The kit modules still hold LNA_RGM_TRIM, LNA_GM1_SPREAD and LNA_JUNCTION_F_PER_UM read off the
-       schematic's runs, and LNA_GMB_GM taken at the twin's VSB of 0.06 V (hayfet/kits at commit 5124933). No bench
-       compares gm1 with the prediction.
+     - Closed on the schematic (signoff run of lna_sky130 and lna_ihp, 2026-12-24, attempt 6 first half). The four
+       constants are gone. Rsb on both kits drops at the reference's current what Ls and the 50-ohm port drop at M1's,
+       so Mb1 sits at M1's VGS and VSB. The tables carry gmb and the junctions at each VSB, Rgm is set by runs of the
+       CG reference alone, and those runs predict gm1 at every corner. The own row gm1_tracking reads 0.19 / 0.08 /
+       0.13 % on SKY130 and 1.38 / 1.57 / 0.95 % on IHP at tt / ss_hot / ff_cold. The match takes gm + gmb.
    * - DR-20
      - A fault switch is in the product.
      - The sizing held W1_SCALE = 1.0 for the width fault's patch and applied it before Cg1 and the bias were

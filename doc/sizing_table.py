@@ -68,18 +68,17 @@ class SizingRun:
 
 
 def wake_cell(run):
-    names = ("tau_cg_ns", "tau_cs_ns", "slew_cg_ns", "slew_cs_ns", "total_ns")
-    tau_cg, tau_cs, slew_cg, slew_cs, total = (run.get("wake_ns", name) for name in names)
-    budget = design.WAKE_BUDGET_NS
-    expected = budget["reference_start"] + max(slew_cg, slew_cs) + budget["time_constants_x"] * max(tau_cg, tau_cs)
-    if abs(total - expected) > WAKE_TOLERANCE_NS:
-        raise TableError(f"{run.path}: wake total {total!r} ns is not the sum of its parts ({expected!r} ns)")
-    if tau_cg == tau_cs:
-        longest = "both chains equal"
-    else:
-        longest = "CG chain longest" if tau_cg > tau_cs else "CS chain longest"
-    return (f"{total:.1f}, {longest}: time constants {tau_cg:.2f} (CG) and {tau_cs:.2f} (CS), "
-            f"slews {slew_cg:.2f} (CG) and {slew_cs:.2f} (CS)")
+    names = ("start_cg_ns", "slew_cg_ns", "tau_cg_ns", "cg_ns", "start_cs_ns", "slew_cs_ns", "tau_cs_ns", "cs_ns",
+             "total_ns")
+    start_cg, slew_cg, tau_cg, cg, start_cs, slew_cs, tau_cs, cs, total = (run.get("wake_ns", n) for n in names)
+    x = design.WAKE_BUDGET_NS["time_constants_x"]
+    for chain, start, slew, tau, value in (("CG", start_cg, slew_cg, tau_cg, cg), ("CS", start_cs, slew_cs, tau_cs, cs)):
+        if abs(value - (start + slew + x * tau)) > WAKE_TOLERANCE_NS:
+            raise TableError(f"{run.path}: the {chain} chain's wake {value!r} ns is not the sum of its parts")
+    if abs(total - max(cg, cs)) > WAKE_TOLERANCE_NS:
+        raise TableError(f"{run.path}: wake total {total!r} ns is not the longer chain's ({max(cg, cs)!r} ns)")
+    return (f"{total:.1f}: CG {start_cg:.1f} + {slew_cg:.1f} + {x:g} x {tau_cg:.2f} = {cg:.1f}, "
+            f"CS {start_cs:.1f} + {slew_cs:.1f} + {x:g} x {tau_cs:.2f} = {cs:.1f}")
 
 
 def sizes_table(runs):
@@ -102,8 +101,10 @@ def sizes_table(runs):
         ("mirror references Iref1, Iref2 (uA)",
          lambda r: f"{r.get('iref1_a') * 1e6:.0f}, {r.get('iref2_a') * 1e6:.0f}"),
         ("supply current at tt, predicted (mA)", lambda r: f"{r.get('idd_ma_tt'):.2f}"),
-        (f"wake budget at tt (ns): {budget['reference_start']:g} + the longer slew + "
-         f"{budget['time_constants_x']:g} x the longer time constant", wake_cell),
+        (f"wake budget at tt (ns): the longer chain's start C V_SG / I + slew + "
+         f"{budget['time_constants_x']:g} x its time constant", wake_cell),
+        ("M1 gm predicted at tt, ss_hot, ff_cold (mS)",
+         lambda r: ", ".join(f"{r.get('gm1_corner_s', c) * 1e3:.2f}" for c in CORNERS)),
         ("M1 halved (the width fault)", lambda r: r.text("dr5")),
     ]
     lines = ["| size | " + " | ".join(KITS.values()) + " |", "|---|" + "---|" * len(KITS)]

@@ -225,8 +225,8 @@ def hand_ratio(rows, corner, vdd_v, n, unit_w_um, iref_a):
         Iref = (id - gds (VDD/2 - VGS)) W,   ratio = n id / (id - gds (VDD/2 - VGS)).
     VGS is linear between the two rows that bracket Iref; no extrapolation."""
     vds = sweep.vds_points(vdd_v)[0]
-    chosen = sorted((r for r in rows if r["corner"] == corner and abs(r["vds_v"] - vds) <= tables.VDS_MATCH_V),
-                    key=lambda r: r["vgs_v"])
+    chosen = sorted((r for r in rows if r["corner"] == corner and abs(r["vds_v"] - vds) <= tables.VDS_MATCH_V
+                     and r["vsb_v"] == 0.0), key=lambda r: r["vgs_v"])
 
     def reference_a(row):
         return (row["id_a_per_um"] - row["gds_s_per_um"] * (vds - row["vgs_v"])) * unit_w_um

@@ -358,20 +358,6 @@ def _lna_magic_limits(kind, device):
     return {k: float(v) for k, v in _re.findall(r"\b(wmin|wmax|lmin|lmax)\s+([\d.]+)", body[1])}
 
 
-# The MOS fingers of the LNA: the width at which characterisation/ihp_nmos.csv was swept (10 fingers x 2 um),
-# so that the per-um tables that size the LNA hold for its drawn devices.
-LNA_FINGER_W_UM = 2.0
-
-# The body effect of the LNA's beta-multiplier twin (gm/Id about 18, source about 0.06 V above the body): gmb / gm
-# at tt, 27 C, from the kit's model by ngspice's op (the characterisation tables hold the body at the source).
-LNA_GMB_GM = 0.11
-
-# The LNA's junction capacitances per um of width, which the characterisation tables leave out (body at the source):
-# ngspice's in-circuit Y of the schematic's M1, M2, M3 at tt, 27 C (drain at VDD or at the cascode's midpoint,
-# source at 0 V or at the midpoint), as the sizing's small-signal model takes them.
-LNA_JUNCTION_F_PER_UM = {"drain_vdd": 0.165e-15, "drain_half": 0.194e-15, "source_0": 0.248e-15,
-                         "source_half": 0.22e-15}
-
 # MIM: capacitors_mod.lib, cap_cmim: C = cap_carea w l + CJSW 2 (w + l) (.model cmim_core; cap_carea of .LIB cap_typ
 # in cornerCAP.lib, in F/um2 as the subcircuit passes w and l in um), plus 55 mohm in series. PLUS (c0) is the top.
 with open(_SPIRAL_CORNER_CAP) as _f:
@@ -416,7 +402,6 @@ LNA_SOURCES = {
     "LNA_RES": "libs.tech/ngspice/models/resistors_mod.lib (subcircuit rppd: rzspec, weff; .model res_rppd: xw) and "
                "cornerRES.lib (rsh_rppd of .LIB res_typ); lmin: libs.tech/magic/ihp-sg13g2-res.tcl, "
                "sg13g2::rppd_defaults",
-    "LNA_FINGER_W_UM": "characterisation/ihp_nmos.csv, its header: 10 fingers x 2 um",
 }
 
 
@@ -434,22 +419,52 @@ def lna_res_l_um(r_ohm):
     return (r_ohm - m["head_ohm"]) * weff / m["rsh_ohm"] - m["dl_um"]
 
 
-# No Rsb on this kit: M1's source drop (Ls's TopMetal2, a few mV) leaves M1 : Mb1 within 2 % over corners by ngspice.
-LNA_RSB = None
-
-# Rgm's trim: the drawn Rgm over the tables' estimate (sizing.bias), which reads Mb1 and its twin at VDS = VDD / 2 with
-# their sources at ground; ngspice's op of the schematic at tt puts gm1 at the sizing's value with it.
-LNA_RGM_TRIM = 0.858
+# Rsb, the resistor under Mb1 and under Rgm that copies M1's source drop: the LNA's poly resistor, four in parallel
+# because a hundred ohm is shorter than the generator's least length.
+LNA_RSB = dict(LNA_RES, parallel=4)
 
 
-# gm1 at each corner over gm1 at tt, as the constant-gm reference holds it on the schematic: ngspice's op of attempt 4
-# (doc/sizing.md, record of attempts), 21.27 / 27.17 / 34.69 mS; the sizing's corners take gm1 from it.
-LNA_GM1_SPREAD = {"tt": 1.0, "ss_hot": 21.27 / 27.17, "ff_cold": 34.69 / 27.17}
+def lna_rsb_l_um(r_ohm):
+    """The length of each of Rsb's parallel resistors, for r_ohm in all."""
+    return lna_res_l_um(r_ohm * LNA_RSB["parallel"])
 
-# A poly resistor across Ld1 (VDD to n1; Ld1 carries its DC, so no bias moves): it lowers the tank's Q, whose swing
-# M1 passes to RFIN as about ZL1 / (gm1 ro1), the +40 ohm of reactance that set S11 at ff_cold in attempt 4 (-8.36 dB
-# at 3.7 GHz). 1.5 kohm: S11, S21 and NF keep about equal margins on ngspice (attempt 5: 2.5 and 2 kohm tried).
-LNA_RLD1_OHM = 1500.0
+
+def lna_res_line(name, a, b, l_um):
+    """The LNA's poly resistor as a simulation line, its body to GND."""
+    return f"X{name} {a} {b} GND {LNA_RES['device']} w={LNA_RES['w_um']:g}u l={l_um:g}u b=0 m=1"
+
+
+def lna_rsb_line(name, a, b, l_um):
+    return lna_res_line(name, a, b, l_um)
+
+
+def corner_model_lines(process, res, cap):
+    """The model lines of a corner: the MOS, resistor and capacitor corner libraries' sections."""
+    folder = os.path.join(PDK, "libs.tech", "ngspice", "models")
+    return [f".lib {kit_file(folder, 'cornerMOSlv.lib')} mos_{process}",
+            f".lib {kit_file(folder, 'cornerRES.lib')} res_{_SPIRAL_SECTION[res]}",
+            f".lib {kit_file(folder, 'cornerCAP.lib')} cap_{_SPIRAL_SECTION[cap]}"]
+
+
+def _rf_model_number(name):
+    """A parameter 'rfmode * value' of the NMOS RF model card, sg13g2_lv_nmos_psp_rf in sg13g2_moslv_parm.lib."""
+    path = kit_file(PDK, "libs.tech", "ngspice", "models", "sg13g2_moslv_parm.lib")
+    with open(path) as f:
+        card = _re.search(r"^\.model sg13g2_lv_nmos_psp_rf .*?(?=^\.model )", f.read(), _re.S | _re.M)
+    found = _re.search(rf"\b{name}\s*=\s*'rfmode \* ([\d.]+)'", card[0] if card else "")
+    if not found:
+        raise _KitError(f"{path}: .model sg13g2_lv_nmos_psp_rf sets no {name} = 'rfmode * value'")
+    return float(found[1])
+
+
+# Gate resistance of the signal path, which the RF model carries in simulation and the sizing's own model counts:
+# rgo once an instance, rshg over the fingers of the instance.
+GATE_RES = {"kind": "unit", "unit_ohm": _rf_model_number("rgo"), "poly_rsh_ohm": _rf_model_number("rshg")}
+
+
+# The RF branch (rfmode=1) adds its gate offset rgo and charge width dwq once an instance, whatever its finger
+# count, so the signal path is drawn as parallel units of the characterised device (10 fingers) at most.
+RF_UNIT_FINGERS = 10
 
 
 # Characterisation (characterisation/sweep.py): the MOS corner library and its sections, ngspice's init file (it
@@ -461,7 +476,15 @@ CHARACTERISATION = {
     "init": ("libs.tech", "ngspice", ".spiceinit"),
     "element": "n.{x}.n{device}",
     "family": "PSP 103 via OSDI",
-    "cap": {"cgg": ("cgg", "cgsol", "cgdol"), "cgs": ("cgs", "cgsol"), "cgd": ("cgd", "cgdol")},
+    "cap": {"cgg": ("cgg", "cgsol", "cgdol"), "cgs": ("cgs", "cgsol"), "cgd": ("cgd", "cgdol"),
+            "cdb": ("cjd", "cbd"), "csb": ("cjs", "cbs")},
+    "gmb": "gmb",
+    # the NMOS is in the signal path: its subcircuit's rfmode=1 branch adds gate resistance, the bulk network and
+    # NQS, and moves the charge width, so its capacitances differ from the default branch
+    "instance_params": {"nmos": "rfmode=1"},
+    # with rfmode=1 the model's op values of its intrinsic charges do not follow its own AC response (cgg 23 fF
+    # against 29 fF from Im(Y11)/omega at tt, VGS 0.7 V, VDS 0.6 V, W = 20 um), so that table takes the AC values
+    "ac_caps": ("nmos",),
 }
 
 

@@ -344,20 +344,6 @@ def _lna_magic_limits(device):
     return {k: float(v) for k, v in pairs.items()}
 
 
-# The MOS fingers of the LNA: the width at which characterisation/sky130_nmos.csv was swept (10 fingers x 2 um),
-# so that the per-um tables that size the LNA hold for its drawn devices.
-LNA_FINGER_W_UM = 2.0
-
-# The body effect of the LNA's beta-multiplier twin (gm/Id about 18, source about 0.06 V above the body): gmb / gm
-# at tt, 27 C, from the kit's model by ngspice's op (the characterisation tables hold the body at the source).
-LNA_GMB_GM = 0.17
-
-# The LNA's junction capacitances per um of width, which the characterisation tables leave out (body at the source):
-# ngspice's in-circuit Y of the schematic's M1, M2, M3 at tt, 27 C (drain at VDD or at the cascode's midpoint,
-# source at 0 V or at the midpoint), as the sizing's small-signal model takes them.
-LNA_JUNCTION_F_PER_UM = {"drain_vdd": 0.102e-15, "drain_half": 0.146e-15, "source_0": 0.356e-15,
-                         "source_half": 0.225e-15}
-
 # MIM: models_capacitors.spice, sky130_fd_pr__cap_mim_m3_1: C = sw_cap_mim_ca (w + dw) (l + dw), dw = sw_cap_mim_dw
 # (parameters_cap_nom.spice, tt); the area term alone, no perimeter term. Top plate (capm) is c0, the first pin.
 LNA_MIM = {
@@ -398,7 +384,6 @@ LNA_SOURCES = {
                "rbody_dw, leff), parameters_res_nom.spice (sw_sky130_fd_pr__res_high_po_rs, sw_poly_head_res), "
                "parameters_fet_tt.spice (sw_polycd); lmin: sky130A.tcl, "
                "sky130::sky130_fd_pr__res_high_po_1p41_defaults",
-    "LNA_FINGER_W_UM": "characterisation/sky130_nmos.csv, its header: 10 fingers x 2 um",
 }
 
 
@@ -415,28 +400,22 @@ def lna_res_l_um(r_ohm):
     return (r_ohm - m["head_ohm"]) * weff / m["rsh_ohm"] - m["dl_um"]
 
 
-# Rsb: the metal-1 lines under Mb1 (with Msk) and under Rgm. M1's source sits i1 times Ls's metal-5 resistance above
-# ground; Rsb lifts Mb1's source LNA_RSB["x"] times as far (at Mb1's current), so that M1's gate voltage follows the
-# metal's corner and temperature (+57 % at ss_hot, -45 % at ff_cold for Ls) against the poly Rgm's (+16 %, -16 %);
-# its twin under Rgm keeps the beta multiplier's drop It Rgm. models_resistors.spice, sky130_fd_pr__res_generic_m1:
-# R = rsh l / (w - m1_dw) (ngspice's dw takes both edges; sw_m1_dw is zero at tt), rsh =
-# sw_sky130_fd_pr__res_generic_m1_rs (parameters_res_nom.spice); the least width is Magic's (sky130A.tcl). The
-# narrow line's width loss adds to its spread (+82 %, -46 % by ngspice at ss_hot and ff_cold at 0.14 um).
+# Rsb: metal-1 lines under Mb1 (with Msk) and under Rgm. Each drops at the reference's current what Ls's metal 5
+# drops at M1's, so Mb1 sits at M1's gate-source and source-body voltage and follows the metal's corner and
+# temperature. models_resistors.spice, sky130_fd_pr__res_generic_m1: R = rsh l / (w - m1_dw) (ngspice's dw takes
+# both edges, sw_m1_dw is zero at tt), rsh = sw_sky130_fd_pr__res_generic_m1_rs of parameters_res_nom.spice; the
+# least width is Magic's (sky130A.tcl).
 LNA_RSB = {
     "device": "sky130_fd_pr__res_generic_m1", "model": "res_generic_m1", "symbol": "sky130_fd_pr/res_generic_m1.sym",
     "w_um": _lna_magic_limits("sky130_fd_pr__res_generic_m1")["wmin"],
     "rsh_ohm": _continuous(_LNA_RES_PARAMS, "sw_sky130_fd_pr__res_generic_m1_rs", _corner_factor()),
     "dw_um": -_lna_model_number(_SPIRAL_RES_MODELS, r"\+ m1_dw = (-?[\d.]+)u", "m1_dw")
     + 1e6 * _continuous(_LNA_RES_PARAMS, "sw_m1_dw", _corner_factor()),
-    "x": 2.5,
+    "parallel": 1,
 }
 LNA_SOURCES["LNA_RSB"] = ("libs.tech/combined/continuous/models_resistors.spice (sky130_fd_pr__res_generic_m1, m1_dw), "
                           "parameters_res_nom.spice (sw_sky130_fd_pr__res_generic_m1_rs, sw_m1_dw); wmin: sky130A.tcl, "
                           "sky130::sky130_fd_pr__res_generic_m1_defaults")
-
-# Rgm's trim: the drawn Rgm over the tables' estimate (sizing.bias), which reads Mb1 and its twin at VDS = VDD / 2 with
-# their sources at ground; ngspice's op of the schematic at tt puts gm1 at the sizing's value with it.
-LNA_RGM_TRIM = 0.716
 
 
 def lna_rsb_l_um(r_ohm):
@@ -445,14 +424,51 @@ def lna_rsb_l_um(r_ohm):
     return r_ohm * (m["w_um"] - m["dw_um"]) / m["rsh_ohm"]
 
 
-# gm1 at each corner over gm1 at tt, as the constant-gm reference holds it on the schematic: ngspice's op of attempt 4
-# (doc/sizing.md, record of attempts), 27.60 / 31.36 / 39.94 mS; the sizing's corners take gm1 from it.
-LNA_GM1_SPREAD = {"tt": 1.0, "ss_hot": 27.60 / 31.36, "ff_cold": 39.94 / 31.36}
+def lna_res_line(name, a, b, l_um):
+    """The LNA's poly resistor as a simulation line, its body to GND."""
+    return f"X{name} {a} {b} GND {LNA_RES['device']} l={l_um:g} mult=1 m=1"
 
-# No resistor across Ld1 on this kit: Re(Zin) at the band edges, not the tank's swing, sets S11 at ff_cold here, and
-# the nf row at ss_hot has no room for its noise (on attempt 4's sizes 1 kohm gained 0.8 dB of S11 on the model,
-# for about 4 Rs / R = 0.2 of F).
-LNA_RLD1_OHM = None
+
+def lna_rsb_line(name, a, b, l_um):
+    return f"R{name} {a} {b} {LNA_RSB['device']} w={LNA_RSB['w_um']:g} l={l_um:g} m=1"
+
+
+def corner_model_lines(process, res, cap):
+    """The model lines of a corner: the kit library's section of the MOS process, its resistor and capacitor files
+    swapped for the res and cap corners (typ, high, low)."""
+    with open(_SPIRAL_LIB) as f:
+        body = _re.search(rf"^\.lib {process}\s*$(.*?)^\.endl", f.read(), _re.S | _re.M)
+    if not body:
+        raise _KitError(f"{_SPIRAL_LIB}: no section {process}")
+    res_word = {"typ": "nom", "high": "high", "low": "low"}
+    rescap_word = {"typ": "typical", "high": "high", "low": "low"}
+    lines = []
+    for line in body[1].splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        line = line.replace("parameters_res_nom", f"parameters_res_{res_word[res]}")
+        line = line.replace("parameters_cap_nom", f"parameters_cap_{res_word[cap]}")
+        line = line.replace("res_typical__cap_typical", f"res_{rescap_word[res]}__cap_{rescap_word[cap]}")
+        if line.startswith(".include "):
+            line = ".include " + kit_file(_COMBINED, line.split(None, 1)[1])
+        lines.append(line)
+    return lines
+
+
+# Gate resistance of the drawn fingers, which the kit's models leave out (rgatemod = 0): each poly finger is
+# contacted at both ends (one licon and one mcon a end), sw_rp1, sw_rcp1 and sw_rcl1 of parameters_res_nom.spice.
+GATE_RES = {
+    "kind": "ends",
+    "poly_rsh_ohm": _continuous(_LNA_RES_PARAMS, "sw_rp1", _corner_factor()),
+    "end_ohm": _continuous(_LNA_RES_PARAMS, "sw_rcp1", _corner_factor())
+    + _continuous(_LNA_RES_PARAMS, "sw_rcl1", _corner_factor()),
+    "ends": 2,
+}
+
+
+# The MOS model has no per-instance terms: the signal path is drawn as one device each.
+RF_UNIT_FINGERS = None
 
 
 # Characterisation (characterisation/sweep.py): the MOS corner library and its sections, ngspice's init file, the
@@ -464,7 +480,11 @@ CHARACTERISATION = {
     "init": ("libs.tech", "combined", "spinit"),
     "element": "m.{x}.m{device}",
     "family": "BSIM4",
-    "cap": {"cgg": ("cgg", "cgso", "cgdo", "cgbo"), "cgs": ("-cgs", "cgso"), "cgd": ("-cgd", "cgdo")},
+    "cap": {"cgg": ("cgg", "cgso", "cgdo", "cgbo"), "cgs": ("-cgs", "cgso"), "cgd": ("-cgd", "cgdo"),
+            "cdb": ("capbd", "-cbd"), "csb": ("capbs", "-cbs")},
+    "gmb": "gmbs",
+    "instance_params": {},
+    "ac_caps": (),
 }
 
 

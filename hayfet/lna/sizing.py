@@ -30,15 +30,11 @@ import os
 import sys
 
 from hayfet import kits, spiral_model
+from hayfet.lna import bias as reference
 from hayfet.lna import design
+from hayfet.lna.devices import CORNERS, ROOT, SizingError, corner_vdd, device, device_holding, table, tables
 from hayfet.measure.nf import BOLTZMANN_J_K, T0_K
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(os.path.dirname(HERE))
-sys.path.insert(0, os.path.join(ROOT, "characterisation"))
-import tables  # noqa: E402  (characterisation/tables.py: the tables' reader)
-
-CORNERS = ["tt", "ss_hot", "ff_cold"]
 BYPASS = 6.0
 RB2_OHM = 4000.0   # M2's gate feed from the CS reference, as finish draws it
 SPIRAL_TURNS, SPIRAL_W_UM, SPIRAL_S_UM = 3, 8.0, 2.0
@@ -48,50 +44,6 @@ N_BAND = 39
 LD1_OUTER_UM = (140.0, 180.0, 220.0, 260.0)
 LD1_TUNING_HZ = (3.3e9, 3.6e9, 3.9e9, 4.2e9)
 LD2_TUNING_HZ = (4.3e9, 4.7e9, 5.1e9)
-
-
-class SizingError(RuntimeError):
-    """A design that the kit's devices cannot meet as described, or a table that is missing."""
-
-
-_TABLES = {}
-
-
-def table(kit, kind):
-    path = os.path.join(ROOT, "characterisation", f"{kit.NAME}_{kind}.csv")
-    if path not in _TABLES:
-        _TABLES[path] = tables.read_table(path)
-    return _TABLES[path]
-
-
-def device(kit, kind, corner, vds, gm_id):
-    """Per-um figures of the kit's device at an inversion level, from its characterisation table; vds is "vdd"
-    (the common-gate device: drain at VDD through Ld1, source at 0 V) or "half" (the cascode pair), at the
-    corner's own supply."""
-    vdd = corner_vdd(kit, corner)
-    return tables.at_gm_id(table(kit, kind), corner, round(vdd if vds == "vdd" else vdd / 2, 6), gm_id)
-
-
-def device_holding(kit, kind, corner, vds, key, per_um):
-    """The device at the corner where figure `key` per um equals per_um (bisection on gm/Id): M1's gm, which the
-    constant-gm reference holds, or M2's current, which the bounded-spread reference holds."""
-    lo, hi = 5.0, 19.5
-    f_lo = device(kit, kind, corner, vds, lo)[key] - per_um
-    f_hi = device(kit, kind, corner, vds, hi)[key] - per_um
-    if f_lo * f_hi > 0:
-        raise SizingError(f"{kit.NAME} {kind} at {corner}: {key} {per_um:.4g} per um lies outside gm/Id 5 to 19.5")
-    for _ in range(40):
-        mid = (lo + hi) / 2
-        f_mid = device(kit, kind, corner, vds, mid)[key] - per_um
-        if (f_mid > 0) == (f_lo > 0):
-            lo, f_lo = mid, f_mid
-        else:
-            hi = mid
-    return device(kit, kind, corner, vds, (lo + hi) / 2)
-
-
-def corner_vdd(kit, corner):
-    return {"tt": 1.0, "ss_hot": 0.9, "ff_cold": 1.1}[corner] * kit.VDD_V
 
 
 def spiral_for(kit, l_nh, corner="tt"):
@@ -185,22 +137,44 @@ _HELD = {}
 
 
 def held(kit, corner, s, stage):
-    """M1 or M2 at a corner as its reference holds it (cached)."""
+    """M1, M2 or M3 at a corner (per-um figures), cached.
+
+    M1: as the CG reference alone holds g1 there (s["m1_corner"], once finish has run it); during the search, as an
+    ideal constant-gm reference would hold it, gm per um at its tt value. Its source sits on Ls's DC drop, so its VSB
+    is that drop. M2: at the current the CS reference holds. M3: M2's current at its own source voltage, which is
+    also its VSB (the table's highest VSB where it lies above)."""
+    if stage == 1 and "m1_corner" in s:
+        return s["m1_corner"][corner]
     if stage == 1:
-        # The reference holds gm1 only within its measured spread (kit.LNA_GM1_SPREAD), not at the tt value.
-        per_um = s["gm1_s"] / s["w1_um"] * kit.LNA_GM1_SPREAD[corner]
-        key = (kit.NAME, corner, 1, round(per_um, 12))
-        args = ("nmos", corner, s["vds1"], "gm_s_per_um", per_um)
+        key = (kit.NAME, corner, 1, round(s["gm1_s"] / s["w1_um"], 12), s["w1_um"], s["spirals"]["ls"]["d_um"])
     else:
-        key = (kit.NAME, corner, 2, round(s["i2_a"] / s["w2_um"], 15))
-        args = ("nmos", corner, s["vds2"], "id_a_per_um", s["i2_a"] / s["w2_um"])
-    if key not in _HELD:
-        _HELD[key] = device_holding(kit, *args)
-    return _HELD[key]
+        key = (kit.NAME, corner, stage, round(s["i2_a"] / s["w2_um"], 15))
+    if key in _HELD:
+        return _HELD[key]
+    if stage == 1:
+        vs1 = reference.source_drop_v(kit, s, corner, s["i1_a"])
+        for _ in range(4):
+            found = device_holding(kit, "nmos", corner, "vdd", "gm_s_per_um", s["gm1_s"] / s["w1_um"], vsb_v=vs1)
+            vs1 = reference.source_drop_v(kit, s, corner, found["id_a_per_um"] * s["w1_um"])
+        found = dict(found, vs1_v=vs1)
+    elif stage == 2:
+        found = device_holding(kit, "nmos", corner, s["vds2"], "id_a_per_um", s["i2_a"] / s["w2_um"])
+    else:
+        vdd = corner_vdd(kit, corner)
+        vsb_top = 2 * vdd / 3 - 1e-6
+        vx = 0.6 * vdd
+        for _ in range(10):
+            found = device_holding(kit, "nmos", corner, "half", "id_a_per_um", s["i2_a"] / s["w2_um"],
+                                   vsb_v=min(vx, vsb_top))
+            vx = vdd - found["vgs_v"]
+        found = dict(found, vx_v=vx)
+    _HELD[key] = found
+    return found
 
 
 # The model's nodes: RFIN, M1's gate, its drain, M2's gate, the cascode's midpoint, its drain.
-IN, G1, N1, G2, X, N2 = range(6)
+IN, G1, N1, G2, X, N2, G3 = range(7)
+NODES = 7
 
 
 def solve(y, i):
@@ -220,29 +194,67 @@ def solve(y, i):
     return v
 
 
+RG_TIED_OHM = 1e-6
+
+
+def finger_gate_ohm(kit, w_um, l_um, fingers, units=1):
+    """The gate resistance of a device's fingers, all in parallel: each poly finger contacted at both ends, or
+    (kind unit) the RF model's offset once an instance and its sheet over the instance's fingers."""
+    g = kit.GATE_RES
+    finger_um = w_um / fingers
+    if g["kind"] == "unit":
+        per_unit = g["unit_ohm"] + g["poly_rsh_ohm"] * finger_um / (l_um * fingers / units)
+        return per_unit / units
+    per_finger = g["poly_rsh_ohm"] * finger_um / (12 * l_um) + g["end_ohm"] / g["ends"]
+    return per_finger / fingers
+
+
+def gate_resistance(kit, s):
+    """M1's and M3's gate resistance. Where the kit's model leaves it out it is counted only where it exceeds a tenth
+    of what the gate sees at the band centre (Cg1's reactance for M1, and for M3 its gate's path to VDD, none drawn
+    yet, so zero); where the model carries it (kind unit) it is always counted, as the simulation sees it."""
+    if "gate_res" in s:
+        return s["gate_res"]
+    fingers = {name: max(1, round(w / design.FINGER_W_UM)) for name, w in (("m1", s["w1_um"]), ("m3", s["w2_um"]))}
+    units = {name: math.ceil(n / kit.RF_UNIT_FINGERS) if kit.RF_UNIT_FINGERS else 1 for name, n in fingers.items()}
+    l_um = kit.L_MIN_UM["nmos"]
+    tt1 = device(kit, "nmos", "tt", "vdd", s["gm_id1"])
+    cg1 = s.get("cg1_f", BYPASS * tt1["cgs_f_per_um"] * s["w1_um"])
+    seen = {"m1": 1 / (2 * math.pi * design.F_CENTRE_HZ * cg1), "m3": 0.0}
+    out = {}
+    for name, w in (("m1", s["w1_um"]), ("m3", s["w2_um"])):
+        ohm = finger_gate_ohm(kit, w, l_um, fingers[name], units[name])
+        counted = ohm if kit.GATE_RES["kind"] == "unit" or ohm > seen[name] / 10 else 0.0
+        out[name] = {"drawn_ohm": ohm, "seen_ohm": seen[name], "counted_ohm": counted}
+    return out
+
+
 def stage_models(kit, s, corner, f_hz, w1_scale=1.0):
     """The LNA's small-signal network at one corner and frequency, as a nodal admittance matrix over IN, G1, N1, G2,
-    X, N2 (the output branch Cout + 50 ohm included at N2), and the load at M1's drain.
+    X, N2 and M3's gate G3 (the output branch Cout + 50 ohm included at N2), and the load at M1's drain.
 
-    The constant-gm reference holds gm1 within its measured spread (kit.LNA_GM1_SPREAD) and the CS reference M2's
-    current. Halving M1 (the fault) halves gm1 and its capacitances at the density the reference sets; Cg1 stays as
-    drawn. Where the kit names Rld1 (kit.LNA_RLD1_OHM), it stands across Ld1."""
+    Each device takes its table's figures at its own bias (held): gm, gmb at its own VSB, gds, Cgs, Cgd, Cgb and the
+    junctions Cdb, Csb. Halving M1 (the fault) halves its figures at the density the reference sets; Cg1 stays as
+    drawn. Rld1, where the design has one, stands across Ld1."""
     w = 2 * math.pi * f_hz
     jw = 1j * w
-    d1, d2 = held(kit, corner, s, 1), held(kit, corner, s, 2)
-    cj = kit.LNA_JUNCTION_F_PER_UM
+    d1, d2, d3 = held(kit, corner, s, 1), held(kit, corner, s, 2), held(kit, corner, s, 3)
     w1, w2 = s["w1_um"] * w1_scale, s["w2_um"]
-    gm1, gds1 = d1["gm_s_per_um"] * w1, d1["gds_s_per_um"] * w1
+    gm1, gmb1, gds1 = d1["gm_s_per_um"] * w1, d1["gmb_s_per_um"] * w1, d1["gds_s_per_um"] * w1
     cgs1, cgd1 = d1["cgs_f_per_um"] * w1, d1["cgd_f_per_um"] * w1
     cgb1 = (d1["cgg_f_per_um"] - d1["cgs_f_per_um"] - d1["cgd_f_per_um"]) * w1
+    cdb1, csb1 = d1["cdb_f_per_um"] * w1, d1["csb_f_per_um"] * w1
     gm2, gds2 = d2["gm_s_per_um"] * w2, d2["gds_s_per_um"] * w2
-    cgs2, cgd2 = d2["cgs_f_per_um"] * w2, d2["cgd_f_per_um"] * w2
+    cgs2, cgd2, cdb2 = d2["cgs_f_per_um"] * w2, d2["cgd_f_per_um"] * w2, d2["cdb_f_per_um"] * w2
+    gm3, gmb3, gds3 = d3["gm_s_per_um"] * w2, d3["gmb_s_per_um"] * w2, d3["gds_s_per_um"] * w2
+    cgs3, cgd3 = d3["cgs_f_per_um"] * w2, d3["cgd_f_per_um"] * w2
+    cdb3, csb3 = d3["cdb_f_per_um"] * w2, d3["csb_f_per_um"] * w2
     tt1 = device(kit, "nmos", "tt", "vdd", s["gm_id1"])
     tt2 = device(kit, "nmos", "tt", "half", design.GM_ID_CS)
     cg1 = s.get("cg1_f", BYPASS * tt1["cgs_f_per_um"] * s["w1_um"])
     cb2 = s.get("cb2_f", BYPASS * tt2["cgs_f_per_um"] * w2)
     rb2 = s.get("rb2_ohm", RB2_OHM)
-    y = [[0j] * 6 for _ in range(6)]
+    y = [[0j] * NODES for _ in range(NODES)]
 
     def admit(a, b, g):
         for p, q in ((a, b), (b, a)):
@@ -265,60 +277,64 @@ def stage_models(kit, s, corner, f_hz, w1_scale=1.0):
         ys, ysh = spiral_y(kit, s["spirals"][name], corner, f_node)
         admit(node, None, ys + ysh)
 
-    # M1: gate at G1, source at RFIN, body at ground. Its source moves against the body: gmb adds to gm at the input
-    # (kit.LNA_GMB_GM; 16 % on SKY130); the source junction (Csb) loads RFIN.
+    rg = gate_resistance(kit, s)
+
+    # input stage
     vccs(N1, IN, G1, IN, gm1)
-    vccs(N1, IN, None, IN, kit.LNA_GMB_GM * gm1)
+    vccs(N1, IN, None, IN, gmb1)
     admit(N1, IN, gds1)
     admit(G1, IN, jw * cgs1)
     admit(G1, N1, jw * cgd1)
-    admit(IN, None, jw * (cj["source_0"] * w1 + design.C_PAD_F))
-    # The drain junction: the kit's Cdb (0.4 x Cgd on SKY130), not Cgd again.
-    admit(N1, None, jw * cj["drain_vdd"] * w1)
-    # The gate is held by Cg1 (BYPASS x Cgs1), not by ground: Cgd1 lifts it with the drain (0.3 x v(RFIN) at 4 GHz).
-    admit(G1, None, jw * (cg1 + cgb1))
+    admit(IN, None, jw * (csb1 + design.C_PAD_F))
+    admit(N1, None, jw * cdb1)
+    # Cgd1 lifts the gate with the drain, against Cg1 and Cgb1; Cg1 reaches the gate through its resistance
+    admit(G1, None, jw * cgb1)
+    admit(G1, None, 1 / (rg["m1"]["counted_ohm"] + 1 / (jw * cg1)))
     spiral("ls", IN, f_hz)
     spiral("ld1", N1, f_hz)
-    if kit.LNA_RLD1_OHM:
-        admit(N1, None, 1 / kit.LNA_RLD1_OHM)   # Rld1 across Ld1 (VDD is ground here)
+    if s.get("rld1_ohm"):
+        admit(N1, None, 1 / s["rld1_ohm"])
     admit(N1, None, jw * s["cn1_f"])
     admit(N1, G2, jw * s["cc1_f"])
-    # Rb2 to the CS reference, whose node Cb2 holds: 4 kohm across g2, 0.4 to 0.9 dB of S21 at 4 GHz.
     admit(G2, None, 1 / (rb2 + 1 / (jw * cb2)))
-    # M2 drives the midpoint X, not N2: its Cgd sees the midpoint's gain of about -gm2 / gm3 (Miller, 2 Cgd2 at G2,
-    # which detunes Ld1), and gds2 works against M3's 1 / gm3.
+
+    # cascode: M2 drives the midpoint, where M3's source sits above the body
     vccs(X, None, G2, None, gm2)
     admit(X, None, gds2)
     admit(G2, None, jw * cgs2)
     admit(G2, X, jw * cgd2)
-    admit(X, None, jw * cj["drain_half"] * w2)
-    # M3 as M2 (same width and current), gate at VDD, source at X: finite gm3 + gmb3, gds3, Cgs3 and Csb3 at X.
-    vccs(N2, X, None, X, (1 + kit.LNA_GMB_GM) * gm2)
-    admit(N2, X, gds2)
-    admit(X, None, jw * (cgs2 + cj["source_half"] * w2))
-    admit(N2, None, jw * (cgd2 + cj["drain_vdd"] * w2))
+    admit(X, None, jw * cdb2)
+    vccs(N2, X, G3, X, gm3)
+    vccs(N2, X, None, X, gmb3)
+    admit(N2, X, gds3)
+    admit(G3, X, jw * cgs3)
+    admit(X, None, jw * csb3)
+    admit(G3, N2, jw * cgd3)
+    admit(N2, None, jw * cdb3)
+    admit(G3, None, 1 / max(rg["m3"]["counted_ohm"], RG_TIED_OHM))
     spiral("ld2", N2, f_hz)
     z_out_branch = 1 / (jw * s["cout_f"]) + design.RS_OHM
     admit(N2, None, 1 / z_out_branch)
-    # The load at M1's drain: N1 with M1's drain terms taken out (the network beyond it, G2 and the cascode included).
+
+    # the load at M1's drain: N1 with M1's own terms taken out
     y_load = [row[:] for row in y]
-    for a, b, g in ((N1, IN, gds1), (G1, N1, jw * cgd1), (N1, None, jw * cj["drain_vdd"] * w1)):
+    for a, b, g in ((N1, IN, gds1), (G1, N1, jw * cgd1), (N1, None, jw * cdb1)):
         for p, q in ((a, b), (b, a)):
             if p is not None:
                 y_load[p][p] -= g
                 if q is not None:
                     y_load[p][q] += g
-    for col, g in ((G1, gm1), (IN, -(1 + kit.LNA_GMB_GM) * gm1)):
+    for col, g in ((G1, gm1), (IN, -(gm1 + gmb1))):
         y_load[N1][col] -= g
         y_load[IN][col] += g
-    keep = [N1, G2, X, N2]
-    zl1 = solve([[y_load[p][q] for q in keep] for p in keep], [1, 0, 0, 0])[0]
-    return {"y": y, "zl1": zl1, "z_out_branch": z_out_branch, "gm1": gm1, "gm2": gm2, "cgs2": cgs2}
+    keep = [N1, G2, X, N2, G3]
+    zl1 = solve([[y_load[p][q] for q in keep] for p in keep], [1, 0, 0, 0, 0])[0]
+    return {"y": y, "zl1": zl1, "z_out_branch": z_out_branch, "gm1": gm1, "gm2": gm2, "gm3": gm3, "cgs2": cgs2}
 
 
 def s11_db(kit, s, corner, f_hz, w1_scale=1.0):
     m = stage_models(kit, s, corner, f_hz, w1_scale)
-    z_in = solve(m["y"], [1, 0, 0, 0, 0, 0])[IN]
+    z_in = solve(m["y"], [1] + [0] * (NODES - 1))[IN]
     g = design.RS_OHM / z_in
     return 20 * math.log10(abs((1 - g) / (1 + g)))
 
@@ -328,7 +344,7 @@ def s21_db(kit, s, corner, f_hz):
     rs = design.RS_OHM
     y = [row[:] for row in m["y"]]
     y[IN][IN] += 1 / rs
-    v = solve(y, [2 / rs, 0, 0, 0, 0, 0])     # an EMF of 2 V behind Rs (1 V into a matched load)
+    v = solve(y, [2 / rs] + [0] * (NODES - 1))     # an EMF of 2 V behind Rs (1 V into a matched load)
     return 20 * math.log10(abs(v[N2] * rs / m["z_out_branch"]))
 
 
@@ -340,50 +356,52 @@ def spiral_of(kit, d_um):
     return spiral_model.spiral_record(kit, SPIRAL_TURNS, SPIRAL_W_UM, SPIRAL_S_UM, d_um)
 
 
-def trial(kit, gm_id1, f_ld1_hz, ld1_d_um, f_ld2_hz):
+def trial(kit, gm_id1, f_ld1_hz, ld1_d_um, f_ld2_hz, rld1_ohm=None):
     """One candidate design: M1 at gm_id1, Ld1 of outer size ld1_d_um tuned to f_ld1_hz with a MIM at n1, the
     output L-section tuned to f_ld2_hz. None where it cannot be built (a negative capacitance to add)."""
     rs, w0 = design.RS_OHM, 2 * math.pi * design.F_CENTRE_HZ
     s = {"kit": kit.NAME, "vds1": "vdd", "vds2": "half", "gm_id1": gm_id1, "f_ld1_hz": f_ld1_hz,
-         "f_ld2_hz": f_ld2_hz, "i2_a": design.BUDGET_MA["cs"] * 1e-3}
+         "f_ld2_hz": f_ld2_hz, "i2_a": design.BUDGET_MA["cs"] * 1e-3, "rld1_ohm": rld1_ohm}
     d2 = device(kit, "nmos", "tt", "half", design.GM_ID_CS)
     s["w2_um"] = s["i2_a"] / d2["id_a_per_um"]
     cgs2, cgd2 = d2["cgs_f_per_um"] * s["w2_um"], d2["cgd_f_per_um"] * s["w2_um"]
     s["cc1_f"] = 8 * cgs2
-    d1 = device(kit, "nmos", "tt", "vdd", gm_id1)
-    # Ld1 and the capacitance at n1 that tunes it.
+    d3 = held(kit, "tt", s, 3)
+    miller = 1 + d2["gm_s_per_um"] / (d3["gm_s_per_um"] + d3["gmb_s_per_um"])
     rec1 = spiral_of(kit, ld1_d_um)
     l1 = spiral_l_nh(kit, rec1) * 1e-9
-    # Step 1: gm1 from the match with the load correction, Re ZL1 at the band centre; two passes on W1.
-    r_load = 300.0
+
+    # gm1 + gmb1 from the match with the load correction, Re ZL1 at the band centre; M1's VSB is its drop on Ls
+    r_load, vs1 = 300.0, 0.0
     for _ in range(3):
-        # gm1 = gm1_for_match(rs, r_load, ro1) with gm1 = gm W1 and ro1 = 1 / (gds W1), solved for W1.
-        w1 = (1 / rs) / (d1["gm_s_per_um"] - (r_load - rs) * d1["gds_s_per_um"] / rs)
+        d1 = device(kit, "nmos", "tt", "vdd", gm_id1, vs1)
+        w1 = (1 / rs) / (d1["gm_s_per_um"] + d1["gmb_s_per_um"] - (r_load - rs) * d1["gds_s_per_um"] / rs)
         if w1 <= 0:
             return None
-        cgd1 = d1["cgd_f_per_um"] * w1
-        # M1's Cgd and drain junction, Ld1's end, and Cc1 into Cgs2 with M2's Cgd doubled by the midpoint's gain.
-        c_g2 = cgs2 + cgd2 * (1 + 1 / (1 + kit.LNA_GMB_GM))
-        c_have = (cgd1 + kit.LNA_JUNCTION_F_PER_UM["drain_vdd"] * w1 + spiral_c_f(kit, rec1, "tt", f_ld1_hz)
+        c_g2 = cgs2 + cgd2 * miller
+        c_have = ((d1["cgd_f_per_um"] + d1["cdb_f_per_um"]) * w1 + spiral_c_f(kit, rec1, "tt", f_ld1_hz)
                   + 1 / (1 / s["cc1_f"] + 1 / c_g2))
         c_add = 1 / ((2 * math.pi * f_ld1_hz) ** 2 * l1) - c_have
         if c_add < 0:
             return None
         s.update(w1_um=w1, gm1_s=d1["gm_s_per_um"] * w1, i1_a=d1["id_a_per_um"] * w1, cn1_f=c_add,
                  spirals={"ld1": rec1})
-        # Ls against Cin and its own oxide capacitance.
-        c_in = (d1["cgs_f_per_um"] + kit.LNA_JUNCTION_F_PER_UM["source_0"]) * w1 + design.C_PAD_F
+
+        # Ls against the input capacitance and its own oxide
+        c_in = (d1["cgs_f_per_um"] + d1["csb_f_per_um"]) * w1 + design.C_PAD_F
         c_extra = 0.0
         for _ in range(3):
             ls_nh = 1e9 / (w0 ** 2 * (c_in + c_extra))
             rec = spiral_for(kit, ls_nh)
             c_extra = spiral_c_f(kit, rec, "tt", design.F_CENTRE_HZ)
         s["spirals"]["ls"] = rec
-        # The output L-section: series Cout to 50 ohm seen in parallel as R_OUT, tuned by Ld2 at f_ld2_hz.
+        vs1 = reference.source_drop_v(kit, s, "tt", s["i1_a"])
+
+        # output L-section: series Cout to 50 ohm seen in parallel as R_OUT, tuned by Ld2
         w2 = 2 * math.pi * f_ld2_hz
         q = math.sqrt(design.R_OUT_OHM / rs - 1)
         s["cout_f"] = 1 / (w2 * q * rs)
-        c_n2 = cgd2 + kit.LNA_JUNCTION_F_PER_UM["drain_vdd"] * s["w2_um"] + s["cout_f"] * q * q / (1 + q * q)
+        c_n2 = (d3["cgd_f_per_um"] + d3["cdb_f_per_um"]) * s["w2_um"] + s["cout_f"] * q * q / (1 + q * q)
         c_extra = 0.0
         for _ in range(3):
             rec2 = spiral_for(kit, 1e9 / (w2 ** 2 * (c_n2 + c_extra)))
@@ -412,10 +430,11 @@ def nf_db(kit, s, corner, f_hz=design.F_CENTRE_HZ):
 
     # Every element but the source is noisy at the corner's temperature (the locked corners, read by the kit module).
     four_kt = 4 * BOLTZMANN_J_K * (kit.SPIRAL_CORNERS[corner]["temp_c"] + 273.15)
-    d1, d2 = held(kit, corner, s, 1), held(kit, corner, s, 2)
+    d1, d2, d3 = held(kit, corner, s, 1), held(kit, corner, s, 2), held(kit, corner, s, 3)
     source = 4 * BOLTZMANN_J_K * T0_K / design.RS_OHM * abs(z_between(IN)) ** 2
     noise = (four_kt * d1["gamma"] * m["gm1"] * abs(z_between(N1, IN)) ** 2
-             + four_kt * d2["gamma"] * m["gm2"] * (abs(z_between(X)) ** 2 + abs(z_between(N2, X)) ** 2))
+             + four_kt * d2["gamma"] * m["gm2"] * abs(z_between(X)) ** 2
+             + four_kt * d3["gamma"] * m["gm3"] * abs(z_between(N2, X)) ** 2)
     for name, node in (("ls", IN), ("ld1", N1), ("ld2", N2)):
         ys, ysh = spiral_y(kit, s["spirals"][name], corner, f_hz)
         noise += four_kt * (ys + ysh).real * abs(z_between(node)) ** 2
@@ -423,8 +442,15 @@ def nf_db(kit, s, corner, f_hz=design.F_CENTRE_HZ):
     tt1 = device(kit, "nmos", "tt", "half", design.GM_ID_CS)
     y_rb2 = 1 / (s.get("rb2_ohm", RB2_OHM) + 1 / (1j * w * s.get("cb2_f", BYPASS * tt1["cgs_f_per_um"] * s["w2_um"])))
     noise += four_kt * y_rb2.real * abs(z_between(G2)) ** 2
-    if kit.LNA_RLD1_OHM:
-        noise += four_kt / kit.LNA_RLD1_OHM * abs(z_between(N1)) ** 2
+    if s.get("rld1_ohm"):
+        noise += four_kt / s["rld1_ohm"] * abs(z_between(N1)) ** 2
+    rg = gate_resistance(kit, s)
+    tt_m1 = device(kit, "nmos", "tt", "vdd", s["gm_id1"])
+    cg1 = s.get("cg1_f", BYPASS * tt_m1["cgs_f_per_um"] * s["w1_um"])
+    y_cg1 = 1 / (rg["m1"]["counted_ohm"] + 1 / (1j * w * cg1))
+    noise += four_kt * y_cg1.real * abs(z_between(G1)) ** 2
+    if rg["m3"]["counted_ohm"]:
+        noise += four_kt / rg["m3"]["counted_ohm"] * abs(z_between(G3)) ** 2
     return 10 * math.log10(1 + noise / source)
 
 
@@ -456,7 +482,7 @@ def fault_caught(ev):
     return min(e["s11_half_max_db"] for e in ev.values()) >= design.TARGET["s11_max_db"] + design.FAULT_S11_MISS_DB
 
 
-def size(kit):
+def size(kit, folder=None):
     """Every size of the LNA for the kit, chosen by a search over M1's inversion level and the two tunings, with
     the predictions; a design that meets no margin is still returned, with its shortfall."""
     results = []
@@ -465,14 +491,15 @@ def size(kit):
         for f1 in LD1_TUNING_HZ:
             for d1 in LD1_OUTER_UM:
                 for f2 in LD2_TUNING_HZ:
-                    try:
-                        s = trial(kit, gm_id1, f1, d1, f2)
-                        if s is None or s["i1_a"] * 1e3 > design.BUDGET_MA["cg"] * 1.2:
-                            continue
-                        ev = evaluate(kit, s)
-                    except SizingError:
-                        continue  # a bias that the references cannot hold at some corner
-                    results.append((margin(kit, s, ev), fault_caught(ev), s, ev))
+                    for rld1 in design.RLD1_CHOICES_OHM:
+                        try:
+                            s = trial(kit, gm_id1, f1, d1, f2, rld1)
+                            if s is None or s["i1_a"] * 1e3 > design.BUDGET_MA["cg"] * 1.2:
+                                continue
+                            ev = evaluate(kit, s)
+                        except (SizingError, tables.TableError):
+                            continue  # a bias that the tables cannot hold at some corner
+                        results.append((margin(kit, s, ev), fault_caught(ev), s, ev))
     if not results:
         raise SizingError(f"{kit.NAME}: no candidate design can be built")
     # The noise figure first (the match and the gain trade against it through gm1); then DR-5: among designs that
@@ -486,7 +513,7 @@ def size(kit):
     for best in sorted(pool, key=lambda r: -r[0]):
         s = dict(best[2])
         try:
-            finish(kit, s)
+            finish(kit, s, folder or os.path.join(ROOT, "build", kit.NAME, "bias_cell"))
             leaf_sizes(kit, s)
         except SizingError as error:
             refused.append(str(error))
@@ -502,21 +529,42 @@ def size(kit):
     return s
 
 
-def finish(kit, s):
-    """Bias, bypass, the wake budget and the full-band predictions of the chosen design."""
-    d1 = device(kit, "nmos", "tt", "vdd", s["gm_id1"])
+def res_ohm(kit, l_um):
+    """The LNA's poly resistor of length l_um at tt, by the kit's model (lna_res_l_um inverted)."""
+    m = kit.LNA_RES
+    return m["head_ohm"] + (l_um + m["dl_um"]) * m["rsh_ohm"] / (m["w_um"] + m["dw_um"])
+
+
+def finish(kit, s, folder):
+    """Bias, bypass, the wake budget and the full-band predictions of the chosen design. Rgm is set by runs of the
+    CG reference alone, which then give M1 at every corner."""
     d2 = device(kit, "nmos", "tt", "half", design.GM_ID_CS)
     s["ls_nh"] = spiral_l_nh(kit, s["spirals"]["ls"])
     s["ld1_nh"] = spiral_l_nh(kit, s["spirals"]["ld1"])
     s["ld2_nh"] = spiral_l_nh(kit, s["spirals"]["ld2"])
     s["gm2_s"] = d2["gm_s_per_um"] * s["w2_um"]
-    s["bias"] = bias(kit, s)
+    s.pop("m1_corner", None)
+    s.pop("gate_res", None)
+    s["m1_tt"] = held(kit, "tt", s, 1)
+    s["bias"] = reference.references(kit, s)
     b = s["bias"]
     s["wb1_um"], s["wb2_um"], s["iref1_a"], s["iref2_a"] = b["wb1_um"], b["wb2_um"], b["iref1_a"], b["iref2_a"]
-    s["cg1_f"] = BYPASS * d1["cgs_f_per_um"] * s["w1_um"]
+    s["cg1_f"] = BYPASS * s["m1_tt"]["cgs_f_per_um"] * s["w1_um"]
     s["cb2_f"] = BYPASS * d2["cgs_f_per_um"] * s["w2_um"]
-    s["rb2_ohm"] = 4000.0
-    s["wake_ns"] = wake(kit, s)
+    s["rb2_ohm"] = RB2_OHM
+    s.pop("gate_res", None)
+    s["gate_res"] = gate_resistance(kit, s)
+    s["corner_temp_c"] = {c: kit.SPIRAL_CORNERS[c]["temp_c"] for c in CORNERS}
+
+    # Rgm from the reference alone
+    leaf = dict(leaf_sizes(kit, s), vg1_guess_v=b["vg1_v"])
+    s["rgm_l_um"] = reference.tune_rgm(kit, s, leaf, os.path.join(folder, "tune"))
+    b["rgm_ohm"] = res_ohm(kit, s["rgm_l_um"]) / design.BIAS["rgm_parallel"]
+    leaf = dict(leaf_sizes(kit, s), vg1_guess_v=b["vg1_v"])
+    s["m1_corner"] = reference.predict_m1(kit, s, leaf, folder)
+    s["gm1_corner_s"] = {c: s["m1_corner"][c]["gm_s_per_um"] * s["w1_um"] for c in CORNERS}
+
+    s["wake_ns"] = reference.wake(kit, s)
     s["idd_ma_tt"] = (s["i1_a"] + s["i2_a"] + b["i_bias_a"]) * 1e3
     s["predicted"] = predict(kit, s)
 
@@ -539,124 +587,20 @@ def nf_cg_db(kit, s, corner):
     cgs1, cgd1 = d1["cgs_f_per_um"] * w1, d1["cgd_f_per_um"] * w1
     cgb1 = (d1["cgg_f_per_um"] - d1["cgs_f_per_um"] - d1["cgd_f_per_um"]) * w1
     y_ls, y_sh = spiral_y(kit, s["spirals"]["ls"], corner, f0)
-    c_in = cgs1 + kit.LNA_JUNCTION_F_PER_UM["source_0"] * w1 + design.C_PAD_F
+    c_in = cgs1 + d1["csb_f_per_um"] * w1 + design.C_PAD_F
     ys = y_ls + y_sh + jw * c_in
-    y_bias, noise_bias = bias_gate(kit, s, f0)
+    y_bias, noise_bias = reference.bias_gate(kit, s, f0)
     yg = jw * (s["cg1_f"] + cgb1 + cgd1) + y_bias
-    f = cg_noise_factor(d1["gamma"], gm1, design.RS_OHM, ys, d1["gds_s_per_um"] * w1, kit.LNA_GMB_GM * gm1,
+    f = cg_noise_factor(d1["gamma"], gm1, design.RS_OHM, ys, d1["gds_s_per_um"] * w1, d1["gmb_s_per_um"] * w1,
                         yg, jw * cgs1, jw * cgd1, noise_bias)
     return 10 * math.log10(f)
 
 
-def bias_gate(kit, s, f_hz):
-    """The CG reference's admittance at g1 and its noise current there (4 k T0 times the second value) at f_hz,
-    from the devices as bias() sizes them at tt.
-
-    At the band centre the PMOS mirror's gates are held at AC ground by their own capacitance, and Mb1's drain reaches
-    g1 only through Rsh, so the beta multiplier's loop is open. What is left is the diode Msk into s1 (shared with Mb1
-    and Rsb), Rsh, the gate capacitances, and the twin's Cgs into its source node, which gm_t and Rgm hold."""
-    b, b_ = s["bias"], design.BIAS
-    jw = 2j * math.pi * f_hz
-    eta = kit.LNA_GMB_GM
-    gm_b1, gm_t, rsb = b["gm_b1_s"], b["gm_t_s"], b["rsb_ohm"]
-    gm_sk = b_["cg_sink"] * gm_b1
-    i_pair = b["iref1_a"] * (1 + b_["cg_sink"])
-    mb1 = device(kit, "nmos", "tt", "half", gm_b1 / b["iref1_a"])
-    twin = device(kit, "nmos", "tt", "half", gm_t / i_pair)
-    w_pair = b["wb1_um"] + b["wsk_um"]
-
-    # Msk, Mb1 and Rsb at s1
-    share = 1 / (1 + (1 + eta) * (gm_b1 + gm_sk) * rsb)
-    y = gm_sk * share + 1 / b["rsh_ohm"]
-    y += jw * (mb1["cgs_f_per_um"] * share + mb1["cgg_f_per_um"] - mb1["cgs_f_per_um"]) * w_pair
-    # Msk's Cgd joins its own gate and drain
-    y -= jw * mb1["cgd_f_per_um"] * b["wsk_um"]
-    to_gate = (1 + eta) * gm_sk * rsb * share
-    noise = (mb1["gamma"] * gm_sk * ((1 + eta) * gm_b1 * rsb * share + share) ** 2
-             + mb1["gamma"] * gm_b1 * to_gate ** 2 + (to_gate ** 2 / rsb if rsb else 0.0) + 1 / b["rsh_ohm"])
-
-    # the twin: Cgd and Cgb to AC ground, Cgs into its source node
-    y += jw * (twin["cgg_f_per_um"] - twin["cgs_f_per_um"]) * b["wt_um"]
-    y_cgs = jw * twin["cgs_f_per_um"] * b["wt_um"]
-    g_r = 1 / (b["rgm_ohm"] + rsb)
-    node = g_r + (1 + eta) * gm_t + y_cgs
-    y += y_cgs * (g_r + eta * gm_t) / node
-    noise += (twin["gamma"] * gm_t + g_r) * abs(y_cgs / node) ** 2
-    return y, noise
-
-
-def bias(kit, s):
-    """The two references at tt (design.BIAS; doc/sizing.md): currents, widths and resistors.
-
-    CG: Mb1, a diode at M1's VGS, carries i1 / cg_n; its twin, cg_k times wider at the same current, sits on Rgm, so
-    that Rgm = (VGS(Mb1) - VGS(twin)) / Iref1 from the tables and gm(Mb1) Rgm is a fixed number: gm1 follows 1 / Rgm.
-    Where the kit names a metal line Rsb (kit.LNA_RSB), one under Mb1 and Msk and its twin under Rgm lift g1 by
-    x times M1's own source drop across Ls (attempt 4 of doc/sizing.md); kit.LNA_RGM_TRIM is Rgm's op correction.
-    CS: Mb2 (M2 / cs_n) sets the mirror current; Ma at gm_id_ma carries Mb2's current / cs_core, and Rvr carries the
-    same, with Ma's VGS across it: Rvr = VGS(Ma) / Ia."""
-    b_ = design.BIAS
-    d1 = device(kit, "nmos", "tt", "vdd", s["gm_id1"])
-    # M1's source sits i1 times Ls's DC resistance above ground, so g1 is that much above M1's VGS; Mb1 takes the
-    # tables' VDD/2 rows, as its twin does (Rsh lifts its drain toward M1's VDS, which the tables do not follow).
-    vs1 = s["i1_a"] * spiral_model.model(kit, s["spirals"]["ls"], "tt")["r_dc_ohm"]
-    iref1 = s["i1_a"] / b_["cg_n"]
-    # The PMOS mirror gives Mb1's branch Iref1 and Msk's share; the twin carries the same.
-    i_pair = iref1 * (1 + b_["cg_sink"])
-    # Rsb (kit.LNA_RSB) lifts Mb1's source x times M1's drop across Ls, so Mb1's VGS is (1 - x) vs1 above M1's.
-    rsb = kit.LNA_RSB["x"] * vs1 / i_pair if kit.LNA_RSB else 0.0
-    mb1 = device_holding(kit, "nmos", "tt", "half", "vgs_v", d1["vgs_v"] + vs1 - i_pair * rsb)
-    wb1 = iref1 / mb1["id_a_per_um"]
-    twin = device_holding(kit, "nmos", "tt", "half", "id_a_per_um", i_pair / (b_["cg_k"] * wb1))
-    # The twin's source is Rgm's drop above its body: its threshold rises by gmb / gm of that drop. Rsb's twin under
-    # Rgm keeps the drop across Rgm alone at VGS(Mb1) - VGS(twin); kit.LNA_RGM_TRIM is the op's correction at tt.
-    rgm = (mb1["vgs_v"] - twin["vgs_v"]) / i_pair / (1 + kit.LNA_GMB_GM) * kit.LNA_RGM_TRIM
-    rsh = (b_["mb1_vds_x"] * kit.VDD_V - mb1["vgs_v"]) / (b_["cg_sink"] * iref1)
-    d2 = device(kit, "nmos", "tt", "half", design.GM_ID_CS)
-    iref2 = s["i2_a"] / b_["cs_n"]
-    ia = iref2 / b_["cs_core"]
-    ma = device(kit, "nmos", "tt", "half", b_["gm_id_ma"])
-    p = device(kit, "pmos", "tt", "half", b_["gm_id_pmos"])
-    per_a = b_["pmos_l_x"] / p["id_a_per_um"]    # PMOS width per ampere at pmos_l_x times the least length
-    per_a_cg = b_["pmos_cg_l_x"] / p["id_a_per_um"]
-    return {"iref1_a": iref1, "wb1_um": wb1, "wt_um": b_["cg_k"] * wb1, "rgm_ohm": rgm, "rsh_ohm": rsh,
-            "rsb_ohm": rsb,
-            "wsk_um": b_["cg_sink"] * wb1,
-            "gm_b1_s": mb1["gm_s_per_um"] * wb1, "gm_t_s": twin["gm_s_per_um"] * b_["cg_k"] * wb1,
-            "vg1_v": mb1["vgs_v"] + i_pair * rsb, "wp_cg_um": i_pair * per_a_cg,
-            "iref2_a": iref2, "wb2_um": s["w2_um"] / b_["cs_n"], "gm_b2_s": d2["gm_s_per_um"] * s["w2_um"] / b_["cs_n"],
-            "vb2_v": d2["vgs_v"], "ia_a": ia, "wa_um": ia / ma["id_a_per_um"], "gm_a_s": ma["gm_s_per_um"] * ia
-            / ma["id_a_per_um"], "rvr_ohm": ma["vgs_v"] / ia, "wp3_um": iref2 * per_a, "wp_core_um": ia * per_a,
-            "i_bias_a": 2 * i_pair + iref2 + 2 * ia}
-
-
-def wake(kit, s):
-    """The wake budget (DR-2) at tt: each chain's time constants and the slew of its bypass by its reference.
-
-    g1: Cg1 and M1's Cgs against Mb1's gm (degenerated by Rsb) less the beta multiplier's positive loop (the twin's
-    gm, degenerated by Rgm and Rsb's twin).
-    vb2: Cb2 against the VGS/R loop's gm_b2 (gm_a Rvr - 1) / cs_core, then Rb2 into Cc1 and Cgs2."""
-    b = s["bias"]
-    d1 = device(kit, "nmos", "tt", "vdd", s["gm_id1"])
-    d2 = device(kit, "nmos", "tt", "half", design.GM_ID_CS)
-    c_g1 = s["cg1_f"] + d1["cgs_f_per_um"] * s["w1_um"]
-    g_b1 = b["gm_b1_s"] / (1 + b["gm_b1_s"] * b["rsb_ohm"])
-    loop = b["gm_t_s"] / (1 + b["gm_t_s"] * (b["rgm_ohm"] + b["rsb_ohm"])) / g_b1
-    tau1 = c_g1 / (g_b1 * (1 - loop))
-    cgs2 = d2["cgs_f_per_um"] * s["w2_um"]
-    g_vb2 = b["gm_b2_s"] * (b["gm_a_s"] * b["rvr_ohm"] - 1) / design.BIAS["cs_core"]
-    tau2 = s["cb2_f"] / g_vb2 + s["rb2_ohm"] * (s["cc1_f"] + cgs2)
-    slew1 = c_g1 * b["vg1_v"] / b["iref1_a"]
-    slew2 = s["cb2_f"] * b["vb2_v"] / b["ia_a"]
-    budget = design.WAKE_BUDGET_NS
-    return {"tau_cg_ns": tau1 * 1e9, "tau_cs_ns": tau2 * 1e9, "slew_cg_ns": slew1 * 1e9, "slew_cs_ns": slew2 * 1e9,
-            "total_ns": budget["reference_start"] + max(slew1, slew2) * 1e9
-            + budget["time_constants_x"] * max(tau1, tau2) * 1e9}
-
-
 def leaf_sizes(kit, s):
-    """Every number of the schematic: MOS widths, finger counts (of kit.LNA_FINGER_W_UM) and lengths, square MIM
-    sides and poly-resistor lengths by the kit's models (hayfet.kits: LNA_MIM, LNA_RES), the spirals' inner
-    diameters; on the kit's grid. Raises SizingError for a size outside the generators' ranges."""
+    """Every number of the schematic: MOS widths, finger counts (of design.FINGER_W_UM) and lengths, square MIM
+    sides and poly-resistor lengths by the kit's models (hayfet.kits: LNA_MIM, LNA_RES, LNA_RSB), the spirals' inner
+    diameters. Lengths and sides lie on the kit's grid, each MOS finger on the generators' grid. Raises SizingError
+    for a size outside the generators' ranges."""
     b_, b = design.BIAS, s["bias"]
     grid = kit.GRID_UM
 
@@ -664,7 +608,7 @@ def leaf_sizes(kit, s):
         return round(x / grid) * grid
 
     l_n, l_p = kit.L_MIN_UM["nmos"], kit.L_MIN_UM["pmos"]
-    logic_w = b_["logic_w_x"] * kit.LNA_FINGER_W_UM
+    logic_w = b_["logic_w_x"] * design.FINGER_W_UM
     mos = {  # name: (width, length)
         "m1": (s["w1_um"], l_n), "m2": (s["w2_um"], l_n), "mb1": (b["wb1_um"], l_n), "mt": (b["wt_um"], l_n), "msk": (b["wsk_um"], l_n),
         "mp_cg": (b["wp_cg_um"], l_p * b_["pmos_cg_l_x"]),
@@ -672,13 +616,26 @@ def leaf_sizes(kit, s):
         "mp3": (b["wp3_um"], l_p * b_["pmos_l_x"]), "mp_core": (b["wp_core_um"], l_p * b_["pmos_l_x"]),
         "logic_n": (logic_w, l_n), "logic_p": (2 * logic_w, l_p),
         "startup_p": (kit.W_MIN_UM["pmos"], l_p * b_["startup_l_x"]),
+        "startup_n": (kit.W_MIN_UM["nmos"], l_n * b_["startup_cs_l_x"]),
+        "cs_sense": (b_["cs_sense_share"] * b["wp3_um"], l_p * b_["pmos_l_x"]),
+        "inject_p": (design.FINGER_W_UM, l_p),
+        "clamp": (b_["clamp_fingers"] * design.FINGER_W_UM, l_n * b_["clamp_l_x"]),
     }
     out = {}
     for name, (w, l) in mos.items():
-        fingers = max(1, round(w / kit.LNA_FINGER_W_UM))
-        out[f"{name}.w_um"] = on_grid(w)
+        fingers = max(1, round(w / design.FINGER_W_UM))
+        units = 1
+        if name in ("m1", "m2") and kit.RF_UNIT_FINGERS:
+            # the RF model's per-instance terms hold for a unit of the characterised size
+            units = math.ceil(fingers / kit.RF_UNIT_FINGERS)
+            fingers = units * max(1, round(fingers / units))
+        finger_um = round(w / fingers / kit.GENERATOR_GRID_UM) * kit.GENERATOR_GRID_UM
+        out[f"{name}.w_um"] = round(fingers * finger_um, 6)
         out[f"{name}.l_um"] = on_grid(l)
         out[f"{name}.fingers"] = fingers
+        out[f"{name}.units"] = units
+        out[f"{name}.unit_fingers"] = fingers // units
+        out[f"{name}.unit_w_um"] = round(fingers // units * finger_um, 6)
     for cap in ("cg1", "cn1", "cc1", "cout", "cb2"):
         side = kit.lna_mim_side_um(s[f"{cap}_f"])
         if not kit.LNA_MIM["side_min_um"] <= side <= kit.LNA_MIM["side_max_um"]:
@@ -689,18 +646,28 @@ def leaf_sizes(kit, s):
     # least length on SKY130's 1.41 um poly, whose head alone is 221 ohm).
     resistors = [("rb2", s["rb2_ohm"]), ("rgm", b["rgm_ohm"] * b_["rgm_parallel"]), ("rsh", b["rsh_ohm"]),
                  ("rvr", b["rvr_ohm"])]
-    if kit.LNA_RLD1_OHM:
-        resistors.append(("rld1", kit.LNA_RLD1_OHM))
+    if s.get("rld1_ohm"):
+        resistors.append(("rld1", s["rld1_ohm"]))
     for res, r in resistors:
         length = kit.lna_res_l_um(r)
         if length < kit.LNA_RES["l_min_um"]:
             raise SizingError(f"{kit.NAME}: {res} of {r:.0f} ohm is {length:.2f} um long, under the generator's least")
         out[f"{res}.l_um"] = on_grid(length)
         out[f"{res}.ohm"] = r
-    if kit.LNA_RSB:
-        out["rsb.w_um"] = kit.LNA_RSB["w_um"]
-        out["rsb.l_um"] = on_grid(kit.lna_rsb_l_um(b["rsb_ohm"]))
-        out["rsb.ohm"] = b["rsb_ohm"]
+    if "rgm_l_um" in s:
+        out["rgm.l_um"] = s["rgm_l_um"]
+    # the schematics hold Rld1 always; it is left out of the netlist where the design has none
+    out["rld1.ignore"] = "false" if s.get("rld1_ohm") else "true"
+    if not s.get("rld1_ohm"):
+        out["rld1.l_um"] = on_grid(kit.LNA_RES["l_min_um"])
+        out["rld1.ohm"] = 0.0
+    out["rsb.w_um"] = kit.LNA_RSB["w_um"]
+    out["rsb.l_um"] = on_grid(kit.lna_rsb_l_um(b["rsb_ohm"]))
+    out["rsb.ohm"] = b["rsb_ohm"]
+    out["rsb.each_ohm"] = b["rsb_ohm"] * kit.LNA_RSB["parallel"]
+    if out["rsb.l_um"] < kit.LNA_RSB.get("l_min_um", 0.0):
+        raise SizingError(f"{kit.NAME}: rsb of {b['rsb_ohm']:.0f} ohm is {out['rsb.l_um']:.2f} um long, under the "
+                          "generator's least")
     for name, rec in s["spirals"].items():
         for k in ("turns", "w_um", "s_um", "d_um"):
             out[f"{name}.{k}"] = rec[k]

@@ -34,9 +34,12 @@ N -70 30 -40 30 {lab=GND}
 C {lab_pin.sym} -40 30 0 1 {name=l3 sig_type=std_logic lab=GND}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M1
 l="tcleval($hayfet(lna.m1.l_um)u)"
-w="tcleval($hayfet(lna.m1.w_um)u)"
-ng="tcleval($hayfet(lna.m1.fingers))"
+w="tcleval($hayfet(lna.m1.unit_w_um)u)"
+ng="tcleval($hayfet(lna.m1.unit_fingers))"
+m="tcleval($hayfet(lna.m1.units))"
 model=sg13_lv_nmos
+rfmode=1
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"
 spiceprefix=X
 }
 N 120 -30 120 -60 {lab=n1}
@@ -93,9 +96,12 @@ N 300 30 300 60 {lab=n1}
 C {lab_pin.sym} 300 60 1 0 {name=l16 sig_type=std_logic lab=n1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -150 0 0 {name=M3
 l="tcleval($hayfet(lna.m2.l_um)u)"
-w="tcleval($hayfet(lna.m2.w_um)u)"
-ng="tcleval($hayfet(lna.m2.fingers))"
+w="tcleval($hayfet(lna.m2.unit_w_um)u)"
+ng="tcleval($hayfet(lna.m2.unit_fingers))"
+m="tcleval($hayfet(lna.m2.units))"
 model=sg13_lv_nmos
+rfmode=1
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"
 spiceprefix=X
 }
 N 520 -180 520 -210 {lab=n2}
@@ -108,9 +114,12 @@ N 520 -150 550 -150 {lab=GND}
 C {lab_pin.sym} 550 -150 0 1 {name=l20 sig_type=std_logic lab=GND}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 150 0 0 {name=M2
 l="tcleval($hayfet(lna.m2.l_um)u)"
-w="tcleval($hayfet(lna.m2.w_um)u)"
-ng="tcleval($hayfet(lna.m2.fingers))"
+w="tcleval($hayfet(lna.m2.unit_w_um)u)"
+ng="tcleval($hayfet(lna.m2.unit_fingers))"
+m="tcleval($hayfet(lna.m2.units))"
 model=sg13_lv_nmos
+rfmode=1
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"
 spiceprefix=X
 }
 N 520 120 520 90 {lab=x}
@@ -253,8 +262,8 @@ N 1220 -230 1220 -260 {lab=d1}
 C {lab_pin.sym} 1220 -260 3 0 {name=l54 sig_type=std_logic lab=d1}
 N 1180 -200 1150 -200 {lab=g1}
 C {lab_pin.sym} 1150 -200 0 0 {name=l55 sig_type=std_logic lab=g1}
-N 1220 -170 1220 -140 {lab=GND}
-C {lab_pin.sym} 1220 -140 1 0 {name=l56 sig_type=std_logic lab=GND}
+N 1220 -170 1220 -140 {lab=s1}
+C {lab_pin.sym} 1220 -140 1 0 {name=l56 sig_type=std_logic lab=s1}
 N 1220 -200 1250 -200 {lab=GND}
 C {lab_pin.sym} 1250 -200 0 1 {name=l57 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 1200 -50 0 0 {name=Rsh
@@ -280,8 +289,8 @@ N 1420 -80 1420 -110 {lab=g1}
 C {lab_pin.sym} 1420 -110 3 0 {name=l60 sig_type=std_logic lab=g1}
 N 1380 -50 1350 -50 {lab=g1}
 C {lab_pin.sym} 1350 -50 0 0 {name=l61 sig_type=std_logic lab=g1}
-N 1420 -20 1420 10 {lab=GND}
-C {lab_pin.sym} 1420 10 1 0 {name=l62 sig_type=std_logic lab=GND}
+N 1420 -20 1420 10 {lab=s1}
+C {lab_pin.sym} 1420 10 1 0 {name=l62 sig_type=std_logic lab=s1}
 N 1420 -50 1450 -50 {lab=GND}
 C {lab_pin.sym} 1450 -50 0 1 {name=l63 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 1000 -50 0 0 {name=Rgm
@@ -294,8 +303,8 @@ value="tcleval($hayfet(lna.rgm.ohm))"
 }
 N 1000 -80 1000 -110 {lab=vr}
 C {lab_pin.sym} 1000 -110 3 0 {name=l64 sig_type=std_logic lab=vr}
-N 1000 -20 1000 10 {lab=GND}
-C {lab_pin.sym} 1000 10 1 0 {name=l65 sig_type=std_logic lab=GND}
+N 1000 -20 1000 10 {lab=vq}
+C {lab_pin.sym} 1000 10 1 0 {name=l65 sig_type=std_logic lab=vq}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -350 0 0 {name=Msw1
 l="tcleval($hayfet(lna.logic_n.l_um)u)"
 w="tcleval($hayfet(lna.logic_n.w_um)u)"
@@ -503,66 +512,6 @@ N 1620 430 1620 460 {lab=GND}
 C {lab_pin.sym} 1620 460 1 0 {name=l118 sig_type=std_logic lab=GND}
 N 1620 400 1650 400 {lab=GND}
 C {lab_pin.sym} 1650 400 0 1 {name=l119 sig_type=std_logic lab=GND}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 250 0 0 {name=Mst2
-l="tcleval($hayfet(lna.startup_p.l_um)u)"
-w="tcleval($hayfet(lna.startup_p.w_um)u)"
-ng="tcleval($hayfet(lna.startup_p.fingers))"
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 1820 280 1820 310 {lab=st2}
-C {lab_pin.sym} 1820 310 1 0 {name=l120 sig_type=std_logic lab=st2}
-N 1780 250 1750 250 {lab=enb}
-C {lab_pin.sym} 1750 250 0 0 {name=l121 sig_type=std_logic lab=enb}
-N 1820 220 1820 190 {lab=VDD}
-C {lab_pin.sym} 1820 190 3 0 {name=l122 sig_type=std_logic lab=VDD}
-N 1820 250 1850 250 {lab=VDD}
-C {lab_pin.sym} 1850 250 0 1 {name=l123 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=Msn2
-l="tcleval($hayfet(lna.logic_n.l_um)u)"
-w="tcleval($hayfet(lna.logic_n.w_um)u)"
-ng="tcleval($hayfet(lna.logic_n.fingers))"
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 1820 370 1820 340 {lab=st2}
-C {lab_pin.sym} 1820 340 3 0 {name=l124 sig_type=std_logic lab=st2}
-N 1780 400 1750 400 {lab=vb2}
-C {lab_pin.sym} 1750 400 0 0 {name=l125 sig_type=std_logic lab=vb2}
-N 1820 430 1820 460 {lab=GND}
-C {lab_pin.sym} 1820 460 1 0 {name=l126 sig_type=std_logic lab=GND}
-N 1820 400 1850 400 {lab=GND}
-C {lab_pin.sym} 1850 400 0 1 {name=l127 sig_type=std_logic lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=Msi2
-l="tcleval($hayfet(lna.logic_n.l_um)u)"
-w="tcleval($hayfet(lna.logic_n.w_um)u)"
-ng="tcleval($hayfet(lna.logic_n.fingers))"
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 2020 370 2020 340 {lab=VDD}
-C {lab_pin.sym} 2020 340 3 0 {name=l128 sig_type=std_logic lab=VDD}
-N 1980 400 1950 400 {lab=st2}
-C {lab_pin.sym} 1950 400 0 0 {name=l129 sig_type=std_logic lab=st2}
-N 2020 430 2020 460 {lab=vb2}
-C {lab_pin.sym} 2020 460 1 0 {name=l130 sig_type=std_logic lab=vb2}
-N 2020 400 2050 400 {lab=GND}
-C {lab_pin.sym} 2050 400 0 1 {name=l131 sig_type=std_logic lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 250 0 0 {name=Mspd2
-l="tcleval($hayfet(lna.logic_n.l_um)u)"
-w="tcleval($hayfet(lna.logic_n.w_um)u)"
-ng="tcleval($hayfet(lna.logic_n.fingers))"
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 2020 220 2020 190 {lab=st2}
-C {lab_pin.sym} 2020 190 3 0 {name=l132 sig_type=std_logic lab=st2}
-N 1980 250 1950 250 {lab=enb}
-C {lab_pin.sym} 1950 250 0 0 {name=l133 sig_type=std_logic lab=enb}
-N 2020 280 2020 310 {lab=GND}
-C {lab_pin.sym} 2020 310 1 0 {name=l134 sig_type=std_logic lab=GND}
-N 2020 250 2050 250 {lab=GND}
-C {lab_pin.sym} 2050 250 0 1 {name=l135 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 800 -50 0 0 {name=Rgm2
 w="tcleval($hayfet(lna.res.w_um)u)"
 l="tcleval($hayfet(lna.rgm.l_um)u)"
@@ -573,8 +522,8 @@ value="tcleval($hayfet(lna.rgm.ohm))"
 }
 N 800 -80 800 -110 {lab=vr}
 C {lab_pin.sym} 800 -110 3 0 {name=l200 sig_type=std_logic lab=vr}
-N 800 -20 800 10 {lab=GND}
-C {lab_pin.sym} 800 10 1 0 {name=l201 sig_type=std_logic lab=GND}
+N 800 -20 800 10 {lab=vq}
+C {lab_pin.sym} 800 10 1 0 {name=l201 sig_type=std_logic lab=vq}
 T {Rld1 across Ld1: lowers the tank's Q, so that M1 passes less of its swing to RFIN} 380 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 450 -250 0 0 {name=Rld1
 w="tcleval($hayfet(lna.res.w_um)u)"
@@ -583,8 +532,184 @@ model=rppd
 body=GND
 spiceprefix=X
 value="tcleval($hayfet(lna.rld1.ohm))"
+spice_ignore="tcleval($hayfet(lna.rld1.ignore))"
+lvs_ignore="tcleval($hayfet(lna.rld1.ignore))"
 }
 N 450 -280 450 -310 {lab=VDD}
 C {lab_pin.sym} 450 -310 3 0 {name=l202 sig_type=std_logic lab=VDD}
 N 450 -220 450 -190 {lab=n1}
 C {lab_pin.sym} 450 -190 1 0 {name=l203 sig_type=std_logic lab=n1}
+T {Rsb under Mb1 and Msk and under Rgm: each drops at the reference current what Ls drops at M1, so Mb1 has M1 gate and body voltages} 900 60 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 900 150 0 0 {name=Rsb1a
+w="tcleval($hayfet(lna.rsb.w_um)u)"
+l="tcleval($hayfet(lna.rsb.l_um)u)"
+model=rppd
+body=GND
+spiceprefix=X
+value="tcleval($hayfet(lna.rsb.each_ohm))"
+}
+N 900 120 900 90 {lab=s1}
+C {lab_pin.sym} 900 90 3 0 {name=l300 sig_type=std_logic lab=s1}
+N 900 180 900 210 {lab=GND}
+C {lab_pin.sym} 900 210 1 0 {name=l301 sig_type=std_logic lab=GND}
+C {sg13g2_pr/rppd.sym} 1000 150 0 0 {name=Rsb1b
+w="tcleval($hayfet(lna.rsb.w_um)u)"
+l="tcleval($hayfet(lna.rsb.l_um)u)"
+model=rppd
+body=GND
+spiceprefix=X
+value="tcleval($hayfet(lna.rsb.each_ohm))"
+}
+N 1000 120 1000 90 {lab=s1}
+C {lab_pin.sym} 1000 90 3 0 {name=l302 sig_type=std_logic lab=s1}
+N 1000 180 1000 210 {lab=GND}
+C {lab_pin.sym} 1000 210 1 0 {name=l303 sig_type=std_logic lab=GND}
+C {sg13g2_pr/rppd.sym} 1100 150 0 0 {name=Rsb1c
+w="tcleval($hayfet(lna.rsb.w_um)u)"
+l="tcleval($hayfet(lna.rsb.l_um)u)"
+model=rppd
+body=GND
+spiceprefix=X
+value="tcleval($hayfet(lna.rsb.each_ohm))"
+}
+N 1100 120 1100 90 {lab=s1}
+C {lab_pin.sym} 1100 90 3 0 {name=l304 sig_type=std_logic lab=s1}
+N 1100 180 1100 210 {lab=GND}
+C {lab_pin.sym} 1100 210 1 0 {name=l305 sig_type=std_logic lab=GND}
+C {sg13g2_pr/rppd.sym} 1200 150 0 0 {name=Rsb1d
+w="tcleval($hayfet(lna.rsb.w_um)u)"
+l="tcleval($hayfet(lna.rsb.l_um)u)"
+model=rppd
+body=GND
+spiceprefix=X
+value="tcleval($hayfet(lna.rsb.each_ohm))"
+}
+N 1200 120 1200 90 {lab=s1}
+C {lab_pin.sym} 1200 90 3 0 {name=l306 sig_type=std_logic lab=s1}
+N 1200 180 1200 210 {lab=GND}
+C {lab_pin.sym} 1200 210 1 0 {name=l307 sig_type=std_logic lab=GND}
+C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=Rsb2a
+w="tcleval($hayfet(lna.rsb.w_um)u)"
+l="tcleval($hayfet(lna.rsb.l_um)u)"
+model=rppd
+body=GND
+spiceprefix=X
+value="tcleval($hayfet(lna.rsb.each_ohm))"
+}
+N 900 270 900 240 {lab=vq}
+C {lab_pin.sym} 900 240 3 0 {name=l308 sig_type=std_logic lab=vq}
+N 900 330 900 360 {lab=GND}
+C {lab_pin.sym} 900 360 1 0 {name=l309 sig_type=std_logic lab=GND}
+C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=Rsb2b
+w="tcleval($hayfet(lna.rsb.w_um)u)"
+l="tcleval($hayfet(lna.rsb.l_um)u)"
+model=rppd
+body=GND
+spiceprefix=X
+value="tcleval($hayfet(lna.rsb.each_ohm))"
+}
+N 1000 270 1000 240 {lab=vq}
+C {lab_pin.sym} 1000 240 3 0 {name=l310 sig_type=std_logic lab=vq}
+N 1000 330 1000 360 {lab=GND}
+C {lab_pin.sym} 1000 360 1 0 {name=l311 sig_type=std_logic lab=GND}
+C {sg13g2_pr/rppd.sym} 1100 300 0 0 {name=Rsb2c
+w="tcleval($hayfet(lna.rsb.w_um)u)"
+l="tcleval($hayfet(lna.rsb.l_um)u)"
+model=rppd
+body=GND
+spiceprefix=X
+value="tcleval($hayfet(lna.rsb.each_ohm))"
+}
+N 1100 270 1100 240 {lab=vq}
+C {lab_pin.sym} 1100 240 3 0 {name=l312 sig_type=std_logic lab=vq}
+N 1100 330 1100 360 {lab=GND}
+C {lab_pin.sym} 1100 360 1 0 {name=l313 sig_type=std_logic lab=GND}
+C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=Rsb2d
+w="tcleval($hayfet(lna.rsb.w_um)u)"
+l="tcleval($hayfet(lna.rsb.l_um)u)"
+model=rppd
+body=GND
+spiceprefix=X
+value="tcleval($hayfet(lna.rsb.each_ohm))"
+}
+N 1200 270 1200 240 {lab=vq}
+C {lab_pin.sym} 1200 240 3 0 {name=l314 sig_type=std_logic lab=vq}
+N 1200 330 1200 360 {lab=GND}
+C {lab_pin.sym} 1200 360 1 0 {name=l315 sig_type=std_logic lab=GND}
+T {CS start-up: a weak NMOS load on enable pulls st2 low, so Msi2 feeds vb2 from VDD until the mirror's own gate vp2 falls and Msn2 pulls st2 back up} 1750 150 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=Mst2
+l="tcleval($hayfet(lna.startup_n.l_um)u)"
+w="tcleval($hayfet(lna.startup_n.w_um)u)"
+ng="tcleval($hayfet(lna.startup_n.fingers))"
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1820 370 1820 340 {lab=st2}
+C {lab_pin.sym} 1820 340 3 0 {name=l400 sig_type=std_logic lab=st2}
+N 1780 400 1750 400 {lab=EN}
+C {lab_pin.sym} 1750 400 0 0 {name=l401 sig_type=std_logic lab=EN}
+N 1820 430 1820 460 {lab=GND}
+C {lab_pin.sym} 1820 460 1 0 {name=l402 sig_type=std_logic lab=GND}
+N 1820 400 1850 400 {lab=GND}
+C {lab_pin.sym} 1850 400 0 1 {name=l403 sig_type=std_logic lab=GND}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 250 0 0 {name=Msn2
+l="tcleval($hayfet(lna.cs_sense.l_um)u)"
+w="tcleval($hayfet(lna.cs_sense.w_um)u)"
+ng="tcleval($hayfet(lna.cs_sense.fingers))"
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1820 220 1820 190 {lab=VDD}
+C {lab_pin.sym} 1820 190 3 0 {name=l404 sig_type=std_logic lab=VDD}
+N 1780 250 1750 250 {lab=vp2}
+C {lab_pin.sym} 1750 250 0 0 {name=l405 sig_type=std_logic lab=vp2}
+N 1820 280 1820 310 {lab=st2}
+C {lab_pin.sym} 1820 310 1 0 {name=l406 sig_type=std_logic lab=st2}
+N 1820 250 1850 250 {lab=VDD}
+C {lab_pin.sym} 1850 250 0 1 {name=l407 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 250 0 0 {name=Msi2
+l="tcleval($hayfet(lna.inject_p.l_um)u)"
+w="tcleval($hayfet(lna.inject_p.w_um)u)"
+ng="tcleval($hayfet(lna.inject_p.fingers))"
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2020 220 2020 190 {lab=VDD}
+C {lab_pin.sym} 2020 190 3 0 {name=l408 sig_type=std_logic lab=VDD}
+N 1980 250 1950 250 {lab=st2}
+C {lab_pin.sym} 1950 250 0 0 {name=l409 sig_type=std_logic lab=st2}
+N 2020 280 2020 310 {lab=vb2}
+C {lab_pin.sym} 2020 310 1 0 {name=l410 sig_type=std_logic lab=vb2}
+N 2020 250 2050 250 {lab=VDD}
+C {lab_pin.sym} 2050 250 0 1 {name=l411 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 250 0 0 {name=Mspd2
+l="tcleval($hayfet(lna.logic_p.l_um)u)"
+w="tcleval($hayfet(lna.logic_p.w_um)u)"
+ng="tcleval($hayfet(lna.logic_p.fingers))"
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2220 220 2220 190 {lab=VDD}
+C {lab_pin.sym} 2220 190 3 0 {name=l412 sig_type=std_logic lab=VDD}
+N 2180 250 2150 250 {lab=EN}
+C {lab_pin.sym} 2150 250 0 0 {name=l413 sig_type=std_logic lab=EN}
+N 2220 280 2220 310 {lab=st2}
+C {lab_pin.sym} 2220 310 1 0 {name=l414 sig_type=std_logic lab=st2}
+N 2220 250 2250 250 {lab=VDD}
+C {lab_pin.sym} 2250 250 0 1 {name=l415 sig_type=std_logic lab=VDD}
+T {Mcl: off at the operating point (d1 - g1 under its threshold); while the mirror slews it carries Mp2's current straight to g1, past Rsh} 1150 -620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -500 0 0 {name=Mcl
+l="tcleval($hayfet(lna.clamp.l_um)u)"
+w="tcleval($hayfet(lna.clamp.w_um)u)"
+ng="tcleval($hayfet(lna.clamp.fingers))"
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1320 -530 1320 -560 {lab=d1}
+C {lab_pin.sym} 1320 -560 3 0 {name=l416 sig_type=std_logic lab=d1}
+N 1280 -500 1250 -500 {lab=d1}
+C {lab_pin.sym} 1250 -500 0 0 {name=l417 sig_type=std_logic lab=d1}
+N 1320 -470 1320 -440 {lab=g1}
+C {lab_pin.sym} 1320 -440 1 0 {name=l418 sig_type=std_logic lab=g1}
+N 1320 -500 1350 -500 {lab=GND}
+C {lab_pin.sym} 1350 -500 0 1 {name=l419 sig_type=std_logic lab=GND}

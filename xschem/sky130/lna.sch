@@ -487,66 +487,6 @@ N 1620 430 1620 460 {lab=GND}
 C {lab_pin.sym} 1620 460 1 0 {name=l122 sig_type=std_logic lab=GND}
 N 1620 400 1650 400 {lab=GND}
 C {lab_pin.sym} 1650 400 0 1 {name=l123 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 250 0 0 {name=Mst2
-L="tcleval($hayfet(lna.startup_p.l_um))"
-W="tcleval($hayfet(lna.startup_p.w_um))"
-nf="tcleval($hayfet(lna.startup_p.fingers))"
-model=pfet_01v8
-spiceprefix=X
-}
-N 1820 280 1820 310 {lab=st2}
-C {lab_pin.sym} 1820 310 1 0 {name=l124 sig_type=std_logic lab=st2}
-N 1780 250 1750 250 {lab=enb}
-C {lab_pin.sym} 1750 250 0 0 {name=l125 sig_type=std_logic lab=enb}
-N 1820 220 1820 190 {lab=VDD}
-C {lab_pin.sym} 1820 190 3 0 {name=l126 sig_type=std_logic lab=VDD}
-N 1820 250 1850 250 {lab=VDD}
-C {lab_pin.sym} 1850 250 0 1 {name=l127 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=Msn2
-L="tcleval($hayfet(lna.logic_n.l_um))"
-W="tcleval($hayfet(lna.logic_n.w_um))"
-nf="tcleval($hayfet(lna.logic_n.fingers))"
-model=nfet_01v8
-spiceprefix=X
-}
-N 1820 370 1820 340 {lab=st2}
-C {lab_pin.sym} 1820 340 3 0 {name=l128 sig_type=std_logic lab=st2}
-N 1780 400 1750 400 {lab=vb2}
-C {lab_pin.sym} 1750 400 0 0 {name=l129 sig_type=std_logic lab=vb2}
-N 1820 430 1820 460 {lab=GND}
-C {lab_pin.sym} 1820 460 1 0 {name=l130 sig_type=std_logic lab=GND}
-N 1820 400 1850 400 {lab=GND}
-C {lab_pin.sym} 1850 400 0 1 {name=l131 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=Msi2
-L="tcleval($hayfet(lna.logic_n.l_um))"
-W="tcleval($hayfet(lna.logic_n.w_um))"
-nf="tcleval($hayfet(lna.logic_n.fingers))"
-model=nfet_01v8
-spiceprefix=X
-}
-N 2020 370 2020 340 {lab=VDD}
-C {lab_pin.sym} 2020 340 3 0 {name=l132 sig_type=std_logic lab=VDD}
-N 1980 400 1950 400 {lab=st2}
-C {lab_pin.sym} 1950 400 0 0 {name=l133 sig_type=std_logic lab=st2}
-N 2020 430 2020 460 {lab=vb2}
-C {lab_pin.sym} 2020 460 1 0 {name=l134 sig_type=std_logic lab=vb2}
-N 2020 400 2050 400 {lab=GND}
-C {lab_pin.sym} 2050 400 0 1 {name=l135 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=Mspd2
-L="tcleval($hayfet(lna.logic_n.l_um))"
-W="tcleval($hayfet(lna.logic_n.w_um))"
-nf="tcleval($hayfet(lna.logic_n.fingers))"
-model=nfet_01v8
-spiceprefix=X
-}
-N 2020 220 2020 190 {lab=st2}
-C {lab_pin.sym} 2020 190 3 0 {name=l136 sig_type=std_logic lab=st2}
-N 1980 250 1950 250 {lab=enb}
-C {lab_pin.sym} 1950 250 0 0 {name=l137 sig_type=std_logic lab=enb}
-N 2020 280 2020 310 {lab=GND}
-C {lab_pin.sym} 2020 310 1 0 {name=l138 sig_type=std_logic lab=GND}
-N 2020 250 2050 250 {lab=GND}
-C {lab_pin.sym} 2050 250 0 1 {name=l139 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_generic_m1.sym} 1100 90 0 0 {name=Rsb1
 W="tcleval($hayfet(lna.rsb.w_um))"
 L="tcleval($hayfet(lna.rsb.l_um))"
@@ -576,3 +516,95 @@ N 800 -20 800 10 {lab=vq}
 C {lab_pin.sym} 800 10 1 0 {name=l145 sig_type=std_logic lab=vq}
 N 780 -50 750 -50 {lab=GND}
 C {lab_pin.sym} 750 -50 0 0 {name=l146 sig_type=std_logic lab=GND}
+T {Rld1 across Ld1 where the sizing keeps it: lowers the tank's Q} 380 -380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 450 -250 0 0 {name=Rld1
+L="tcleval($hayfet(lna.rld1.l_um))"
+model=res_high_po_1p41
+spiceprefix=X
+mult=1
+spice_ignore="tcleval($hayfet(lna.rld1.ignore))"
+lvs_ignore="tcleval($hayfet(lna.rld1.ignore))"
+}
+N 450 -280 450 -310 {lab=VDD}
+C {lab_pin.sym} 450 -310 3 0 {name=l300 sig_type=std_logic lab=VDD}
+N 450 -220 450 -190 {lab=n1}
+C {lab_pin.sym} 450 -190 1 0 {name=l301 sig_type=std_logic lab=n1}
+N 430 -250 400 -250 {lab=GND}
+C {lab_pin.sym} 400 -250 0 0 {name=l302 sig_type=std_logic lab=GND}
+T {CS start-up: a weak NMOS load on enable pulls st2 low, so Msi2 feeds vb2 from VDD until the mirror's own gate vp2 falls and Msn2 pulls st2 back up} 1750 150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=Mst2
+L="tcleval($hayfet(lna.startup_n.l_um))"
+W="tcleval($hayfet(lna.startup_n.w_um))"
+nf="tcleval($hayfet(lna.startup_n.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+N 1820 370 1820 340 {lab=st2}
+C {lab_pin.sym} 1820 340 3 0 {name=l400 sig_type=std_logic lab=st2}
+N 1780 400 1750 400 {lab=EN}
+C {lab_pin.sym} 1750 400 0 0 {name=l401 sig_type=std_logic lab=EN}
+N 1820 430 1820 460 {lab=GND}
+C {lab_pin.sym} 1820 460 1 0 {name=l402 sig_type=std_logic lab=GND}
+N 1820 400 1850 400 {lab=GND}
+C {lab_pin.sym} 1850 400 0 1 {name=l403 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 250 0 0 {name=Msn2
+L="tcleval($hayfet(lna.cs_sense.l_um))"
+W="tcleval($hayfet(lna.cs_sense.w_um))"
+nf="tcleval($hayfet(lna.cs_sense.fingers))"
+model=pfet_01v8
+spiceprefix=X
+}
+N 1820 220 1820 190 {lab=VDD}
+C {lab_pin.sym} 1820 190 3 0 {name=l404 sig_type=std_logic lab=VDD}
+N 1780 250 1750 250 {lab=vp2}
+C {lab_pin.sym} 1750 250 0 0 {name=l405 sig_type=std_logic lab=vp2}
+N 1820 280 1820 310 {lab=st2}
+C {lab_pin.sym} 1820 310 1 0 {name=l406 sig_type=std_logic lab=st2}
+N 1820 250 1850 250 {lab=VDD}
+C {lab_pin.sym} 1850 250 0 1 {name=l407 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 250 0 0 {name=Msi2
+L="tcleval($hayfet(lna.inject_p.l_um))"
+W="tcleval($hayfet(lna.inject_p.w_um))"
+nf="tcleval($hayfet(lna.inject_p.fingers))"
+model=pfet_01v8
+spiceprefix=X
+}
+N 2020 220 2020 190 {lab=VDD}
+C {lab_pin.sym} 2020 190 3 0 {name=l408 sig_type=std_logic lab=VDD}
+N 1980 250 1950 250 {lab=st2}
+C {lab_pin.sym} 1950 250 0 0 {name=l409 sig_type=std_logic lab=st2}
+N 2020 280 2020 310 {lab=vb2}
+C {lab_pin.sym} 2020 310 1 0 {name=l410 sig_type=std_logic lab=vb2}
+N 2020 250 2050 250 {lab=VDD}
+C {lab_pin.sym} 2050 250 0 1 {name=l411 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 250 0 0 {name=Mspd2
+L="tcleval($hayfet(lna.logic_p.l_um))"
+W="tcleval($hayfet(lna.logic_p.w_um))"
+nf="tcleval($hayfet(lna.logic_p.fingers))"
+model=pfet_01v8
+spiceprefix=X
+}
+N 2220 220 2220 190 {lab=VDD}
+C {lab_pin.sym} 2220 190 3 0 {name=l412 sig_type=std_logic lab=VDD}
+N 2180 250 2150 250 {lab=EN}
+C {lab_pin.sym} 2150 250 0 0 {name=l413 sig_type=std_logic lab=EN}
+N 2220 280 2220 310 {lab=st2}
+C {lab_pin.sym} 2220 310 1 0 {name=l414 sig_type=std_logic lab=st2}
+N 2220 250 2250 250 {lab=VDD}
+C {lab_pin.sym} 2250 250 0 1 {name=l415 sig_type=std_logic lab=VDD}
+T {Mcl: off at the operating point (d1 - g1 under its threshold); while the mirror slews it carries Mp2's current straight to g1, past Rsh} 1150 -620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -500 0 0 {name=Mcl
+L="tcleval($hayfet(lna.clamp.l_um))"
+W="tcleval($hayfet(lna.clamp.w_um))"
+nf="tcleval($hayfet(lna.clamp.fingers))"
+model=nfet_01v8
+spiceprefix=X
+}
+N 1320 -530 1320 -560 {lab=d1}
+C {lab_pin.sym} 1320 -560 3 0 {name=l416 sig_type=std_logic lab=d1}
+N 1280 -500 1250 -500 {lab=d1}
+C {lab_pin.sym} 1250 -500 0 0 {name=l417 sig_type=std_logic lab=d1}
+N 1320 -470 1320 -440 {lab=g1}
+C {lab_pin.sym} 1320 -440 1 0 {name=l418 sig_type=std_logic lab=g1}
+N 1320 -500 1350 -500 {lab=GND}
+C {lab_pin.sym} 1350 -500 0 1 {name=l419 sig_type=std_logic lab=GND}

@@ -53,4 +53,7 @@ print vg1_v
 print vb2_v
 print vr_v
 print vx_v
+* M1 by its schematic name: signoff renumbers devices only in an extracted netlist
+let gm1_ms = 1000 * @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
+print gm1_ms > m1_op.txt
 .endc"}

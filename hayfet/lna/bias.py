@@ -1,0 +1,248 @@
+import math
+import os
+import re
+import subprocess
+
+from hayfet import kits, spiral_model
+from hayfet.lna import design
+from hayfet.lna.devices import CORNERS, ROOT, SizingError, corner_vdd, device, device_holding
+
+RGM_TOLERANCE_V = 0.2e-3
+RGM_STEPS = 12
+
+
+def source_drop_v(kit, s, corner, i1_a):
+    """M1's source above ground: its current through Ls's DC resistance at the corner, with the 50-ohm source of
+    the benches across it (it takes 0.3 to 0.5 mA of M1's current)."""
+    r_ls = spiral_model.model(kit, s["spirals"]["ls"], corner)["r_dc_ohm"]
+    return i1_a / (1 / r_ls + 1 / design.RS_OHM)
+
+
+def m1_at(kit, s, corner, vgs_v, vs1_v):
+    return device_holding(kit, "nmos", corner, "vdd", "vgs_v", vgs_v, vsb_v=vs1_v)
+
+
+def references(kit, s):
+    """The two references at tt from the tables: currents, widths and resistors.
+
+    CG: Mb1 shares M1's gate and sits on Rsb, which drops at the reference's current what Ls drops at M1's, so Mb1
+    has M1's VGS and VSB and so its current density; only its drain differs (0.7 VDD against VDD), and M1 : Mb1
+    takes both rows. The twin, cg_k times Mb1, carries the same current over Rgm and a second Rsb, at its own VSB.
+    CS: Mb2 (M2 / cs_n) sets the mirror current; Ma at gm_id_ma carries Mb2's current / cs_core, and Rvr carries the
+    same, with Ma's VGS across it."""
+    b_ = design.BIAS
+    vs1 = source_drop_v(kit, s, "tt", s["i1_a"])
+    d1 = device(kit, "nmos", "tt", "vdd", s["gm_id1"], vs1)
+    iref1 = s["i1_a"] / b_["cg_n"]
+    i_pair = iref1 * (1 + b_["cg_sink"])
+    mb1 = device_holding(kit, "nmos", "tt", "bias", "vgs_v", d1["vgs_v"], vsb_v=vs1)
+    wb1 = iref1 / mb1["id_a_per_um"]
+    rsb = vs1 / i_pair
+
+    # the twin's source rises with Rgm, so its VSB is solved with Rgm
+    wt = b_["cg_k"] * wb1
+    vsb_t, rgm = vs1, 0.0
+    for _ in range(8):
+        twin = device_holding(kit, "nmos", "tt", "half", "id_a_per_um", i_pair / wt, vsb_v=vsb_t)
+        rgm = (d1["vgs_v"] - twin["vgs_v"]) / i_pair
+        vsb_t = vs1 + i_pair * rgm
+    if rgm <= 0:
+        raise SizingError(f"{kit.NAME}: the twin at {b_['cg_k']:g} x Mb1 has no less VGS than Mb1")
+    vdd = kit.VDD_V
+    vg1 = vs1 + d1["vgs_v"]
+    rsh = (b_["mb1_vds_x"] * vdd - vg1) / (b_["cg_sink"] * iref1)
+
+    d2 = device(kit, "nmos", "tt", "half", design.GM_ID_CS)
+    iref2 = s["i2_a"] / b_["cs_n"]
+    ia = iref2 / b_["cs_core"]
+    ma = device(kit, "nmos", "tt", "half", b_["gm_id_ma"])
+    p = device(kit, "pmos", "tt", "half", b_["gm_id_pmos"])
+    per_a = b_["pmos_l_x"] / p["id_a_per_um"]
+    per_a_cg = b_["pmos_cg_l_x"] / p["id_a_per_um"]
+    return {"iref1_a": iref1, "wb1_um": wb1, "wt_um": wt, "rgm_ohm": rgm, "rgm_tables_ohm": rgm, "rsh_ohm": rsh,
+            "rsb_ohm": rsb, "vs1_v": vs1, "vsb_twin_v": vsb_t, "density_ratio": mb1["id_a_per_um"] / d1["id_a_per_um"],
+            "wsk_um": b_["cg_sink"] * wb1,
+            "gm_b1_s": mb1["gm_s_per_um"] * wb1, "gm_t_s": twin["gm_s_per_um"] * wt,
+            "gmb_t_s": twin["gmb_s_per_um"] * wt,
+            "vg1_v": vg1, "wp_cg_um": i_pair * per_a_cg,
+            "iref2_a": iref2, "wb2_um": s["w2_um"] / b_["cs_n"], "gm_b2_s": d2["gm_s_per_um"] * s["w2_um"] / b_["cs_n"],
+            "vb2_v": d2["vgs_v"], "ia_a": ia, "wa_um": ia / ma["id_a_per_um"],
+            "gm_a_s": ma["gm_s_per_um"] * ia / ma["id_a_per_um"], "rvr_ohm": ma["vgs_v"] / ia, "wp3_um": iref2 * per_a,
+            "wp_core_um": ia * per_a, "i_bias_a": 2 * i_pair + iref2 + 2 * ia}
+
+
+def cell_deck(kit, leaf, corner, rgm_l_um):
+    """The CG reference alone at a corner, as the schematic draws it, with Rgm's resistors rgm_l_um long."""
+    spec = kit.SPIRAL_CORNERS[corner]
+    process = {"tt": "tt", "ss_hot": "ss", "ff_cold": "ff"}[corner]
+    vdd = corner_vdd(kit, corner)
+
+    def mos(instance, size, d, g, s, kind):
+        fingers = leaf[f"{size}.fingers"]
+        line = kit.mos_line(instance, d, g, s, "0" if kind == "nmos" else "vdd", kind, leaf[f"{size}.w_um"] / fingers,
+                            leaf[f"{size}.l_um"], fingers)
+        return line if line[0] in "Xx" else "X" + line
+
+    lines = [f"* hayfet CG reference at {corner}: written by hayfet.lna.bias",
+             *kit.corner_model_lines(process, spec["res"], spec["cap"]),
+             f".temp {spec['temp_c']:g}",
+             f"Vdd vdd 0 {vdd:.6g}",
+             mos("mp1", "mp_cg", "vp1", "vp1", "vdd", "pmos"),
+             mos("mp2", "mp_cg", "d1", "vp1", "vdd", "pmos"),
+             mos("mt", "mt", "vp1", "g1", "vr", "nmos"),
+             mos("mb1", "mb1", "d1", "g1", "s1", "nmos"),
+             mos("msk", "msk", "g1", "g1", "s1", "nmos"),
+             mos("mcl", "clamp", "d1", "d1", "g1", "nmos"),
+             kit.lna_res_line("rsh", "d1", "g1", leaf["rsh.l_um"])]
+    for k in range(design.BIAS["rgm_parallel"]):
+        lines.append(kit.lna_res_line(f"rgm{k}", "vr", "vq", rgm_l_um))
+    for k in range(kit.LNA_RSB["parallel"]):
+        lines.append(kit.lna_rsb_line(f"rsb1_{k}", "s1", "0", leaf["rsb.l_um"]))
+        lines.append(kit.lna_rsb_line(f"rsb2_{k}", "vq", "0", leaf["rsb.l_um"]))
+    lines += [f".nodeset v(g1)={leaf['vg1_guess_v']:.4g} v(vp1)={vdd - 0.6 * kit.VDD_V / 1.8:.4g}",
+              ".control", "op", "let vg1_v = v(g1)", "let vs1_v = v(s1)", "let vd1_v = v(d1)",
+              "let idd_a = -i(vdd)", "print vg1_v vs1_v vd1_v idd_a", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def init_text(kit):
+    with open(kits.kit_file(kit.PDK, *kit.CHARACTERISATION["init"])) as f:
+        text = f.read()
+    return text.rstrip("\n") + "\nset num_threads=1\nset rndseed=1\n"
+
+
+_VALUE = re.compile(r"^(\S+) = (\S+)$")
+
+
+def run_cell(kit, leaf, corner, rgm_l_um, folder):
+    """v(g1), v(s1), v(d1) and the supply current of the CG reference alone at a corner (ngspice, one thread)."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write(init_text(kit))
+    with open(os.path.join(folder, "cell.spice"), "w") as f:
+        f.write(cell_deck(kit, leaf, corner, rgm_l_um))
+    env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=kits.pdk_root(), PDK=kit.PDK)
+    done = subprocess.run(["ngspice", "-b", "cell.spice"], cwd=folder, env=env, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    with open(os.path.join(folder, "cell.log"), "w") as f:
+        f.write(log)
+    if done.returncode != 0 or re.search(r"^\s*error\b", log, re.I | re.M):
+        raise SizingError(f"the CG reference's run failed at {corner} (see {folder}/cell.log)")
+    values = {}
+    for line in log.splitlines():
+        found = _VALUE.match(line.strip())
+        if found:
+            values[found[1]] = float(found[2])
+    names = ("vg1_v", "vs1_v", "vd1_v", "idd_a")
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise SizingError(f"the CG reference's run at {corner} printed no {', '.join(missing)} (see {folder}/cell.log)")
+    return {n: values[n] for n in names}
+
+
+def tune_rgm(kit, s, leaf, folder):
+    """Rgm's length for which the reference alone puts g1 at M1's design gate voltage at tt (secant on the length)."""
+    target = s["bias"]["vg1_v"]
+    grid = kit.GRID_UM
+
+    def error(l_um):
+        return run_cell(kit, leaf, "tt", l_um, folder)["vg1_v"] - target
+
+    a = leaf["rgm.l_um"]
+    b = a * 1.1
+    fa, fb = error(a), error(b)
+    for _ in range(RGM_STEPS):
+        if abs(fb) < RGM_TOLERANCE_V or fb == fa:
+            break
+        a, b, fa = b, max(b - fb * (b - a) / (fb - fa), kit.LNA_RES["l_min_um"]), fb
+        fb = error(b)
+    if abs(fb) >= RGM_TOLERANCE_V:
+        raise SizingError(f"{kit.NAME}: no Rgm puts g1 within {RGM_TOLERANCE_V * 1e3:g} mV of {target:.4f} V "
+                          f"(last {b:.3f} um, {fb * 1e3:+.2f} mV)")
+    return round(b / grid) * grid
+
+
+def predict_m1(kit, s, leaf, folder):
+    """M1 at each corner as the CG reference alone holds g1 there: per-um figures at its own VGS and VSB."""
+    out = {}
+    for corner in CORNERS:
+        cell = run_cell(kit, leaf, corner, leaf["rgm.l_um"], os.path.join(folder, corner))
+        vs1 = source_drop_v(kit, s, corner, s["i1_a"])
+        for _ in range(6):
+            d1 = m1_at(kit, s, corner, cell["vg1_v"] - vs1, vs1)
+            vs1 = source_drop_v(kit, s, corner, d1["id_a_per_um"] * s["w1_um"])
+        out[corner] = dict(d1, vg1_v=cell["vg1_v"], vs1_v=vs1, reference_idd_a=cell["idd_a"])
+    return out
+
+
+def bias_gate(kit, s, f_hz):
+    """The CG reference's admittance at g1 and its noise current there (4 k T0 times the second value) at f_hz.
+
+    At the band centre the PMOS mirror's gates are held at AC ground by their own capacitance, and Mb1's drain reaches
+    g1 only through Rsh, so the beta multiplier's loop is open. What is left is the diode Msk into s1 (shared with Mb1
+    and Rsb), Rsh, the gate capacitances, and the twin's Cgs into its source node, which gm_t and Rgm hold."""
+    b, b_ = s["bias"], design.BIAS
+    jw = 2j * math.pi * f_hz
+    gm_b1, gm_t, rsb = b["gm_b1_s"], b["gm_t_s"], b["rsb_ohm"]
+    gm_sk = b_["cg_sink"] * gm_b1
+    i_pair = b["iref1_a"] * (1 + b_["cg_sink"])
+    mb1 = device_holding(kit, "nmos", "tt", "bias", "vgs_v", s["m1_tt"]["vgs_v"], vsb_v=b["vs1_v"])
+    twin = device_holding(kit, "nmos", "tt", "half", "id_a_per_um", i_pair / b["wt_um"], vsb_v=b["vsb_twin_v"])
+    eta = mb1["gmb_s_per_um"] / mb1["gm_s_per_um"]
+    eta_t = twin["gmb_s_per_um"] / twin["gm_s_per_um"]
+    w_pair = b["wb1_um"] + b["wsk_um"]
+
+    # Msk, Mb1 and Rsb at s1
+    share = 1 / (1 + (1 + eta) * (gm_b1 + gm_sk) * rsb)
+    y = gm_sk * share + 1 / b["rsh_ohm"]
+    y += jw * (mb1["cgs_f_per_um"] * share + mb1["cgg_f_per_um"] - mb1["cgs_f_per_um"]) * w_pair
+    # Msk's Cgd joins its own gate and drain
+    y -= jw * mb1["cgd_f_per_um"] * b["wsk_um"]
+    to_gate = (1 + eta) * gm_sk * rsb * share
+    noise = (mb1["gamma"] * gm_sk * ((1 + eta) * gm_b1 * rsb * share + share) ** 2
+             + mb1["gamma"] * gm_b1 * to_gate ** 2 + (to_gate ** 2 / rsb if rsb else 0.0) + 1 / b["rsh_ohm"])
+
+    # the twin: Cgd and Cgb to AC ground, Cgs into its source node
+    y += jw * (twin["cgg_f_per_um"] - twin["cgs_f_per_um"]) * b["wt_um"]
+    y_cgs = jw * twin["cgs_f_per_um"] * b["wt_um"]
+    g_r = 1 / (b["rgm_ohm"] + rsb)
+    node = g_r + (1 + eta_t) * gm_t + y_cgs
+    y += y_cgs * (g_r + eta_t * gm_t) / node
+    noise += (twin["gamma"] * gm_t + g_r) * abs(y_cgs / node) ** 2
+    return y, noise
+
+
+def wake(kit, s):
+    """The wake budget at tt, for each reference the sum of its start, its slew and its settling.
+
+    start: its PMOS mirror's gates pulled from VDD to their V_SG by the branch current, C V_SG / I. slew: the bias
+    node's capacitance charged to its voltage by the mirror's output (Mcl passes Mp2's whole current to g1). settling:
+    time_constants_x times the chain's time constant, Cg1 and Cgs1 against Mb1's gm less the beta multiplier's
+    positive loop for g1, Cb2 against the VGS/R loop's gain and then Rb2 into Cc1 and Cgs2 for vb2."""
+    b, b_ = s["bias"], design.BIAS
+    d2 = device(kit, "nmos", "tt", "half", design.GM_ID_CS)
+    p = device(kit, "pmos", "tt", "half", b_["gm_id_pmos"])
+    i_pair = b["iref1_a"] * (1 + b_["cg_sink"])
+
+    c_vp1 = 2 * b["wp_cg_um"] * p["cgg_f_per_um"] * b_["pmos_cg_l_x"]
+    c_vp2 = (b["wp3_um"] + 2 * b["wp_core_um"]) * p["cgg_f_per_um"] * b_["pmos_l_x"]
+    start1 = c_vp1 * p["vgs_v"] / i_pair
+    start2 = c_vp2 * p["vgs_v"] / b["iref2_a"]
+
+    c_g1 = s["cg1_f"] + s["m1_tt"]["cgs_f_per_um"] * s["w1_um"]
+    slew1 = c_g1 * b["vg1_v"] / i_pair
+    slew2 = s["cb2_f"] * b["vb2_v"] / b["ia_a"]
+
+    g_b1 = b["gm_b1_s"] / (1 + b["gm_b1_s"] * b["rsb_ohm"])
+    loop = b["gm_t_s"] / (1 + b["gm_t_s"] * (b["rgm_ohm"] + b["rsb_ohm"])) / g_b1
+    tau1 = c_g1 / (g_b1 * (1 - loop))
+    cgs2 = d2["cgs_f_per_um"] * s["w2_um"]
+    g_vb2 = b["gm_b2_s"] * (b["gm_a_s"] * b["rvr_ohm"] - 1) / b_["cs_core"]
+    tau2 = s["cb2_f"] / g_vb2 + s["rb2_ohm"] * (s["cc1_f"] + cgs2)
+
+    x = design.WAKE_BUDGET_NS["time_constants_x"]
+    cg = (start1 + slew1 + x * tau1) * 1e9
+    cs = (start2 + slew2 + x * tau2) * 1e9
+    return {"start_cg_ns": start1 * 1e9, "start_cs_ns": start2 * 1e9, "slew_cg_ns": slew1 * 1e9,
+            "slew_cs_ns": slew2 * 1e9, "tau_cg_ns": tau1 * 1e9, "tau_cs_ns": tau2 * 1e9, "cg_ns": cg, "cs_ns": cs,
+            "total_ns": max(cg, cs)}

@@ -80,9 +80,16 @@ and the noise factor
 
 For a grounded gate k is zero and the last term vanishes, which leaves the form above, and with gmb1 = 0 the
 grounded-gate result. With Cg1 at 6 Cgs1, k is about 0.12 on both kits. It takes that share of gm1 off the effective
-transconductance, while gmb1 (0.17 gm1 on SKY130, 0.11 gm1 on IHP) adds to it. cg_noise_factor in
-hayfet/lna/sizing.py computes F. nf_cg_db feeds it the tables' Cgs1, Cgd1 and Cgb1, Cg1 as sized, gmb1 as
-LNA_GMB_GM gm1 (the tables hold the body at the source) and the bias network from bias_gate.
+transconductance, while gmb1 (0.16 gm1 on SKY130, 0.10 gm1 on IHP, from the tables at M1's own VSB) adds to it.
+cg_noise_factor in hayfet/lna/sizing.py computes F. nf_cg_db feeds it the tables' Cgs1, Cgd1, Cgb1, Csb1 and gmb1 at
+M1's bias, Cg1 as sized and the bias network from bias_gate (hayfet/lna/bias.py).
+
+The gate resistance Rg sits between M1's gate and everything that holds it. With Yo the admittance outside it (Cg1 and
+the bias network) and io its noise current, the gate sees Yg = Ycgb + Ycgd + Yo / (1 + Yo Rg) and the noise current
+io / (1 + Yo Rg) plus Rg's own, whose Norton current has abs(.)^2 = 4kT Rg abs(Yo / (1 + Yo Rg))^2. IHP's RF model
+(rfmode=1) carries a gate offset rgo of 40 ohm once an instance and rshg of 3 ohm a square over the instance's fingers
+(.model sg13g2_lv_nmos_psp_rf). A device drawn as one instance of 63 fingers therefore sees 42 ohm, so the signal path
+is drawn as parallel units of 10 fingers at most, the size the tables are swept at: about 4.5 ohm for M1.
 
 At the band centre the beta multiplier's loop is open. The PMOS mirror's gates are held at AC ground by their own
 capacitance, and Mb1's drain reaches g1 only through Rsh. bias_gate takes what is left at g1 from the devices as
@@ -95,11 +102,11 @@ bias() sizes them at tt, with the tables' gamma at each device's inversion level
 | gates of Mb1, Msk and the twin | Cgs of Mb1 and Msk times a, and their Cgd and Cgb | none |
 | the twin's Cgs into its source node, held by Gr = 1 / (Rgm + Rsb) and (1 + eta) gm_t | Ycgs (Gr + eta gm_t) / (Gr + (1 + eta) gm_t + Ycgs) | the twin's and Gr's noise times Ycgs / (Gr + (1 + eta) gm_t + Ycgs) |
 
-Here eta is LNA_GMB_GM, and Rsb is zero on a kit that names none. The six-node model (stage_models, nf_db) holds g1 by
-Cg1 and Cgb1 alone and gives the bias network neither admittance nor noise.
+Here eta is Mb1's own gmb / gm from the tables at its VSB. The seven-node model (stage_models, nf_db) holds g1 by Cg1
+through M1's gate resistance and Cgb1, and gives the bias network neither admittance nor noise.
 
 tests/test_sizing.py holds cg_noise_factor against ngspice's `.noise` on a bare common-gate stage on each kit. M1 has
-its sized width and Ls its sized value (ideal). The drain is held at VDD by a voltage source, whose current is the
+its sized width, drawn in units as the schematic draws it, and Ls its sized value (ideal). The drain is held at VDD by a voltage source, whose current is the
 output. The gate is held by the kit's MIM at Cg1's sized side and biased by a diode-connected Mb1 of M1's width over
 cg_n, fed by a current. The source resistor is at 290 K. The formula takes M1's and Mb1's operating-point values from
 the same run and gamma from the tables at each device's own gm/Id, scaled by T/T0. Flicker is taken out of the
@@ -108,14 +115,14 @@ Results are:
 
 | kit | formula (dB) | .noise without flicker (dB) | flicker (dB) | formula with the gate grounded and no gmb1 (dB) |
 |---|---|---|---|---|
-| SKY130 | 2.655 | 2.740 | 0.300 | 2.540 |
-| IHP SG13G2 | 2.426 | 2.376 | 0.005 | 2.206 |
+| SKY130 | 2.472 | 2.570 | 0.207 | 2.450 |
+| IHP SG13G2 | 2.704 | 2.791 | 0.003 | 2.458 |
 
-The tolerance is 0.1 dB, so a formula 0.2 dB off in either direction fails on both kits, as does the grounded-gate
-formula; the test checks both. On SKY130 ngspice's channel and body-resistor generators read about 5 % above the
-tables' gamma times the model's gm (the tables take gamma against the terminal gm, 2 % lower), which accounts for most
-of the 0.085 dB. On IHP the formula reads 0.05 dB high, although the measured figure includes the model's induced gate
-noise and gate resistance, which the formula leaves out.
+The figures are from the test's bench on the sizes of 2026-12-24 (attempt 6, first half). The tolerance is 0.1 dB, so a
+formula 0.2 dB off in either direction fails on both kits, as does the grounded-gate formula, and the test checks both.
+On SKY130 the formula reads 0.098 dB low, at the edge of the tolerance: ngspice's channel and body-resistor generators
+read about 5 % above the tables' gamma times the model's gm. On IHP the formula counts the RF model's gate resistance
+(4.5 ohm on this M1); without it the formula reads 2.62 dB against 4.86 dB for M1 drawn as one instance.
 
 ## Width of M1
 
@@ -129,17 +136,29 @@ prediction only, and the sizes that the sizing writes are never scaled for it.
 
 ## Bias
 
-Both kits draw the same bias, sized by hayfet/lna/sizing.py (bias, leaf_sizes) and drawn in xschem/KIT/lna.sch:
+Both kits draw the same bias, sized by hayfet/lna/bias.py and hayfet/lna/sizing.py (leaf_sizes) and drawn in
+xschem/KIT/lna.sch.
 
 | part | what | why |
 |---|---|---|
-| CG reference | a beta multiplier: Mb1 (M1's mirror, M1 : Mb1 = 20) and its 5x twin Mt on the gm-setting poly resistor Rgm (two in parallel), a PMOS mirror at 9 x the least length on top, a start-up; Rgm trimmed at tt by the kit's LNA_RGM_TRIM, read off an operating-point run | holds gm1, and so the match and the CG noise, over corners; the long PMOS mirror and the ratio of 5 cut the spread that the twin's drain voltage brought |
-| Mb1's drain | lifted to 0.7 VDD by Rsh and Msk | nearer M1's own drain voltage, so the mirror copies at the VDS M1 sees |
-| Rsb (SKY130) | two met1 resistors, one under Mb1 and Msk, its twin under Rgm, lifting Mb1's source 2.5 x M1's own drop on Ls's met5 resistance | M1's source sits about 25 mV up on Ls, which moves +57 / -45 % with corner and temperature; the mirror follows it |
-| CS reference | VGS/R: Ma's VGS across Rvr, three branches of at most two devices (the stacked form does not fit 1.08 V), a PMOS mirror to Mb2 (M2 : Mb2 = 40), a start-up | a current of bounded spread, independent of the supply; a constant-gm current would grow with heat and low resistance |
-| enable | EN low turns the PMOS switches of both references off and pulls g1, the CS bias node and both start-up nodes to ground | the off state draws leakage only (disabled_current) |
-| bypass | Cg1 and Cb2, a fixed multiple of the gate capacitance they hold (Sizes table under Results) | 5 to 8 times holds the bias nodes without stretching the wake |
-| Rld1 (IHP) | a 1.5 kohm rppd across Ld1 (VDD to n1), carrying no DC | lowers Ld1's tank Q, which put about +40 ohm of reactance on RFIN at ff_cold |
+| CG reference | a beta multiplier: Mb1 shares M1's gate, its 5x twin Mt sits on the gm-setting poly resistor Rgm (two in parallel), a PMOS mirror at 6 x the least length on top | holds gm1, and so the match and the CG noise, over corners |
+| Rsb | a resistor under Mb1 and Msk, and its twin under Rgm, each dropping at the reference's current what Ls (with the 50-ohm port across it) drops at M1's: metal 1 on SKY130, four rppd in parallel on IHP | Mb1 sits at M1's VGS and VSB, so at M1's current density |
+| Mb1's drain | at 0.7 VDD, lifted by Rsh and Msk | leaves the PMOS feed its headroom at the low supply; M1 : Mb1 takes the tables' rows at 0.7 VDD and at VDD |
+| Rgm | set by runs of the CG reference alone at tt (hayfet/lna/bias.py, tune_rgm) until g1 sits at M1's design gate voltage | the tables' estimate reads the twin at its own VSB and lands within 10 %; the run removes the rest |
+| CS reference | VGS/R: Ma's VGS across Rvr, a PMOS mirror at 2 x the least length to Mb2 (M2 : Mb2 = 40) | a current of bounded spread, independent of the supply |
+| start-ups | CG: a weak PMOS load that enable turns on, sensed off by g1, pulling the mirror's gate down. CS: a weak NMOS load on enable pulls st2 low, so a PMOS injects into vb2 until the mirror's own gate falls and the sense PMOS pulls st2 back up | each lands its reference near the operating point and draws nothing asleep |
+| Mcl | an NMOS diode from d1 to g1, two fingers at 4 x the least length | off at the operating point (d1 - g1 under its threshold); while the CG mirror slews it passes Mp2's whole current to Cg1, past Rsh |
+| enable | EN low turns the PMOS switches of both references off and pulls g1, vb2 and the start-up nodes to their off rails | the off state draws leakage only (disabled_current) |
+| bypass | Cg1 and Cb2 at 6 times the gate capacitance they hold | holds the bias nodes without stretching the wake |
+| Rld1 | a 1.5 kohm poly resistor across Ld1 where the search keeps it (IHP today) | lowers Ld1's tank Q |
+
+gm1 at every corner is predicted without a run of the LNA. Runs of the CG reference alone give g1 at each corner, and
+M1 is read from the tables at g1 less its own source drop, at its VSB. The op bench prints M1's gm, and the own row
+gm1_tracking holds it within 5 % of the prediction at every corner.
+
+The wake budget (sizing record, wake_ns) is the longer of the two references' chains: the start, C V_SG / I of the
+PMOS mirror's gates on its branch current, the slew of the bias node's capacitance by the mirror's output, and 3.5 times
+the chain's time constant.
 
 ## Record of attempts on the schematic
 
@@ -153,9 +172,16 @@ The figures are the rows' worst values in the run named on each row.
 | 2 | Rsh and Msk lift Mb1's drain to 0.7 VDD | make check, 2026-12-23, commit 9969b95 | s11 met (-10.82 dB at ff_cold); nf 6.30 dB (ss_hot); s21 11.24 dB on 1 of 30 tt samples | s11 -7.77 dB (ff_cold); s21 10.03 dB (all 30 tt samples under 12); nf met (4.15 dB) |
 | 3 | Mb1 sized from the tables' full-VDD rows | python -m hayfet.lna.sizing, 2026-12-23 | refused by the sizing: Rgm of 208 ohm needs a negative length | not simulated |
 | 4 | the sizing's small-signal model corrected (below), which moves the search's choice (SKY130 M1 144.3 um at gm/Id 12, IHP 134.8 um at gm/Id 10); twin ratio 5, PMOS mirror at 9 x least length, Rgm as two in parallel, Rsb on SKY130, Rgm trimmed at tt | make check, 2026-12-24, commit 02e0f6b | s21 13.89 dB, met; nf 4.87 dB (ss_hot), met; s11 -8.28 dB (ff_cold), missed; current 8.44 mA at most; disabled 0.017 uA | s21 12.63 dB, met; nf 4.27 dB, met; s11 -8.36 dB (ff_cold), missed; current 7.89 mA at most; disabled 0.617 uA |
-| 5 (drawn now) | the sizing's corners take gm1 from the reference's measured spread (LNA_GM1_SPREAD, from attempt 4's operating points); a noise figure of the whole LNA in the search, which keeps only candidates holding their NF margin at every corner; Ld1's ranges widened (outer size to 260 um, tuning to 4.2 GHz); on IHP a 1.5 kohm rppd across Ld1 (Rld1), which lowers its tank's Q; SKY130's Rgm trim measured again (0.716) | make check, 2026-12-24, commit d661510 | every row with a bench met: s21 14.14 dB, s11 -9.33 dB (ff_cold), nf 4.81 dB (ss_hot), current 7.70 mA at most, disabled 0.015 uA, s21_corners 13.13 dB | every row with a bench met: s21 13.79 dB, s11 -9.56 dB (ff_cold), nf 4.40 dB (ss_hot), current 7.86 mA at most, disabled 0.61 uA, s21_corners 12.59 dB |
+| 5 | the sizing's corners take gm1 from the reference's measured spread (LNA_GM1_SPREAD, from attempt 4's operating points); a noise figure of the whole LNA in the search, which keeps only candidates holding their NF margin at every corner; Ld1's ranges widened (outer size to 260 um, tuning to 4.2 GHz); on IHP a 1.5 kohm rppd across Ld1 (Rld1), which lowers its tank's Q; SKY130's Rgm trim measured again (0.716) | make check, 2026-12-24, commit d661510 | every row with a bench met: s21 14.14 dB, s11 -9.33 dB (ff_cold), nf 4.81 dB (ss_hot), current 7.70 mA at most, disabled 0.015 uA, s21_corners 13.13 dB | every row with a bench met: s21 13.79 dB, s11 -9.56 dB (ff_cold), nf 4.40 dB (ss_hot), current 7.86 mA at most, disabled 0.61 uA, s21_corners 12.59 dB |
+| 6, first half (drawn now) | the bias by construction: Mb1 at M1's VGS and VSB through Rsb on both kits, M1 : Mb1 from the tables at 0.7 VDD and VDD, Rgm from runs of the reference alone, gm1 at each corner predicted from those runs; tables with body-effect and junction columns; IHP's RF model on M1 to M3, drawn in units of 10 fingers at most; the wake circuit (Mcl, the CS start-up by injection, shorter PMOS mirrors); Rld1 chosen by the search; LNA_RGM_TRIM, LNA_GM1_SPREAD, LNA_JUNCTION_F_PER_UM and LNA_GMB_GM gone | signoff run on the schematic, 2026-12-24, after make all on the working tree of this attempt | enable_settle met, 21.76 ns at worst (ss_hot, 85 C); gm1 within 0.19 % of the prediction; s21 15.24 dB; s11 -8.12 dB (ff_cold) and nf 5.07 dB (ss_hot), missed; current 7.67 mA at most; disabled 0.11 uA | enable_settle met, 36.40 ns at worst (ss_hot, 85 C); gm1 within 1.57 %; s21 11.45 dB (12 of 30 tt samples under 12), s11 -8.29 dB (ff_cold) and nf 5.30 dB (ss_hot), missed with the RF model; current 7.02 mA at most; disabled 0.77 uA |
 
-Attempt 5 meets every row that has a bench on the schematic of both kits. The margins on SKY130 are thin in nf and s11,
+Attempt 6 is sized in two halves. Its first half, drawn now, builds the bias and enable path and puts the kits' devices
+in as the RF circuit sees them. The wake meets 50 ns at every corner and temperature on both kits, and gm1 lands within
+2 % of the sizing's prediction everywhere. The RF rows it moved past their limits (listed above, and in
+signoff/pending with their figures) are left to the second half, which re-sizes the RF path against the same model.
+On IHP, with M1 to M3 each drawn as one instance in the RF model, an earlier sizing of this attempt read S21 10.91 dB, S11 -7.73 dB and NF 5.90 dB at tt (signoff sim, 2026-12-24), the 40-ohm gate offset of one instance standing at M1's gate; drawn in units the sizes above read 12.15 dB, -9.77 dB and 4.06 dB.
+
+Attempt 5 met every row that had a bench on the schematic of both kits. The margins on SKY130 are thin in nf and s11,
 the sizing's model reads S11 at ff_cold worse than the schematic there (the last table under Results), and no candidate
 of the search keeps the sizing's own 2 dB margins. M1's new width moved gm1 at every corner (26.30 / 23.27 / 33.35 mS on
 SKY130 and 26.92 / 21.08 / 34.37 mS on IHP at tt / ss_hot / ff_cold, from attempt 5's operating points), but its spread,
@@ -183,110 +209,114 @@ network rather than grounded (S21 -2.3 / -3.6 dB, S11 +7.5 / +8.0 dB), M1's drai
 body effect (gmb 16 % of gm on SKY130), M1's Csb at RFIN, the spirals' Cunder and (IHP) the substrate network in series
 with Cox, Rb2, and M2's and M3's output conductances. stage_models is now a six-node admittance network (RFIN, g1, n1,
 g2, x, n2) with these elements. At attempt 4's sizes it read S21 0.5 to 1.8 dB above the schematic at tt, most of it
-M1's bias at the time. The junction capacitances per um (LNA_JUNCTION_F_PER_UM in the kit modules) are in-circuit values
-at tt read off that comparison, not a characterisation sweep, so they follow neither corner nor bias. Attempt 5 adds a
+M1's bias at the time. Attempt 6 takes every device's gmb and junction capacitances from the tables at its own VDS and
+VSB (M3's source voltage is solved from its current), draws M3 apart from M2, and adds M3's gate as a seventh node
+behind its gate resistance. Attempt 5 added a
 noise figure of the whole LNA on the same network (nf_db: the three devices' channel noise, the spirals, Rb2 and Rld1,
 the source at 290 K), which the search uses. Its difference from the schematic's .noise is in the last table under
 Results. No test holds nf_db.
 
 ## Rows measured on the schematic only
 
-Every row of the specification now has a bench on both kits. The stab, enable and two-tone benches, and the own
-stretch rows s21_ripple and s11_pad, were added after the record of attempts above, so no attempt was sized against
-them. Their figures on today's schematic are in the Results tables below. The stability rows miss with the 1 nH bond
-wire in VDD, the wake misses 50 ns at every corner, and s21_ripple misses everywhere. The redesign takes these up.
+Every row of the specification has a bench on both kits. The stab and two-tone benches, and the own stretch rows
+s21_ripple and s11_pad, were added after attempt 5, and no attempt is sized against them yet. Their figures on today's
+schematic are in the Results tables below. The stability rows miss with the 1 nH bond wire in VDD and s21_ripple misses
+everywhere. The second half of attempt 6 takes these up.
 
 ## Results
 
 <!-- sizing results: begin -->
-Generated by doc/sizing_table.py from make check on 2026-12-24, on commit ada0657 with the stab, enable, twotone and sp_pad benches in the working tree. Sizes and predictions are those of python -m hayfet.lna.sizing in build/sky130/lna_sizes.json (2026-12-24 05:36 UTC), build/ihp/lna_sizes.json (2026-12-24 05:36 UTC). A simulated cell is the worst value at its corner, over the mismatch samples or temperatures there.
+Generated by doc/sizing_table.py from make check, 2026-12-24, attempt 6 first half (working tree at commit fdbe490). Sizes and predictions are those of python -m hayfet.lna.sizing in build/sky130/lna_sizes.json (2026-12-24 06:58 UTC), build/ihp/lna_sizes.json (2026-12-24 06:58 UTC). A simulated cell is the worst value at its corner, over the mismatch samples or temperatures there.
 
 ### Sizes
 
 | size | SKY130 | IHP SG13G2 |
 |---|---|---|
-| M1 width (um), gm/Id (1/V) | 120.8, 12 | 133.5, 10 |
-| M1 gm (mS), current (mA) | 26.4, 2.21 | 27.1, 2.72 |
+| M1 width (um), gm/Id (1/V) | 168.4, 14 | 189.8, 12 |
+| M1 gm (mS), current (mA) | 26.7, 1.91 | 25.8, 2.16 |
 | M2 = M3 width (um), gm (mS), current (mA) | 106.2, 31.9, 4.00 | 98.1, 31.9, 4.00 |
-| Ls (nH), outer size (um) | 6.46, 324.35 | 9.15, 417.85 |
-| Ld1 (nH), outer size (um), tuned to (GHz) | 4.66, 260, 4.2 | 4.59, 260, 3.9 |
-| Cn1 at M1's drain (fF) | 41 | 134 |
-| Ld2 (nH), outer size (um), tuned to (GHz) | 2.94, 193.55, 4.3 | 3.21, 206.65, 4.3 |
+| Ls (nH), outer size (um) | 5.41, 287.35 | 6.74, 336.85 |
+| Ld1 (nH), outer size (um), tuned to (GHz) | 4.66, 260, 3.9 | 4.59, 260, 3.6 |
+| Cn1 at M1's drain (fF) | 73 | 137 |
+| Ld2 (nH), outer size (um), tuned to (GHz) | 2.94, 193.65, 4.3 | 3.15, 204.25, 4.3 |
 | Cout (fF), the L-section to 150 ohm | 523 | 523 |
-| Cc1 (fF), Rb2 (kohm) | 689, 4 | 655, 4 |
-| Cg1, Cb2 bypass (fF), 6 x the gate capacitance | 530, 517 | 594, 491 |
-| mirror references Iref1, Iref2 (uA) | 110, 100 | 136, 100 |
-| supply current at tt, predicted (mA) | 6.68 | 7.26 |
-| wake budget at tt (ns): 8 + the longer slew + 3.5 x the longer time constant | 38.6, CG chain longest: time constants 6.13 (CG) and 3.25 (CS), slews 4.50 (CG) and 9.19 (CS) | 25.7, CS chain longest: time constants 2.62 (CG) and 3.17 (CS), slews 2.99 (CG) and 6.61 (CS) |
+| Cc1 (fF), Rb2 (kohm) | 689, 4 | 708, 4 |
+| Cg1, Cb2 bypass (fF), 6 x the gate capacitance | 707, 517 | 871, 531 |
+| mirror references Iref1, Iref2 (uA) | 96, 100 | 108, 100 |
+| supply current at tt, predicted (mA) | 6.35 | 6.63 |
+| wake budget at tt (ns): the longer chain's start C V_SG / I + slew + 3.5 x its time constant | 32.6: CG 13.7 + 5.2 + 3.5 x 3.91 = 32.6, CS 1.5 + 9.2 + 3.5 x 3.25 = 22.1 | 22.9: CG 4.8 + 4.0 + 3.5 x 4.05 = 22.9, CS 0.5 + 7.2 + 3.5 x 3.43 = 19.7 |
+| M1 gm predicted at tt, ss_hot, ff_cold (mS) | 26.74, 21.42, 36.97 | 25.78, 20.02, 33.12 |
 | M1 halved (the width fault) | not caught: no candidate that keeps the S11 and S21 margins misses S11 by 1 dB with M1 halved | not caught: no candidate that keeps the S11 and S21 margins misses S11 by 1 dB with M1 halved |
 
 ### Predicted by the sizing's small-signal model
 
 | figure | kit | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|
-| S21, least in band (dB) | SKY130 | 14.75 | 13.33 | 17.17 | min 12 |
-| S21, least in band (dB) | IHP SG13G2 | 15.28 | 12.92 | 17.37 | min 12 |
-| S11, greatest in band (dB) | SKY130 | -10.24 | -11.14 | -8.63 | max -9 |
-| S11, greatest in band (dB) | IHP SG13G2 | -11.40 | -11.23 | -9.82 | max -9 |
-| S11 with M1 halved, greatest in band (dB) | SKY130 | -9.22 | -9.66 | -8.99 | fault: -8 or more |
-| S11 with M1 halved, greatest in band (dB) | IHP SG13G2 | -9.60 | -8.44 | -10.83 | fault: -8 or more |
-| NF of the whole LNA at 4.05 GHz (dB) | SKY130 | 3.21 | 4.58 | 1.82 | max 5 |
-| NF of the whole LNA at 4.05 GHz (dB) | IHP SG13G2 | 3.29 | 4.46 | 2.20 | max 5 |
-| NF of the common-gate stage at 4.05 GHz (dB) | SKY130 | 2.70 | 3.39 | 1.91 | max 5 (whole LNA) |
-| NF of the common-gate stage at 4.05 GHz (dB) | IHP SG13G2 | 2.48 | 2.93 | 2.04 | max 5 (whole LNA) |
+| S21, least in band (dB) | SKY130 | 16.04 | 12.71 | 18.52 | min 12 |
+| S21, least in band (dB) | IHP SG13G2 | 13.88 | 11.73 | 15.65 | min 12 |
+| S11, greatest in band (dB) | SKY130 | -11.37 | -12.59 | -8.35 | max -9 |
+| S11, greatest in band (dB) | IHP SG13G2 | -9.86 | -10.37 | -8.63 | max -9 |
+| S11 with M1 halved, greatest in band (dB) | SKY130 | -9.73 | -9.80 | -9.40 | fault: -8 or more |
+| S11 with M1 halved, greatest in band (dB) | IHP SG13G2 | -8.77 | -7.90 | -9.55 | fault: -8 or more |
+| NF of the whole LNA at 4.05 GHz (dB) | SKY130 | 3.24 | 4.79 | 1.79 | max 5 |
+| NF of the whole LNA at 4.05 GHz (dB) | IHP SG13G2 | 4.00 | 5.18 | 2.86 | max 5 |
+| NF of the common-gate stage at 4.05 GHz (dB) | SKY130 | 2.67 | 3.46 | 1.85 | max 5 (whole LNA) |
+| NF of the common-gate stage at 4.05 GHz (dB) | IHP SG13G2 | 2.91 | 3.30 | 2.52 | max 5 (whole LNA) |
 
 ### Simulated by signoff on SKY130
 
-signoff 1.6c, run lna_sky130 (report of 2026-12-24 05:40 UTC).
+signoff 1.6c, run lna_sky130 (report of 2026-12-24 07:07 UTC).
 
 | row | tt | ss_hot | ff_cold | limit | margin (worst) | netlist |
 |---|---|---|---|---|---|---|
-| s21 | 14.14 | tt only | tt only | min 12 dB | +2.14 dB | schematic |
-| s11 | -11.64 | -12.50 | -9.33 | max -9 dB | +0.33 dB | schematic |
-| nf | 3.64 | 4.81 | 2.46 | max 5 dB | +0.19 dB | schematic |
-| supply_current | 7.24 | tt only | tt only | max 10 mA | +2.76 mA | schematic |
-| supply_current_temps | 6.70 | 6.15 | 7.70 | max 10 mA | +2.30 mA | schematic |
-| enable_settle | 154.43 | 406.34 | 73.73 | max 50 ns | -356.34 ns | schematic |
-| stability_k | -17.81 | -12.25 | -18.81 | min 1  | -19.81  | schematic |
-| stability_delta | 3.36 | 0.79 | 4.05 | max 1  | -3.05  | schematic |
-| iip3 (stretch) | -13.17 | -10.37 | -15.79 | min -10 dBm | -5.79 dBm | schematic |
-| disabled_current (stretch) | 0.0042 | 0.0012 | 0.015 | max 1 uA | +0.99 uA | schematic |
-| s21_corners (stretch) | 14.92 | 13.13 | 16.24 | min 12 dB | +1.13 dB | schematic |
-| stability_k_ideal_supply (stretch) | 12.68 | 45.17 | 3.45 | min 1  | +2.45  | schematic |
-| s21_ripple (stretch) | 10.30 | 7.58 | 13.97 | max 3 dB | -10.97 dB | schematic |
-| s11_pad (stretch) | -9.69 | -10.40 | -8.24 | max -9 dB | -0.76 dB | schematic |
+| s21 | 15.24 | tt only | tt only | min 12 dB | +3.24 dB | schematic |
+| s11 | -11.09 | -14.11 | -8.12 | max -9 dB | -0.88 dB | schematic |
+| nf | 3.55 | 5.07 | 2.21 | max 5 dB | -0.07 dB | schematic |
+| supply_current | 6.93 | tt only | tt only | max 10 mA | +3.07 mA | schematic |
+| supply_current_temps | 6.57 | 6.07 | 7.67 | max 10 mA | +2.33 mA | schematic |
+| enable_settle | 16.63 | 21.76 | 12.41 | max 50 ns | +28.24 ns | schematic |
+| stability_k | -11.87 | -7.55 | -13.01 | min 1  | -14.01  | schematic |
+| stability_delta | 2.01 | 0.63 | 7.81 | max 1  | -6.81  | schematic |
+| iip3 (stretch) | -11.35 | -7.77 | -15.20 | min -10 dBm | -5.20 dBm | schematic |
+| disabled_current (stretch) | 0.014 | 0.0021 | 0.11 | max 1 uA | +0.89 uA | schematic |
+| gm1_tracking | 0.19 | 0.081 | 0.13 | max 5 % | +4.81 % | schematic |
+| s21_corners (stretch) | 15.96 | 10.63 | 17.72 | min 12 dB | -1.37 dB | schematic |
+| stability_k_ideal_supply (stretch) | 16.81 | 65.66 | 4.19 | min 1  | +3.19  | schematic |
+| s21_ripple (stretch) | 8.54 | 8.98 | 12.06 | max 3 dB | -9.06 dB | schematic |
+| s11_pad (stretch) | -10.60 | -11.77 | -8.39 | max -9 dB | -0.61 dB | schematic |
 
 ### Simulated by signoff on IHP SG13G2
 
-signoff 1.6c, run lna_ihp (report of 2026-12-24 05:40 UTC).
+signoff 1.6c, run lna_ihp (report of 2026-12-24 07:09 UTC).
 
 | row | tt | ss_hot | ff_cold | limit | margin (worst) | netlist |
 |---|---|---|---|---|---|---|
-| s21 | 13.79 | tt only | tt only | min 12 dB | +1.79 dB | schematic |
-| s11 | -11.46 | -11.90 | -9.56 | max -9 dB | +0.56 dB | schematic |
-| nf | 3.30 | 4.40 | 2.28 | max 5 dB | +0.60 dB | schematic |
-| supply_current | 7.41 | tt only | tt only | max 10 mA | +2.59 mA | schematic |
-| supply_current_temps | 6.88 | 6.05 | 7.86 | max 10 mA | +2.14 mA | schematic |
-| enable_settle | 111.22 | 280.39 | 63.61 | max 50 ns | -230.39 ns | schematic |
-| stability_k | -4.42 | -4.97 | -3.62 | min 1  | -5.97  | schematic |
-| stability_delta | 0.78 | 0.69 | 1.15 | max 1  | -0.15  | schematic |
+| s21 | 11.45 | tt only | tt only | min 12 dB | -0.55 dB | schematic |
+| s11 | -9.77 | -10.83 | -8.29 | max -9 dB | -0.71 dB | schematic |
+| nf | 4.06 | 5.30 | 2.90 | max 5 dB | -0.30 dB | schematic |
+| supply_current | 6.55 | tt only | tt only | max 10 mA | +3.45 mA | schematic |
+| supply_current_temps | 6.18 | 5.51 | 7.02 | max 10 mA | +2.98 mA | schematic |
+| enable_settle | 23.69 | 36.40 | 15.64 | max 50 ns | +13.60 ns | schematic |
+| stability_k | -1.94 | -1.57 | -2.32 | min 1  | -3.32  | schematic |
+| stability_delta | 0.82 | 0.74 | 0.89 | max 1  | +0.11  | schematic |
 | iip3 (stretch) | not measured | not measured | not measured | min -10 dBm | not measured | |
-| disabled_current (stretch) | 0.12 | 0.013 | 0.61 | max 1 uA | +0.39 uA | schematic |
-| s21_corners (stretch) | 14.52 | 12.59 | 15.34 | min 12 dB | +0.59 dB | schematic |
-| stability_k_ideal_supply (stretch) | 13.31 | 26.17 | 7.55 | min 1  | +6.55  | schematic |
-| s21_ripple (stretch) | 6.84 | 5.67 | 8.77 | max 3 dB | -5.77 dB | schematic |
-| s11_pad (stretch) | -10.87 | -11.58 | -9.65 | max -9 dB | +0.65 dB | schematic |
+| disabled_current (stretch) | 0.15 | 0.015 | 0.77 | max 1 uA | +0.23 uA | schematic |
+| gm1_tracking | 1.38 | 1.57 | 0.95 | max 5 % | +3.43 % | schematic |
+| s21_corners (stretch) | 12.15 | 8.94 | 15.12 | min 12 dB | -3.06 dB | schematic |
+| stability_k_ideal_supply (stretch) | 16.29 | 34.32 | 8.55 | min 1  | +7.55  | schematic |
+| s21_ripple (stretch) | 7.09 | 7.20 | 6.81 | max 3 dB | -4.20 dB | schematic |
+| s11_pad (stretch) | -11.03 | -12.07 | -9.28 | max -9 dB | +0.28 dB | schematic |
 
-Not measured: 1 of 3 runs gave no value: at ff_cold, the post of bench twotone exited with 1: hayfet.measure.iip3: IM3 at 3.975 GHz rises 4.483 dB/dB from -35.00 to -30.00 dBm, outside 2.5 to 3.5, so the figure would be no small-signal intercept; see build/signoff/lna_ihp/spec/twotone/ff_cold/post.log
+Not measured: 1 of 3 runs gave no value: at ff_cold, the post of bench twotone exited with 1: hayfet.measure.iip3: IM3 at 3.975 GHz rises 3.649 dB/dB from -35.00 to -30.00 dBm, outside 2.5 to 3.5, so the figure would be no small-signal intercept; see build/signoff/lna_ihp/spec/twotone/ff_cold/post.log
 
 ### The sizing's model less the simulation
 
 | figure | kit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| S21, least in band (dB) | SKY130 | -0.17 | +0.20 | +0.93 |
-| S21, least in band (dB) | IHP SG13G2 | +0.77 | +0.33 | +2.04 |
-| S11, greatest in band (dB) | SKY130 | +1.41 | +1.36 | +0.69 |
-| S11, greatest in band (dB) | IHP SG13G2 | +0.06 | +0.67 | -0.26 |
-| NF of the whole LNA at 4.05 GHz (dB) | SKY130 | -0.43 | -0.24 | -0.64 |
-| NF of the whole LNA at 4.05 GHz (dB) | IHP SG13G2 | -0.01 | +0.05 | -0.08 |
+| S21, least in band (dB) | SKY130 | +0.08 | +2.08 | +0.80 |
+| S21, least in band (dB) | IHP SG13G2 | +1.73 | +2.80 | +0.52 |
+| S11, greatest in band (dB) | SKY130 | -0.28 | +1.51 | -0.23 |
+| S11, greatest in band (dB) | IHP SG13G2 | -0.09 | +0.47 | -0.34 |
+| NF of the whole LNA at 4.05 GHz (dB) | SKY130 | -0.31 | -0.28 | -0.41 |
+| NF of the whole LNA at 4.05 GHz (dB) | IHP SG13G2 | -0.06 | -0.12 | -0.04 |
 <!-- sizing results: end -->
