@@ -92,10 +92,10 @@ Runs are named by command, date and commit. The figures of the current LNA desig
        fault, the entry stays as a listed miss with this analysis, because narrowing the input match to catch it
        would weaken the design.
      - The fault entry input_width_halved, which must fail spec:s11 on each kit.
-     - Open. No candidate width catches the fault on either kit. With M1 halved, the greatest S11 in band is -9.22 /
-       -9.66 / -8.99 dB on SKY130 and -9.60 / -8.44 / -10.83 dB on IHP at tt / ss_hot / ff_cold, against -8 dB wanted
-       at every corner (python -m hayfet.lna.sizing in make all, 2026-12-24, commit 93fd8dd). The fault entry is not
-       built yet.
+     - Open. On attempt 6 the sizing predicts the greatest S11 in band with M1 halved at -11.39 / -11.15 / -11.59 dB on
+       SKY130 and -9.62 / -8.41 / -11.08 dB on IHP at tt / ss_hot / ff_cold (python -m hayfet.lna.sizing in make all,
+       2026-12-24, attempt 6). The fault would pass the s11 row on SKY130 at every corner and fail it on IHP at
+       ss_hot only. The search ranks margins and never trades one for the fault. The fault entry is not built yet.
    * - DR-6
      - NF is referred to the wrong temperature.
      - At ss_hot the 50 ohm source sits at 358 K in ngspice. Referring F to it reads a true 5.4 dB as 4.8 dB, a pass,
@@ -190,8 +190,11 @@ Runs are named by command, date and commit. The figures of the current LNA desig
        under a tenth of 1/(gm1 + gmb1) (about 16 pF) is ruled out, because Mb1 holds g1 at gm1/20, so its time constant
        would be 12 to 15 ns whatever gm1 is and the wake would reach 66 to 69 ns.
      - Zin at 4.05 GHz from the sp bench against the sizing's prediction, within 10 %, on both kits.
-     - Open. The sizing still sets Cg1 at 6 times the gate capacitance (530 fF on SKY130, 594 fF on IHP;
-       python -m hayfet.lna.sizing in make all, 2026-12-24, commit 93fd8dd), and no bench compares Zin.
+     - Partly fixed (attempt 6, 2026-12-24). The sizing sizes Cg1 by the 10 % rule with M1's gain from its model,
+       held at 4 pF, the largest the wake allows: g1 follows RFIN by 19.6 % on SKY130 and 20.1 % on IHP
+       (hayfet:miss:g1_follow). The own row zin_prediction compares Zin at 4.05 GHz from the sp bench with the
+       sizing's model at every corner (make check, 2026-12-24, attempt 6): 4.35 / 4.73 / 4.82 % on SKY130, met, and
+       8.69 / 7.85 / 11.01 % on IHP at tt / ss_hot / ff_cold, missed at ff_cold (signoff/pending).
    * - DR-13
      - The gain is peaked, not stagger-tuned.
      - Ld1 is tuned to 4.2 GHz and Ld2 to 4.3 GHz. S21 reads 14.9 / 25.2 / 18.4 dB at 3.1 / 4.0 / 5.0 GHz (SKY130,
@@ -201,10 +204,11 @@ Runs are named by command, date and commit. The figures of the current LNA desig
      - The search aims at flat gain, over ranges that it does not sit on, with an own stretch row s21_ripple (3 dB or
        less over 3.1 to 5 GHz).
      - s21_ripple at every corner.
-     - Open. The sizing still picks Ld1 at 4.2 GHz and 260 um and Ld2 at 4.3 GHz, ends of its ranges
-       (python -m hayfet.lna.sizing in make all, 2026-12-24, commit 93fd8dd). The stretch row s21_ripple now measures
-       it on the schematic and misses at every corner: 10.30 / 7.58 / 13.97 dB on SKY130 and 6.84 / 5.67 / 8.77 dB on
-       IHP at tt / ss_hot / ff_cold (signoff run of lna_KIT with the twotone and sp_pad benches, 2026-12-24).
+     - Partly fixed (attempt 6, signoff run on the schematic, 2026-12-24). The search ranks every margin it keeps,
+       the ripple included, frees the spirals' turns (2 to 5, the hole at least 0.4 of the outer size), adds Rld1 and
+       the output L-section's resistance to its ranges, and lowers Ld1's tuning to 3.0 to 3.4 GHz and raises Ld2's to
+       5.2 GHz. s21_ripple meets on IHP (1.05 / 1.96 / 1.41 dB) and misses on SKY130 (2.90 / 4.07 / 4.31 dB). The
+       search still ends on some range ends (hayfet:miss:search_range_ends).
    * - DR-14
      - There is no supply decoupling.
      - M3's gate, Ld1 and Ld2 go straight to VDD. With 1 nH in series with VDD, S11 reads +4 dB in band, the S21 peak
@@ -214,11 +218,11 @@ Runs are named by command, date and commit. The figures of the current LNA desig
      - An on-chip MIM decap on VDD with a series resistance, and M3's gate decoupled at M3. The stab bench feeds VDD
        through 1 nH.
      - stability_k and stability_delta.
-     - Open. Neither schematic holds a decap on VDD (xschem/KIT/lna.sch at commit 5124933). The stab bench feeds VDD
-       through 1 nH, and on the schematic K reads -18.81 at ff_cold on SKY130 and -4.97 at ss_hot on IHP. The
-       greatest abs(det S) is 4.05 (SKY130) and 1.15 (IHP), both at ff_cold. With an ideal supply K is at least 3.45
-       (SKY130) and 7.55 (IHP), both at ff_cold (signoff run of lna_sky130 and lna_ihp, 2026-12-24, on commit
-       ada0657 with the stab bench added).
+     - Closed on the schematic (signoff run, 2026-12-24, attempt 6). A damped array alone does not do it: the output
+       stage's current returns through the bond wire into Ld1 (20 pF with 7 ohm left K at -1.4 and 100 pF at 0.75
+       on SKY130). Each stage's spiral takes its own feed from VDD (16 ohm and 20 pF), M3's gate sits on 5 pF fed by
+       2 kohm, and a 20 pF array with 10 ohm (Q of 0.7 with 1 nH) holds VDD. K reads at least 9.80 (SKY130) and 8.32
+       (IHP) and abs(det S) at most 0.84 and 0.90, all at ff_cold.
    * - DR-15
      - RFIN holds no pad or wiring capacitance.
      - C_PAD_F is 0. With the sizes held, the model's S11 at SKY130 ff_cold goes from -8.64 to -7.92 dB at 50 fF and
@@ -228,10 +232,9 @@ Runs are named by command, date and commit. The figures of the current LNA desig
      - A 100 fF allowance in the sizing with an own stretch row s11_pad, and the extracted RFIN wiring counted once
        the layout exists.
      - s11_pad; spec s11 on the extracted netlist.
-     - Open. The design description still sets C_PAD_F to 0 (hayfet/lna/design.py at commit 5124933), and the layout
-       is not built yet. The stretch row s11_pad (the sp bench with 100 fF from RFIN to ground) misses on SKY130 at
-       ff_cold, -8.24 dB, and meets elsewhere (SKY130 -9.69 / -10.40 dB at tt / ss_hot, IHP -10.87 / -11.58 /
-       -9.65 dB) (signoff run of lna_KIT with the sp_pad bench, 2026-12-24).
+     - Partly fixed (attempt 6, signoff run on the schematic, 2026-12-24). Ls tunes out a 100 fF allowance, and the
+       search holds S11 with and without it. s11_pad meets on IHP (-14.76 / -17.85 / -11.22 dB) and misses on SKY130
+       at ff_cold by 0.06 dB (-8.94 dB). The extracted RFIN wiring waits for the layout.
    * - DR-16
      - Benches accept any operating point.
      - IHP, ff_cold, mismatch sample 17 (run outside CI): the sp deck converged to idd 356 mA, v(vb2) -9.2 V and

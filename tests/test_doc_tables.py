@@ -55,6 +55,7 @@ def values_lines():
                                           ("ff_cold", -9.5, 2.9, -9.1)):
         lines += [("iip3", corner, iip3), ("s21_ripple", corner, ripple), ("s11_pad", corner, s11_pad)]
     lines += [("gm1_tracking", corner, error) for corner, error in (("tt", 0.2), ("ss_hot", 1.3), ("ff_cold", 0.4))]
+    lines += [("zin_prediction", corner, error) for corner, error in (("tt", 2.0), ("ss_hot", 1.0), ("ff_cold", 6.0))]
     return lines
 
 

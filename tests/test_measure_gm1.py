@@ -10,11 +10,12 @@ import postscript
 
 PREDICTED = {"tt": 0.0250, "ss_hot": 0.0200, "ff_cold": 0.0330}
 TEMPS = {"tt": 27.0, "ss_hot": 85.0, "ff_cold": -40.0}
+SUPPLIES = {"tt": 1.8, "ss_hot": 1.62, "ff_cold": 1.98}
 
 
 def sizes(tmp_path, table=PREDICTED, temps=TEMPS):
     path = tmp_path / "lna_sizes.json"
-    path.write_text(json.dumps({"gm1_corner_s": table, "corner_temp_c": temps}))
+    path.write_text(json.dumps({"gm1_corner_s": table, "corner_temp_c": temps, "corner_vdd_v": SUPPLIES}))
     return path
 
 
@@ -24,8 +25,8 @@ def op_record(tmp_path, text="gm1_ms = 2.525000e+01\n"):
     return path
 
 
-def env(tmp_path, corner="tt", temp="27"):
-    return dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER=corner, SIGNOFF_TEMP=temp)
+def env(tmp_path, corner="tt", temp="27", vdd="1.8"):
+    return dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER=corner, SIGNOFF_TEMP=temp, SIGNOFF_VDD=vdd)
 
 
 def test_error_in_both_senses():
@@ -96,3 +97,13 @@ def test_without_the_record_it_fails(tmp_path):
     done = postscript.run("hayfet.measure.gm1", tmp_path, str(sizes(tmp_path)), env=env(tmp_path))
     assert done.returncode == 1
     assert "no such file" in done.stderr
+
+
+@pytest.mark.parametrize("corner, temp, vdd, reason", [("ss_cold", "-40", "1.62", "predicts only at"),
+                                                       ("ss_hot", "85", "1.8", "predicted only at 1.62 V")])
+def test_a_run_the_sizing_does_not_predict_prints_no_figure(tmp_path, corner, temp, vdd, reason):
+    op_record(tmp_path)
+    done = postscript.run("hayfet.measure.gm1", tmp_path, str(sizes(tmp_path)), env=env(tmp_path, corner, temp, vdd))
+    assert done.returncode == 0, done.stderr
+    assert postscript.printed(done.stdout) == {}
+    assert reason in done.stderr

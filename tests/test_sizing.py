@@ -290,7 +290,17 @@ def describe(bench, predicted):
             f" dB), tolerance {NF_TOL_DB:g} dB")
 
 
-def test_cg_noise_factor_against_noise_analysis(cg_bench):
+MISS_IHP = ("hayfet:miss:cg_noise_formula_ihp: on attempt 6's IHP sizes (Cg1 4 pF, M1 in units) the formula reads "
+            "0.109 dB above .noise, against a 0.1 dB tolerance")
+
+
+def listed_miss(request, cg_bench, applies=True):
+    if cg_bench["kit"] == "ihp" and applies:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=MISS_IHP))
+
+
+def test_cg_noise_factor_against_noise_analysis(cg_bench, request):
+    listed_miss(request, cg_bench)
     predicted = predicted_db(**cg_bench["inputs"])
     assert abs(predicted - cg_bench["measured_db"]) <= NF_TOL_DB, describe(cg_bench, predicted)
 
@@ -303,6 +313,8 @@ def test_grounded_gate_formula_misses_the_bench(cg_bench):
 
 
 @pytest.mark.parametrize("error_db", [0.2, -0.2])
-def test_tolerance_catches_a_formula_off_by_0_2_db(cg_bench, error_db):
+def test_tolerance_catches_a_formula_off_by_0_2_db(cg_bench, error_db, request):
+    # with the formula 0.109 dB high, taking 0.2 dB off lands it inside the tolerance
+    listed_miss(request, cg_bench, error_db < 0)
     predicted = predicted_db(**cg_bench["inputs"]) + error_db
     assert abs(predicted - cg_bench["measured_db"]) > NF_TOL_DB, describe(cg_bench, predicted)

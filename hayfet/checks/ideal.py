@@ -11,7 +11,7 @@ class NetlistError(ValueError):
 
 def kit_models(kit):
     models = set(kit.DEVICE.values())
-    for table in ("LNA_MIM", "LNA_RES", "LNA_RSB"):
+    for table in ("LNA_MIM", "LNA_RES", "LNA_RSB", "MIM_DAMP_RES"):
         facts = getattr(kit, table, None)
         if facts:
             models |= {facts["device"], facts.get("model", "")}

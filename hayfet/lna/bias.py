@@ -114,30 +114,74 @@ def init_text(kit):
 _VALUE = re.compile(r"^(\S+) = (\S+)$")
 
 
-def run_cell(kit, leaf, corner, rgm_l_um, folder):
-    """v(g1), v(s1), v(d1) and the supply current of the CG reference alone at a corner (ngspice, one thread)."""
+def run_deck(kit, deck, names, what, corner, folder):
+    """The values that a deck prints under names (ngspice, one thread, the kit's init file)."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write(init_text(kit))
     with open(os.path.join(folder, "cell.spice"), "w") as f:
-        f.write(cell_deck(kit, leaf, corner, rgm_l_um))
+        f.write(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=kits.pdk_root(), PDK=kit.PDK)
     done = subprocess.run(["ngspice", "-b", "cell.spice"], cwd=folder, env=env, capture_output=True, text=True)
     log = done.stdout + done.stderr
     with open(os.path.join(folder, "cell.log"), "w") as f:
         f.write(log)
     if done.returncode != 0 or re.search(r"^\s*error\b", log, re.I | re.M):
-        raise SizingError(f"the CG reference's run failed at {corner} (see {folder}/cell.log)")
+        raise SizingError(f"the {what}'s run failed at {corner} (see {folder}/cell.log)")
     values = {}
     for line in log.splitlines():
         found = _VALUE.match(line.strip())
         if found:
             values[found[1]] = float(found[2])
-    names = ("vg1_v", "vs1_v", "vd1_v", "idd_a")
     missing = [n for n in names if n not in values]
     if missing:
-        raise SizingError(f"the CG reference's run at {corner} printed no {', '.join(missing)} (see {folder}/cell.log)")
+        raise SizingError(f"the {what}'s run at {corner} printed no {', '.join(missing)} (see {folder}/cell.log)")
     return {n: values[n] for n in names}
+
+
+def run_cell(kit, leaf, corner, rgm_l_um, folder):
+    """v(g1), v(s1), v(d1) and the supply current of the CG reference alone at a corner."""
+    return run_deck(kit, cell_deck(kit, leaf, corner, rgm_l_um), ("vg1_v", "vs1_v", "vd1_v", "idd_a"),
+                    "CG reference", corner, folder)
+
+
+def cs_deck(kit, leaf, corner, vb2_guess_v):
+    """The CS reference alone at a corner, as the schematic draws it."""
+    spec = kit.SPIRAL_CORNERS[corner]
+    process = {"tt": "tt", "ss_hot": "ss", "ff_cold": "ff"}[corner]
+    vdd = corner_vdd(kit, corner)
+
+    def mos(instance, size, d, g, s, kind):
+        fingers = leaf[f"{size}.fingers"]
+        line = kit.mos_line(instance, d, g, s, "0" if kind == "nmos" else "vdd", kind, leaf[f"{size}.w_um"] / fingers,
+                            leaf[f"{size}.l_um"], fingers)
+        return line if line[0] in "Xx" else "X" + line
+
+    lines = [f"* hayfet CS reference at {corner}: written by hayfet.lna.bias",
+             *kit.corner_model_lines(process, spec["res"], spec["cap"]),
+             f".temp {spec['temp_c']:g}",
+             f"Vdd vdd 0 {vdd:.6g}",
+             mos("mp3", "mp3", "vp2", "vp2", "vdd", "pmos"),
+             mos("mp4", "mp_core", "vb2", "vp2", "vdd", "pmos"),
+             mos("mp5", "mp_core", "vr2", "vp2", "vdd", "pmos"),
+             mos("mb2", "mb2", "vp2", "vb2", "0", "nmos"),
+             mos("ma", "ma", "vb2", "vr2", "0", "nmos"),
+             kit.lna_res_line("rvr", "vr2", "0", leaf["rvr.l_um"]),
+             f".nodeset v(vb2)={vb2_guess_v:.4g} v(vp2)={vdd - 0.6 * kit.VDD_V / 1.8:.4g}",
+             ".control", "op", "let vb2_v = v(vb2)", "let vr2_v = v(vr2)", "let idd_a = -i(vdd)",
+             "print vb2_v vr2_v idd_a", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def predict_m2(kit, s, leaf, folder):
+    """M2 at each corner at the gate voltage that the CS reference alone holds there (Rb2 carries no DC)."""
+    out = {}
+    for corner in CORNERS:
+        cell = run_deck(kit, cs_deck(kit, leaf, corner, s["bias"]["vb2_v"]), ("vb2_v", "vr2_v", "idd_a"),
+                        "CS reference", corner, os.path.join(folder, "cs", corner))
+        d2 = device_holding(kit, "nmos", corner, s["vds2"], "vgs_v", cell["vb2_v"])
+        out[corner] = dict(d2, vb2_v=cell["vb2_v"], reference_idd_a=cell["idd_a"])
+    return out
 
 
 def tune_rgm(kit, s, leaf, folder):

@@ -5,24 +5,30 @@ F_CENTRE_HZ = 4.05e9
 RS_OHM = 50.0
 
 # limits the sizing aims at, and its own margins on them
-TARGET = {"s21_min_db": 12.0, "s11_max_db": -9.0, "nf_db": 5.0, "idd_ma": 10.0, "settle_ns": 50.0}
-MARGIN = {"s21_db": 2.0, "s11_db": 2.0, "nf_db": 0.3}
+TARGET = {"s21_min_db": 12.0, "s11_max_db": -9.0, "nf_db": 5.0, "idd_ma": 10.0, "settle_ns": 50.0,
+          "s21_ripple_db": 3.0}
+MARGIN = {"s21_db": 1.5, "s11_db": 1.5, "nf_db": 0.5, "ripple_db": 0.5, "idd_ma": 0.5}
 
 # current budget at tt
-BUDGET_MA = {"cg": 2.5, "cs": 4.0, "bias": 0.5}
+BUDGET_MA = {"cg": 2.5, "cs": 5.0, "bias": 0.5}
 
 # inversion levels
 GM_ID_CS = 8.0
-GM_ID_CG_RANGE = (6.0, 20.0)
+GM_ID_CG_RANGE = (8.0, 16.0)
 
-# RFIN's capacitance besides Cgs1 and Ls's own (pad, protection, wiring)
-C_PAD_F = 0.0
+# RFIN's capacitance besides Cgs1 and Ls's own (pad, protection, wiring), which Ls tunes out
+C_PAD_F = 100e-15
+
+# g1 follows RFIN by at most this share, through Cgs1 and through Cgd1 times M1's gain, within the largest Cg1 that
+# the wake allows (enable bench: under 20 ns at 4 pF on both kits with Mcl scaled to Cg1)
+G1_FOLLOW = 0.1
+CG1_MAX_F = 4e-12
 
 # every MOS finger is this wide, as the characterisation tables are swept
 FINGER_W_UM = 2.0
 
 # Rld1 across Ld1 lowers its tank's Q; the search takes it or leaves it
-RLD1_CHOICES_OHM = (None, 1500.0)
+RLD1_CHOICES_OHM = (None, 750.0, 1500.0, 3000.0)
 
 # stagger tuning and the output L-section
 F_LD1_HZ = 3.5e9
@@ -35,6 +41,16 @@ FAULT_S11_MISS_DB = 1.0
 # bias bypass capacitors, as multiples of the gate capacitance they hold
 BYPASS_RATIO = (5.0, 8.0)
 WAKE_BUDGET_NS = {"time_constants_x": 3.5, "total": 40.0}
+
+# supply
+# A damped MIM array holds VDD, and each stage's spiral takes its own RC feed from VDD, because the output stage's
+# current otherwise returns through the bond wire into Ld1. M3's gate sits on its own capacitor at M3.
+BOND_WIRE_NH = 1.0
+DECAP_F = 20e-12
+STAGE_DECAP_F = 20e-12
+STAGE_FEED_DROP_V = 0.08
+G3_DECAP_OHM = 10.0      # Cg3's reactance at the band's low edge
+G3_FEED_OHM = 2000.0
 
 # bias
 # The CG stage takes a beta multiplier: Mb1 shares M1's gate and density, its twin Mt (cg_k times wider) sits on
@@ -56,8 +72,8 @@ BIAS = {
     "pmos_cg_l_x": 6.0,      # the beta multiplier's PMOS mirror: longer, as its two drains sit up to 0.3 V apart
     "startup_l_x": 10.0,     # the CG start-up's PMOS load: the kit's least width, this many least lengths
     "startup_cs_l_x": 40.0,  # the CS start-up's NMOS load, likewise
-    "cs_sense_share": 0.15,  # the CS start-up's sense device: this share of the mirror diode Mp3, at its length
-    "clamp_fingers": 2,      # Mcl, the diode from d1 to g1 that carries the CG mirror's slew current
+    "cs_sense_share": 0.6,   # the CS start-up's sense device: this share of the mirror diode Mp3, at its length
+    "clamp_c_per_finger_f": 0.25e-12,  # Mcl, the diode from d1 to g1 that slews Cg1: a finger per this much Cg1
     "clamp_l_x": 4.0,
     "logic_w_x": 1.0,        # switches, pull-downs and start-up NMOS: this many of the kit's finger widths
 }

@@ -55,6 +55,29 @@ def predicted_gm1_ms(path, corner):
     return 1000.0 * value, float(temps[corner])
 
 
+def prediction_off(path, corner, temp_c, vdd_v):
+    """Why the sizing's corner predictions do not hold for this run (another corner, temperature or supply), or None
+    where they do."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file; the sizing writes it")
+    try:
+        with open(path) as f:
+            sizes = json.load(f)
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path}: not JSON ({error})") from None
+    temps = sizes.get("corner_temp_c") if isinstance(sizes, dict) else None
+    supplies = sizes.get("corner_vdd_v") if isinstance(sizes, dict) else None
+    if not isinstance(temps, dict) or not isinstance(supplies, dict):
+        raise MeasureError(f"{path}: no corner_temp_c or corner_vdd_v")
+    if corner not in temps or corner not in supplies:
+        return f"the sizing predicts only at {', '.join(sorted(temps))}"
+    if abs(temp_c - temps[corner]) > 1e-6:
+        return f"predicted only at {temps[corner]:g} C"
+    if vdd_v is not None and abs(vdd_v - supplies[corner]) > 1e-3:
+        return f"predicted only at {supplies[corner]:g} V"
+    return None
+
+
 def error_pct(measured_ms, predicted_ms):
     return 100.0 * abs(measured_ms / predicted_ms - 1.0)
 
@@ -77,16 +100,17 @@ def main(argv=None):
                 raise MeasureError(f"no --file given and SIGNOFF_DIR is not set: give the path of {RECORD}")
             path = os.path.join(work, RECORD)
         measured = read_gm1_ms(path)
-        predicted, corner_temp = predicted_gm1_ms(args.sizes, corner)
         temp_c = float(temp)
+        vdd = os.environ.get("SIGNOFF_VDD")
+        off = prediction_off(args.sizes, corner, temp_c, float(vdd) if vdd else None)
+        if off is None:
+            predicted, _ = predicted_gm1_ms(args.sizes, corner)
     except (MeasureError, ValueError) as error:
         print(f"hayfet.measure.gm1: {error}", file=sys.stderr)
         return 1
 
-    # the prediction holds at the corner's own temperature only
-    if abs(temp_c - corner_temp) > 1e-6:
-        print(f"gm1 at {corner}, {temp_c:g} C: {measured:.5g} mS; predicted only at {corner_temp:g} C",
-              file=sys.stderr)
+    if off:
+        print(f"gm1 at {corner}, {temp_c:g} C: {measured:.5g} mS; {off}", file=sys.stderr)
         return 0
     print(f"gm1_ms = {measured:.6g}")
     print(f"gm1_predicted_ms = {predicted:.6g}")

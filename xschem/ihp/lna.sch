@@ -58,8 +58,8 @@ nr_r="tcleval($hayfet(lna.ld1.turns))"
 device=inductor2
 spiceprefix=X
 }
-N 300 -280 300 -310 {lab=VDD}
-C {lab_pin.sym} 300 -310 3 0 {name=l8 sig_type=std_logic lab=VDD}
+N 300 -280 300 -310 {lab=vd1}
+C {lab_pin.sym} 300 -310 3 0 {name=l8 sig_type=std_logic lab=vd1}
 N 300 -220 300 -190 {lab=n1}
 C {lab_pin.sym} 300 -190 1 0 {name=l9 sig_type=std_logic lab=n1}
 N 330 -220 360 -220 {lab=GND}
@@ -68,6 +68,7 @@ C {sg13g2_pr/cap_cmim.sym} -100 300 0 0 {name=Cg1
 model=cap_cmim
 w="tcleval($hayfet(lna.cg1.side_um)u)"
 l="tcleval($hayfet(lna.cg1.side_um)u)"
+m="tcleval($hayfet(lna.cg1.units))"
 spiceprefix=X
 }
 N -100 270 -100 240 {lab=g1}
@@ -78,6 +79,7 @@ C {sg13g2_pr/cap_cmim.sym} 150 -250 0 0 {name=Cn1
 model=cap_cmim
 w="tcleval($hayfet(lna.cn1.side_um)u)"
 l="tcleval($hayfet(lna.cn1.side_um)u)"
+m="tcleval($hayfet(lna.cn1.units))"
 spiceprefix=X
 }
 N 150 -280 150 -310 {lab=n1}
@@ -88,6 +90,7 @@ C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=Cc1
 model=cap_cmim
 w="tcleval($hayfet(lna.cc1.side_um)u)"
 l="tcleval($hayfet(lna.cc1.side_um)u)"
+m="tcleval($hayfet(lna.cc1.units))"
 spiceprefix=X
 }
 N 300 -30 300 -60 {lab=g2}
@@ -106,8 +109,8 @@ spiceprefix=X
 }
 N 520 -180 520 -210 {lab=n2}
 C {lab_pin.sym} 520 -210 3 0 {name=l17 sig_type=std_logic lab=n2}
-N 480 -150 450 -150 {lab=VDD}
-C {lab_pin.sym} 450 -150 0 0 {name=l18 sig_type=std_logic lab=VDD}
+N 480 -150 450 -150 {lab=g3}
+C {lab_pin.sym} 450 -150 0 0 {name=l18 sig_type=std_logic lab=g3}
 N 520 -120 520 -90 {lab=x}
 C {lab_pin.sym} 520 -90 1 0 {name=l19 sig_type=std_logic lab=x}
 N 520 -150 550 -150 {lab=GND}
@@ -138,8 +141,8 @@ nr_r="tcleval($hayfet(lna.ld2.turns))"
 device=inductor2
 spiceprefix=X
 }
-N 700 -280 700 -310 {lab=VDD}
-C {lab_pin.sym} 700 -310 3 0 {name=l25 sig_type=std_logic lab=VDD}
+N 700 -280 700 -310 {lab=vd2}
+C {lab_pin.sym} 700 -310 3 0 {name=l25 sig_type=std_logic lab=vd2}
 N 700 -220 700 -190 {lab=n2}
 C {lab_pin.sym} 700 -190 1 0 {name=l26 sig_type=std_logic lab=n2}
 N 730 -220 760 -220 {lab=GND}
@@ -148,6 +151,7 @@ C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=Cout
 model=cap_cmim
 w="tcleval($hayfet(lna.cout.side_um)u)"
 l="tcleval($hayfet(lna.cout.side_um)u)"
+m="tcleval($hayfet(lna.cout.units))"
 spiceprefix=X
 }
 N 700 -30 700 -60 {lab=RFOUT}
@@ -170,6 +174,7 @@ C {sg13g2_pr/cap_cmim.sym} 700 300 0 0 {name=Cb2
 model=cap_cmim
 w="tcleval($hayfet(lna.cb2.side_um)u)"
 l="tcleval($hayfet(lna.cb2.side_um)u)"
+m="tcleval($hayfet(lna.cb2.units))"
 spiceprefix=X
 }
 N 700 270 700 240 {lab=vb2}
@@ -535,8 +540,8 @@ value="tcleval($hayfet(lna.rld1.ohm))"
 spice_ignore="tcleval($hayfet(lna.rld1.ignore))"
 lvs_ignore="tcleval($hayfet(lna.rld1.ignore))"
 }
-N 450 -280 450 -310 {lab=VDD}
-C {lab_pin.sym} 450 -310 3 0 {name=l202 sig_type=std_logic lab=VDD}
+N 450 -280 450 -310 {lab=vd1}
+C {lab_pin.sym} 450 -310 3 0 {name=l202 sig_type=std_logic lab=vd1}
 N 450 -220 450 -190 {lab=n1}
 C {lab_pin.sym} 450 -190 1 0 {name=l203 sig_type=std_logic lab=n1}
 T {Rsb under Mb1 and Msk and under Rgm: each drops at the reference current what Ls drops at M1, so Mb1 has M1 gate and body voltages} 900 60 0 0 0.25 0.25 {}
@@ -713,3 +718,111 @@ N 1320 -470 1320 -440 {lab=g1}
 C {lab_pin.sym} 1320 -440 1 0 {name=l418 sig_type=std_logic lab=g1}
 N 1320 -500 1350 -500 {lab=GND}
 C {lab_pin.sym} 1350 -500 0 1 {name=l419 sig_type=std_logic lab=GND}
+T {supply: a damped MIM array on VDD, an RC feed to each stage's spiral, M3's gate held by Cg3 at M3} -400 560 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} -300 700 0 0 {name=Cdec
+model=cap_cmim
+w="tcleval($hayfet(lna.cdec.side_um)u)"
+l="tcleval($hayfet(lna.cdec.side_um)u)"
+m="tcleval($hayfet(lna.cdec.units))"
+spiceprefix=X
+}
+N -300 670 -300 640 {lab=VDD}
+C {lab_pin.sym} -300 640 3 0 {name=l500 sig_type=std_logic lab=VDD}
+N -300 730 -300 760 {lab=vdec}
+C {lab_pin.sym} -300 760 1 0 {name=l501 sig_type=std_logic lab=vdec}
+C {sg13g2_pr/rppd.sym} -300 850 0 0 {name=Rdec
+w="tcleval($hayfet(lna.rdec.w_um)u)"
+l="tcleval($hayfet(lna.rdec.l_um)u)"
+model=rppd
+body=GND
+spiceprefix=X
+value="tcleval($hayfet(lna.rdec.ohm))"
+}
+N -300 820 -300 790 {lab=vdec}
+C {lab_pin.sym} -300 790 3 0 {name=l502 sig_type=std_logic lab=vdec}
+N -300 880 -300 910 {lab=GND}
+C {lab_pin.sym} -300 910 1 0 {name=l503 sig_type=std_logic lab=GND}
+C {sg13g2_pr/rppd.sym} -100 700 0 0 {name=Rvd1
+w="tcleval($hayfet(lna.rvd.w_um)u)"
+l="tcleval($hayfet(lna.rvd.l_um)u)"
+model=rppd
+body=GND
+spiceprefix=X
+value="tcleval($hayfet(lna.rvd.ohm))"
+}
+N -100 670 -100 640 {lab=VDD}
+C {lab_pin.sym} -100 640 3 0 {name=l504 sig_type=std_logic lab=VDD}
+N -100 730 -100 760 {lab=vd1}
+C {lab_pin.sym} -100 760 1 0 {name=l505 sig_type=std_logic lab=vd1}
+C {sg13g2_pr/cap_cmim.sym} -100 850 0 0 {name=Cvd1
+model=cap_cmim
+w="tcleval($hayfet(lna.cvd.side_um)u)"
+l="tcleval($hayfet(lna.cvd.side_um)u)"
+m="tcleval($hayfet(lna.cvd.units))"
+spiceprefix=X
+}
+N -100 820 -100 790 {lab=vd1}
+C {lab_pin.sym} -100 790 3 0 {name=l506 sig_type=std_logic lab=vd1}
+N -100 880 -100 910 {lab=GND}
+C {lab_pin.sym} -100 910 1 0 {name=l507 sig_type=std_logic lab=GND}
+C {sg13g2_pr/rppd.sym} 100 700 0 0 {name=Rvd2
+w="tcleval($hayfet(lna.rvd.w_um)u)"
+l="tcleval($hayfet(lna.rvd.l_um)u)"
+model=rppd
+body=GND
+spiceprefix=X
+value="tcleval($hayfet(lna.rvd.ohm))"
+}
+N 100 670 100 640 {lab=VDD}
+C {lab_pin.sym} 100 640 3 0 {name=l508 sig_type=std_logic lab=VDD}
+N 100 730 100 760 {lab=vd2}
+C {lab_pin.sym} 100 760 1 0 {name=l509 sig_type=std_logic lab=vd2}
+C {sg13g2_pr/cap_cmim.sym} 100 850 0 0 {name=Cvd2
+model=cap_cmim
+w="tcleval($hayfet(lna.cvd.side_um)u)"
+l="tcleval($hayfet(lna.cvd.side_um)u)"
+m="tcleval($hayfet(lna.cvd.units))"
+spiceprefix=X
+}
+N 100 820 100 790 {lab=vd2}
+C {lab_pin.sym} 100 790 3 0 {name=l510 sig_type=std_logic lab=vd2}
+N 100 880 100 910 {lab=GND}
+C {lab_pin.sym} 100 910 1 0 {name=l511 sig_type=std_logic lab=GND}
+C {sg13g2_pr/rppd.sym} 300 700 0 0 {name=Rg3
+w="tcleval($hayfet(lna.res.w_um)u)"
+l="tcleval($hayfet(lna.rg3.l_um)u)"
+model=rppd
+body=GND
+spiceprefix=X
+value="tcleval($hayfet(lna.rg3.ohm))"
+}
+N 300 670 300 640 {lab=VDD}
+C {lab_pin.sym} 300 640 3 0 {name=l512 sig_type=std_logic lab=VDD}
+N 300 730 300 760 {lab=g3}
+C {lab_pin.sym} 300 760 1 0 {name=l513 sig_type=std_logic lab=g3}
+C {sg13g2_pr/cap_cmim.sym} 300 850 0 0 {name=Cg3
+model=cap_cmim
+w="tcleval($hayfet(lna.cg3.side_um)u)"
+l="tcleval($hayfet(lna.cg3.side_um)u)"
+m="tcleval($hayfet(lna.cg3.units))"
+spiceprefix=X
+}
+N 300 820 300 790 {lab=g3}
+C {lab_pin.sym} 300 790 3 0 {name=l515 sig_type=std_logic lab=g3}
+N 300 880 300 910 {lab=GND}
+C {lab_pin.sym} 300 910 1 0 {name=l516 sig_type=std_logic lab=GND}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 250 0 0 {name=Msi2b
+l="tcleval($hayfet(lna.inject_g2.l_um)u)"
+w="tcleval($hayfet(lna.inject_g2.w_um)u)"
+ng="tcleval($hayfet(lna.inject_g2.fingers))"
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2420 220 2420 190 {lab=VDD}
+C {lab_pin.sym} 2420 190 3 0 {name=l520 sig_type=std_logic lab=VDD}
+N 2380 250 2350 250 {lab=st2}
+C {lab_pin.sym} 2350 250 0 0 {name=l521 sig_type=std_logic lab=st2}
+N 2420 280 2420 310 {lab=g2}
+C {lab_pin.sym} 2420 310 1 0 {name=l522 sig_type=std_logic lab=g2}
+N 2420 250 2450 250 {lab=VDD}
+C {lab_pin.sym} 2450 250 0 1 {name=l523 sig_type=std_logic lab=VDD}

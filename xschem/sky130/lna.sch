@@ -47,8 +47,8 @@ C {../symbols/spiral.sym} 300 -250 0 0 {name=Ld1
 model=lna_ld1
 spiceprefix=X
 }
-N 300 -280 300 -310 {lab=VDD}
-C {lab_pin.sym} 300 -310 3 0 {name=l8 sig_type=std_logic lab=VDD}
+N 300 -280 300 -310 {lab=vd1}
+C {lab_pin.sym} 300 -310 3 0 {name=l8 sig_type=std_logic lab=vd1}
 N 300 -220 300 -190 {lab=n1}
 C {lab_pin.sym} 300 -190 1 0 {name=l9 sig_type=std_logic lab=n1}
 N 330 -220 360 -220 {lab=GND}
@@ -57,6 +57,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -100 300 0 0 {name=Cg1
 model=cap_mim_m3_1
 W="tcleval($hayfet(lna.cg1.side_um))"
 L="tcleval($hayfet(lna.cg1.side_um))"
+MF="tcleval($hayfet(lna.cg1.units))"
 spiceprefix=X
 }
 N -100 270 -100 240 {lab=g1}
@@ -67,6 +68,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -250 0 0 {name=Cn1
 model=cap_mim_m3_1
 W="tcleval($hayfet(lna.cn1.side_um))"
 L="tcleval($hayfet(lna.cn1.side_um))"
+MF="tcleval($hayfet(lna.cn1.units))"
 spiceprefix=X
 }
 N 150 -280 150 -310 {lab=n1}
@@ -77,6 +79,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=Cc1
 model=cap_mim_m3_1
 W="tcleval($hayfet(lna.cc1.side_um))"
 L="tcleval($hayfet(lna.cc1.side_um))"
+MF="tcleval($hayfet(lna.cc1.units))"
 spiceprefix=X
 }
 N 300 -30 300 -60 {lab=g2}
@@ -92,8 +95,8 @@ spiceprefix=X
 }
 N 520 -180 520 -210 {lab=n2}
 C {lab_pin.sym} 520 -210 3 0 {name=l17 sig_type=std_logic lab=n2}
-N 480 -150 450 -150 {lab=VDD}
-C {lab_pin.sym} 450 -150 0 0 {name=l18 sig_type=std_logic lab=VDD}
+N 480 -150 450 -150 {lab=g3}
+C {lab_pin.sym} 450 -150 0 0 {name=l18 sig_type=std_logic lab=g3}
 N 520 -120 520 -90 {lab=x}
 C {lab_pin.sym} 520 -90 1 0 {name=l19 sig_type=std_logic lab=x}
 N 520 -150 550 -150 {lab=GND}
@@ -117,8 +120,8 @@ C {../symbols/spiral.sym} 700 -250 0 0 {name=Ld2
 model=lna_ld2
 spiceprefix=X
 }
-N 700 -280 700 -310 {lab=VDD}
-C {lab_pin.sym} 700 -310 3 0 {name=l25 sig_type=std_logic lab=VDD}
+N 700 -280 700 -310 {lab=vd2}
+C {lab_pin.sym} 700 -310 3 0 {name=l25 sig_type=std_logic lab=vd2}
 N 700 -220 700 -190 {lab=n2}
 C {lab_pin.sym} 700 -190 1 0 {name=l26 sig_type=std_logic lab=n2}
 N 730 -220 760 -220 {lab=GND}
@@ -127,6 +130,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=Cout
 model=cap_mim_m3_1
 W="tcleval($hayfet(lna.cout.side_um))"
 L="tcleval($hayfet(lna.cout.side_um))"
+MF="tcleval($hayfet(lna.cout.units))"
 spiceprefix=X
 }
 N 700 -30 700 -60 {lab=RFOUT}
@@ -148,6 +152,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=Cb2
 model=cap_mim_m3_1
 W="tcleval($hayfet(lna.cb2.side_um))"
 L="tcleval($hayfet(lna.cb2.side_um))"
+MF="tcleval($hayfet(lna.cb2.units))"
 spiceprefix=X
 }
 N 700 270 700 240 {lab=vb2}
@@ -525,8 +530,8 @@ mult=1
 spice_ignore="tcleval($hayfet(lna.rld1.ignore))"
 lvs_ignore="tcleval($hayfet(lna.rld1.ignore))"
 }
-N 450 -280 450 -310 {lab=VDD}
-C {lab_pin.sym} 450 -310 3 0 {name=l300 sig_type=std_logic lab=VDD}
+N 450 -280 450 -310 {lab=vd1}
+C {lab_pin.sym} 450 -310 3 0 {name=l300 sig_type=std_logic lab=vd1}
 N 450 -220 450 -190 {lab=n1}
 C {lab_pin.sym} 450 -190 1 0 {name=l301 sig_type=std_logic lab=n1}
 N 430 -250 400 -250 {lab=GND}
@@ -608,3 +613,105 @@ N 1320 -470 1320 -440 {lab=g1}
 C {lab_pin.sym} 1320 -440 1 0 {name=l418 sig_type=std_logic lab=g1}
 N 1320 -500 1350 -500 {lab=GND}
 C {lab_pin.sym} 1350 -500 0 1 {name=l419 sig_type=std_logic lab=GND}
+T {supply: a damped MIM array on VDD, an RC feed to each stage's spiral, M3's gate held by Cg3 at M3} -400 560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 700 0 0 {name=Cdec
+model=cap_mim_m3_1
+W="tcleval($hayfet(lna.cdec.side_um))"
+L="tcleval($hayfet(lna.cdec.side_um))"
+MF="tcleval($hayfet(lna.cdec.units))"
+spiceprefix=X
+}
+N -300 670 -300 640 {lab=VDD}
+C {lab_pin.sym} -300 640 3 0 {name=l500 sig_type=std_logic lab=VDD}
+N -300 730 -300 760 {lab=vdec}
+C {lab_pin.sym} -300 760 1 0 {name=l501 sig_type=std_logic lab=vdec}
+C {sky130_fd_pr/res_generic_po.sym} -300 850 0 0 {name=Rdec
+W="tcleval($hayfet(lna.rdec.w_um))"
+L="tcleval($hayfet(lna.rdec.l_um))"
+model=res_generic_po
+mult=1
+}
+N -300 820 -300 790 {lab=vdec}
+C {lab_pin.sym} -300 790 3 0 {name=l502 sig_type=std_logic lab=vdec}
+N -300 880 -300 910 {lab=GND}
+C {lab_pin.sym} -300 910 1 0 {name=l503 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_generic_po.sym} -100 700 0 0 {name=Rvd1
+W="tcleval($hayfet(lna.rvd.w_um))"
+L="tcleval($hayfet(lna.rvd.l_um))"
+model=res_generic_po
+mult=1
+}
+N -100 670 -100 640 {lab=VDD}
+C {lab_pin.sym} -100 640 3 0 {name=l504 sig_type=std_logic lab=VDD}
+N -100 730 -100 760 {lab=vd1}
+C {lab_pin.sym} -100 760 1 0 {name=l505 sig_type=std_logic lab=vd1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 850 0 0 {name=Cvd1
+model=cap_mim_m3_1
+W="tcleval($hayfet(lna.cvd.side_um))"
+L="tcleval($hayfet(lna.cvd.side_um))"
+MF="tcleval($hayfet(lna.cvd.units))"
+spiceprefix=X
+}
+N -100 820 -100 790 {lab=vd1}
+C {lab_pin.sym} -100 790 3 0 {name=l506 sig_type=std_logic lab=vd1}
+N -100 880 -100 910 {lab=GND}
+C {lab_pin.sym} -100 910 1 0 {name=l507 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_generic_po.sym} 100 700 0 0 {name=Rvd2
+W="tcleval($hayfet(lna.rvd.w_um))"
+L="tcleval($hayfet(lna.rvd.l_um))"
+model=res_generic_po
+mult=1
+}
+N 100 670 100 640 {lab=VDD}
+C {lab_pin.sym} 100 640 3 0 {name=l508 sig_type=std_logic lab=VDD}
+N 100 730 100 760 {lab=vd2}
+C {lab_pin.sym} 100 760 1 0 {name=l509 sig_type=std_logic lab=vd2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 850 0 0 {name=Cvd2
+model=cap_mim_m3_1
+W="tcleval($hayfet(lna.cvd.side_um))"
+L="tcleval($hayfet(lna.cvd.side_um))"
+MF="tcleval($hayfet(lna.cvd.units))"
+spiceprefix=X
+}
+N 100 820 100 790 {lab=vd2}
+C {lab_pin.sym} 100 790 3 0 {name=l510 sig_type=std_logic lab=vd2}
+N 100 880 100 910 {lab=GND}
+C {lab_pin.sym} 100 910 1 0 {name=l511 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 700 0 0 {name=Rg3
+L="tcleval($hayfet(lna.rg3.l_um))"
+model=res_high_po_1p41
+spiceprefix=X
+mult=1
+}
+N 300 670 300 640 {lab=VDD}
+C {lab_pin.sym} 300 640 3 0 {name=l512 sig_type=std_logic lab=VDD}
+N 300 730 300 760 {lab=g3}
+C {lab_pin.sym} 300 760 1 0 {name=l513 sig_type=std_logic lab=g3}
+N 280 700 250 700 {lab=GND}
+C {lab_pin.sym} 250 700 0 0 {name=l514 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 850 0 0 {name=Cg3
+model=cap_mim_m3_1
+W="tcleval($hayfet(lna.cg3.side_um))"
+L="tcleval($hayfet(lna.cg3.side_um))"
+MF="tcleval($hayfet(lna.cg3.units))"
+spiceprefix=X
+}
+N 300 820 300 790 {lab=g3}
+C {lab_pin.sym} 300 790 3 0 {name=l515 sig_type=std_logic lab=g3}
+N 300 880 300 910 {lab=GND}
+C {lab_pin.sym} 300 910 1 0 {name=l516 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 250 0 0 {name=Msi2b
+L="tcleval($hayfet(lna.inject_g2.l_um))"
+W="tcleval($hayfet(lna.inject_g2.w_um))"
+nf="tcleval($hayfet(lna.inject_g2.fingers))"
+model=pfet_01v8
+spiceprefix=X
+}
+N 2420 220 2420 190 {lab=VDD}
+C {lab_pin.sym} 2420 190 3 0 {name=l520 sig_type=std_logic lab=VDD}
+N 2380 250 2350 250 {lab=st2}
+C {lab_pin.sym} 2350 250 0 0 {name=l521 sig_type=std_logic lab=st2}
+N 2420 280 2420 310 {lab=g2}
+C {lab_pin.sym} 2420 310 1 0 {name=l522 sig_type=std_logic lab=g2}
+N 2420 250 2450 250 {lab=VDD}
+C {lab_pin.sym} 2450 250 0 1 {name=l523 sig_type=std_logic lab=VDD}
