@@ -1,27 +1,3 @@
-"""Sizes of the LNA for one kit, from the design description (hayfet/lna/design.py), the reference paper's
-equations and the kit's characterisation tables (characterisation/KIT_DEVICE.csv).
-
-    python -m hayfet.lna.sizing KIT [--out build]     writes build/KIT/lna_sizes.json and lna_sizes.tcl, prints a table
-
-The steps (doc/sizing.md gives the derivations):
-1. M1's transconductance from the input match, equation (10) with its output-load correction: the common-gate
-   input admittance with M1's output resistance ro1 and drain load ZL1 is (1 + gm1 ro1) / (ro1 + ZL1), whose real
-   part must be 1 / Rs at the band centre: gm1 = 1 / Rs + (Re ZL1 - Rs) / (Rs ro1).
-2. M1's width among inversion levels of equal gm1 (so of equal centre noise factor, equation (8)): the least width
-   whose input capacitance makes the halved-width fault miss the S11 limit by design.FAULT_S11_MISS_DB at a band
-   edge at every corner (DR-5), if the nominal S11 keeps its margin there.
-3. Ls resonant with Cgs1 and the pad at the band centre (equation (10)'s imaginary part).
-4. The cascode pair at design.GM_ID_CS and the CS budget; Ld1 resonant with the CG drain's capacitance at
-   F_LD1_HZ; the output L-section (Ld2, Cout) that presents R_OUT_OHM at the cascode drain at F_LD2_HZ (DR-9).
-5. Spirals: a square spiral for each inductance, its outer size found for 3 turns of 8 um at 2 um spacing.
-6. Bias (design.BIAS): a beta multiplier for M1 (constant gm, set by a poly resistor) and a VGS/R reference for
-   M2 (bounded spread), bypass capacitors BYPASS x the gate capacitance (DR-2), the wake budget; leaf_sizes turns
-   every size into the schematic's fingers, MIM sides and resistor lengths.
-Predictions: S11 (nominal and M1 halved) and S21 over the band and the whole LNA's noise figure at each corner, from
-the same small-signal model, gm1 at each corner as the reference holds it (kit.LNA_GM1_SPREAD); the search keeps
-the noise figure within design.MARGIN["nf_db"] of the target first, then the best S21 and S11 margin.
-"""
-
 import argparse
 import cmath
 import itertools
@@ -46,7 +22,6 @@ SPIRAL_TURNS_CHOICES = (2, 3, 4, 5)
 SPIRAL_HOLE_SHARE = 0.4
 N_BAND = 39
 # The search: Ld1's outer size and tuning, and the output L-section's tuning (design.F_LD1_HZ, F_LD2_HZ start it).
-# Ld1 above the band centre and larger (attempt 5): attempt 4 sat at both ends of (140 to 220 um, 3.3 to 3.9 GHz).
 GRID_KEYS = ("gm_id1", "f_ld1_hz", "ld1_nh", "f_ld2_hz", "r_out_ohm", "match_x")
 GRID = {"gm_id1": (10.0, 12.0, 14.0), "f_ld1_hz": (2.6e9, 3.0e9, 3.4e9), "ld1_nh": (5.5, 6.5, 7.5),
         "f_ld2_hz": (4.7e9, 5.2e9, 5.7e9, 6.2e9), "r_out_ohm": (150.0, 200.0, 250.0), "match_x": (1.15, 1.3, 1.45)}
@@ -488,7 +463,7 @@ def nf_db(kit, s, corner, f_hz=design.F_CENTRE_HZ):
     nodes, carried to N2 with Rs across RFIN; the source at 290 K, the rest at the corner's temperature (as the
     noise bench holds them). Channel noise 4kT gamma gm of M1, M2 and M3 (the tables' gamma), the spirals', Rb2's
     and Rld1's thermal noise from the real part of their admittance. Left out: BSIM4's flicker and substrate-resistor
-    terms, which ngspice still reads at 4 GHz (0.2 to 0.6 dB on SKY130, under 0.1 dB on IHP, in attempt 5)."""
+    terms, which ngspice still reads at 4 GHz (0.2 to 0.6 dB on SKY130, under 0.1 dB on IHP)."""
     m = stage_models(kit, s, corner, f_hz)
     y = [row[:] for row in m["y"]]
     y[IN][IN] += 1 / design.RS_OHM
