@@ -290,7 +290,7 @@ def test_design_current_from_the_sizing(tmp_path):
     ("{\"idd\": 7.25}", "no number idd_ma_tt"),
     ("{\"idd_ma_tt\": \"7.25\"}", "no number idd_ma_tt"),
     ("{\"idd_ma_tt\": true}", "no number idd_ma_tt"),
-    ("[7.25]", "no number idd_ma_tt"),
+    ("[7.25]", "not a sizing record"),
     ("{\"idd_ma_tt\": 0}", "not a positive current"),
     ("{\"idd_ma_tt\": -7.25}", "not a positive current"),
     ("{\"idd_ma_tt\": NaN}", "not a positive current"),

@@ -71,22 +71,32 @@ def references(kit, s):
             "wp_core_um": ia * per_a, "i_bias_a": 2 * i_pair + iref2 + 2 * ia}
 
 
-def cell_deck(kit, leaf, corner, rgm_l_um):
-    """The CG reference alone at a corner, as the schematic draws it, with Rgm's resistors rgm_l_um long."""
+def deck_head(kit, corner, what):
+    """A reference deck's title, the corner's models and temperature, and its supply."""
     spec = kit.SPIRAL_CORNERS[corner]
     process = {"tt": "tt", "ss_hot": "ss", "ff_cold": "ff"}[corner]
+    return [f"* hayfet {what} at {corner}: written by hayfet.lna.bias",
+            *kit.corner_model_lines(process, spec["res"], spec["cap"]),
+            f".temp {spec['temp_c']:g}",
+            f"Vdd vdd 0 {corner_vdd(kit, corner):.6g}"]
+
+
+def mos_line(kit, leaf, instance, size, d, g, s, kind):
+    """A MOS of the schematic by its leaf sizes, as a simulation line (ngspice takes the kit's subcircuit by X)."""
+    fingers = leaf[f"{size}.fingers"]
+    line = kit.mos_line(instance, d, g, s, "0" if kind == "nmos" else "vdd", kind, leaf[f"{size}.w_um"] / fingers,
+                        leaf[f"{size}.l_um"], fingers)
+    return line if line[0] in "Xx" else "X" + line
+
+
+def cell_deck(kit, leaf, corner, rgm_l_um):
+    """The CG reference alone at a corner, as the schematic draws it, with Rgm's resistors rgm_l_um long."""
     vdd = corner_vdd(kit, corner)
 
     def mos(instance, size, d, g, s, kind):
-        fingers = leaf[f"{size}.fingers"]
-        line = kit.mos_line(instance, d, g, s, "0" if kind == "nmos" else "vdd", kind, leaf[f"{size}.w_um"] / fingers,
-                            leaf[f"{size}.l_um"], fingers)
-        return line if line[0] in "Xx" else "X" + line
+        return mos_line(kit, leaf, instance, size, d, g, s, kind)
 
-    lines = [f"* hayfet CG reference at {corner}: written by hayfet.lna.bias",
-             *kit.corner_model_lines(process, spec["res"], spec["cap"]),
-             f".temp {spec['temp_c']:g}",
-             f"Vdd vdd 0 {vdd:.6g}",
+    lines = [*deck_head(kit, corner, "CG reference"),
              mos("mp1", "mp_cg", "vp1", "vp1", "vdd", "pmos"),
              mos("mp2", "mp_cg", "d1", "vp1", "vdd", "pmos"),
              mos("mt", "mt", "vp1", "g1", "vr", "nmos"),
@@ -147,20 +157,12 @@ def run_cell(kit, leaf, corner, rgm_l_um, folder):
 
 def cs_deck(kit, leaf, corner, vb2_guess_v):
     """The CS reference alone at a corner, as the schematic draws it."""
-    spec = kit.SPIRAL_CORNERS[corner]
-    process = {"tt": "tt", "ss_hot": "ss", "ff_cold": "ff"}[corner]
     vdd = corner_vdd(kit, corner)
 
     def mos(instance, size, d, g, s, kind):
-        fingers = leaf[f"{size}.fingers"]
-        line = kit.mos_line(instance, d, g, s, "0" if kind == "nmos" else "vdd", kind, leaf[f"{size}.w_um"] / fingers,
-                            leaf[f"{size}.l_um"], fingers)
-        return line if line[0] in "Xx" else "X" + line
+        return mos_line(kit, leaf, instance, size, d, g, s, kind)
 
-    lines = [f"* hayfet CS reference at {corner}: written by hayfet.lna.bias",
-             *kit.corner_model_lines(process, spec["res"], spec["cap"]),
-             f".temp {spec['temp_c']:g}",
-             f"Vdd vdd 0 {vdd:.6g}",
+    lines = [*deck_head(kit, corner, "CS reference"),
              mos("mp3", "mp3", "vp2", "vp2", "vdd", "pmos"),
              mos("mp4", "mp_core", "vb2", "vp2", "vdd", "pmos"),
              mos("mp5", "mp_core", "vr2", "vp2", "vdd", "pmos"),

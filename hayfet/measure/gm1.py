@@ -1,9 +1,9 @@
 import argparse
-import json
 import math
 import os
 import sys
 
+from hayfet.measure.operating_point import read_sizes
 from hayfet.measure.sp import MeasureError
 
 RECORD = "m1_op.txt"
@@ -36,15 +36,8 @@ def read_gm1_ms(path):
 
 def predicted_gm1_ms(path, corner):
     """The sizing's gm1 at a corner (gm1_corner_s of its record) and that corner's temperature."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file; the sizing writes it")
-    try:
-        with open(path) as f:
-            sizes = json.load(f)
-    except json.JSONDecodeError as error:
-        raise MeasureError(f"{path}: not JSON ({error})") from None
-    table = sizes.get("gm1_corner_s") if isinstance(sizes, dict) else None
-    temps = sizes.get("corner_temp_c") if isinstance(sizes, dict) else None
+    sizes = read_sizes(path)
+    table, temps = sizes.get("gm1_corner_s"), sizes.get("corner_temp_c")
     if not isinstance(table, dict) or not isinstance(temps, dict):
         raise MeasureError(f"{path}: no gm1_corner_s or corner_temp_c")
     if corner not in table or corner not in temps:
@@ -58,15 +51,8 @@ def predicted_gm1_ms(path, corner):
 def prediction_off(path, corner, temp_c, vdd_v):
     """Why the sizing's corner predictions do not hold for this run (another corner, temperature or supply), or None
     where they do."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file; the sizing writes it")
-    try:
-        with open(path) as f:
-            sizes = json.load(f)
-    except json.JSONDecodeError as error:
-        raise MeasureError(f"{path}: not JSON ({error})") from None
-    temps = sizes.get("corner_temp_c") if isinstance(sizes, dict) else None
-    supplies = sizes.get("corner_vdd_v") if isinstance(sizes, dict) else None
+    sizes = read_sizes(path)
+    temps, supplies = sizes.get("corner_temp_c"), sizes.get("corner_vdd_v")
     if not isinstance(temps, dict) or not isinstance(supplies, dict):
         raise MeasureError(f"{path}: no corner_temp_c or corner_vdd_v")
     if corner not in temps or corner not in supplies:

@@ -70,8 +70,8 @@ def read_record(path):
     return plot, values
 
 
-def design_current_ma(path):
-    """The supply current that the sizing designed for, idd_ma_tt of its record."""
+def read_sizes(path):
+    """The sizing's record as a dict; a missing or garbled file fails."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file; the sizing writes it")
     try:
@@ -79,7 +79,14 @@ def design_current_ma(path):
             sizes = json.load(f)
     except json.JSONDecodeError as error:
         raise MeasureError(f"{path}: not JSON ({error})") from None
-    value = sizes.get("idd_ma_tt") if isinstance(sizes, dict) else None
+    if not isinstance(sizes, dict):
+        raise MeasureError(f"{path}: not a sizing record")
+    return sizes
+
+
+def design_current_ma(path):
+    """The supply current that the sizing designed for, idd_ma_tt of its record."""
+    value = read_sizes(path).get("idd_ma_tt")
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise MeasureError(f"{path}: no number idd_ma_tt")
     if not math.isfinite(value) or value <= 0:

@@ -1,11 +1,11 @@
 import argparse
-import json
 import math
 import os
 import sys
 
 from hayfet.measure import sp
 from hayfet.measure.gm1 import prediction_off
+from hayfet.measure.operating_point import read_sizes
 from hayfet.measure.sp import MeasureError
 
 F_HZ = 4.05e9
@@ -29,15 +29,9 @@ def measured_ohm(path):
 def predicted_ohm(path, corner):
     """The sizing's Zin at 4.05 GHz at a corner (predicted.CORNER.z_in_re_ohm and z_in_im_ohm) and the corner's
     temperature."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file; the sizing writes it")
-    try:
-        with open(path) as f:
-            sizes = json.load(f)
-    except json.JSONDecodeError as error:
-        raise MeasureError(f"{path}: not JSON ({error})") from None
-    at = sizes.get("predicted", {}).get(corner) if isinstance(sizes, dict) else None
-    temps = sizes.get("corner_temp_c", {}) if isinstance(sizes, dict) else {}
+    sizes = read_sizes(path)
+    at = sizes.get("predicted", {}).get(corner)
+    temps = sizes.get("corner_temp_c", {})
     if not isinstance(at, dict) or corner not in temps:
         raise MeasureError(f"{path}: no prediction at corner {corner!r}")
     parts = [at.get("z_in_re_ohm"), at.get("z_in_im_ohm")]
