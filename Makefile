@@ -4,7 +4,7 @@ KIT ?= sky130
 PRIMS := rf_mos_n rf_mos_p rf_mos_1f cascode guard_ring guard_ring_n guard_ring_n_small guard_ring_p_small spiral mim_1p mim_3p mim_20p mirror_n mirror_p
 # The instances whose ring carries the net B (the spiral's, where it has one, is SUB).
 RINGED := rf_mos_n rf_mos_p rf_mos_1f cascode guard_ring guard_ring_n guard_ring_n_small guard_ring_p_small mirror_n mirror_p
-CONFIGS := prims_sky130 prims_ihp lna_sky130 lna_ihp
+CONFIGS := prims_sky130 prims_ihp lna_sky130 lna_ihp lna_sky130_crossings lna_ihp_crossings
 JOBS ?= $(shell nproc)
 SOURCES := $(shell find hayfet -name '*.py')
 
