@@ -11,10 +11,11 @@ SOURCES := $(shell find hayfet -name '*.py')
 .PHONY: all deps lna prims test check check-rings check-spirals check-ideal check-ihp-rules signoff figures spec-table clean
 .DELETE_ON_ERROR:
 
+# The two kits' LNA sizings, a few minutes each, run side by side.
 all: deps
 	$(MAKE) KIT=sky130 prims
 	$(MAKE) KIT=ihp prims
-	$(MAKE) lna
+	$(MAKE) -j$(JOBS) lna
 
 # The Python dependencies (klayout, pytest) and hayfet itself, once per change of pyproject.toml.
 deps: build/.deps

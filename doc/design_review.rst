@@ -172,13 +172,13 @@ Runs are named by command, date and commit. The figures of the current LNA desig
        to 11.8 mA (11 to 17 mA with the highest-resistance poly). The three corners pair heat with high resistance, so
        CI would never see it.
      - high
-     - A constant-gm reference for the CG stage only (4.2 mA at most) and a VGS/R reference of bounded spread for the
-       CS stage (xschem/KIT/lna.sch), with 10 mA budgeted at the worst crossing. The locked supply_current_temps row
-       holds it at -40 and 85 C at every corner, which includes ff at 85 C with low resistance.
-     - supply_current_temps on the schematic.
-     - Closed on the schematic (make check, 2026-12-24, commit d661510: at most 7.70 mA on SKY130 and 7.86 mA on IHP,
-       both at ff_cold, limit 10). The signoff runs of 2026-12-24 02:19 UTC read the same. The row is held on the
-       schematic until the layout exists.
+     - A constant-gm reference for the CG stage only and a VGS/R reference of bounded spread for the CS stage, set by
+       M2's current at ss_hot (xschem/KIT/lna.sch). The sizing predicts the supply current at the corners and
+       crossings (*LNA sizing*, section Supply current).
+     - supply_current_temps on the schematic; supply_current_crossing (signoff/lna_KIT_crossings.toml).
+     - Closed on IHP, open on SKY130 (signoff runs of 2026-12-24: supply_current_temps 9.07 and 9.10 mA,
+       supply_current_crossing 9.81 mA on IHP; SKY130 reads 10.28 mA at ss, -40 C, low resistance, 1.1 VDD, unmet
+       after three attempts).
    * - DR-12
      - M1's gate is not at RF ground.
      - Cg1 = 6 x Cgs1 = 530 fF on SKY130 is 74 ohm at 4.05 GHz, about twice 1/gm1, and Cgd1 lifts g1 with M1's drain.

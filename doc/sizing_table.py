@@ -60,10 +60,12 @@ class SizingRun:
             raise TableError(f"{self.path}: {'.'.join(keys)} is {value!r}, not a number")
         return float(value)
 
-    def text(self, key):
-        value = self.data.get(key)
+    def text(self, *keys):
+        value = self.data
+        for key in keys:
+            value = value.get(key) if isinstance(value, dict) else None
         if not isinstance(value, str) or not value:
-            raise TableError(f"{self.path}: {key} is {value!r}, not a text")
+            raise TableError(f"{self.path}: {'.'.join(keys)} is {value!r}, not a text")
         return value
 
 
@@ -87,7 +89,7 @@ def sizes_table(runs):
         ("M1 width (um), gm/Id (1/V)", lambda r: f"{r.get('w1_um'):.1f}, {r.get('gm_id1'):g}"),
         ("M1 gm (mS), current (mA)", lambda r: f"{r.get('gm1_s') * 1e3:.1f}, {r.get('i1_a') * 1e3:.2f}"),
         ("M2 = M3 width (um), gm (mS), current (mA)",
-         lambda r: f"{r.get('w2_um'):.1f}, {r.get('gm2_s') * 1e3:.1f}, {r.get('i2_a') * 1e3:.2f}"),
+         lambda r: f"{r.get('w2_um'):.1f}, {r.get('gm2_s') * 1e3:.1f}, {r.get('i2_tt_a') * 1e3:.2f}"),
         ("Ls (nH), outer size (um)", lambda r: f"{r.get('ls_nh'):.2f}, {r.get('spirals', 'ls', 'd_um'):g}"),
         ("Ld1 (nH), outer size (um), tuned to (GHz)",
          lambda r: f"{r.get('ld1_nh'):.2f}, {r.get('spirals', 'ld1', 'd_um'):g}, {r.get('f_ld1_hz') / 1e9:g}"),
@@ -100,7 +102,10 @@ def sizes_table(runs):
          lambda r: f"{r.get('cg1_f') * 1e15:.0f}, {r.get('cb2_f') * 1e15:.0f}"),
         ("mirror references Iref1, Iref2 (uA)",
          lambda r: f"{r.get('iref1_a') * 1e6:.0f}, {r.get('iref2_a') * 1e6:.0f}"),
+        ("M2 : Mb2 (fingers)", lambda r: f"{r.get('bias', 'm2_mb2'):g}"),
         ("supply current at tt, predicted (mA)", lambda r: f"{r.get('idd_ma_tt'):.2f}"),
+        ("supply current at the worst supply condition, predicted by the bias deck (mA)",
+         lambda r: f"{r.get('supply_conditions', 'worst_idd_a') * 1e3:.2f} ({r.text('supply_conditions', 'worst')})"),
         (f"wake budget at tt (ns): the longer chain's start C V_SG / I + slew + "
          f"{budget['time_constants_x']:g} x its time constant", wake_cell),
         ("M1 gm predicted at tt, ss_hot, ff_cold (mS)",
@@ -273,6 +278,40 @@ def model_table(runs, signoff):
     return lines
 
 
+def crossing_table(root, kit):
+    """The supply current at the crossings (signoff/lna_KIT_crossings.toml): a row a crossing, a column a supply."""
+    name = f"lna_{kit}-crossings"
+    folder = os.path.join("build", "signoff", name)
+    values_path, report_path = os.path.join(folder, "spec", "values.csv"), os.path.join(folder, "report.json")
+    if not os.path.exists(os.path.join(root, values_path)):
+        return [f"Not run: {folder} holds no values."]
+    try:
+        with open(os.path.join(root, report_path)) as f:
+            version = json.load(f)["version"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise TableError(f"{report_path} cannot be read: {error!r}") from None
+    table = {}
+    with open(os.path.join(root, values_path), newline="") as f:
+        for line, record in enumerate(csv.DictReader(f), start=2):
+            where = (record.get("where") or "").split()
+            try:
+                value = float(record["value"])
+                vdd = float(where[1].removeprefix("vdd=")) if len(where) == 2 and where[1].startswith("vdd=") else None
+            except (TypeError, ValueError, KeyError):
+                value, vdd = math.nan, None
+            if record.get("row") != "supply_current_crossing" or vdd is None or not math.isfinite(value):
+                raise TableError(f"{values_path} line {line} cannot be read: {record}")
+            table.setdefault(where[0], {})[vdd] = value
+    supplies = sorted({vdd for row in table.values() for vdd in row})
+    lines = [f"signoff {version}, run {name} (report of {stamp(os.path.join(root, report_path))}).", "",
+             "| crossing | " + " | ".join(f"{vdd:g} V" for vdd in supplies) + " | limit |",
+             "|---|" + "---|" * len(supplies) + "---|"]
+    for corner, row in table.items():
+        cells = [f"{row[vdd]:.2f}" if vdd in row else "not measured" for vdd in supplies]
+        lines.append(f"| {corner} | " + " | ".join(cells) + f" | max {design.TARGET['idd_ma']:g} mA |")
+    return lines
+
+
 def section(root, note):
     runs = {kit: SizingRun(root, kit) for kit in KITS}
     signoff = {kit: SignoffRun(root, kit) for kit in KITS}
@@ -295,6 +334,8 @@ def section(root, note):
                      + ", ".join(run.benches_changed) + "."]
     if any(run.values is not None for run in signoff.values()):
         text += ["", "### The sizing's model less the simulation", ""] + model_table(runs, signoff)
+    for kit, title in KITS.items():
+        text += ["", f"### Supply current at the crossings on {title} (mA)", ""] + crossing_table(root, kit)
     return "\n".join(text)
 
 

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -53,43 +54,162 @@ def test_source_drop_holds_the_port_across_ls(kit):
     assert reference.source_drop_v(kit, s, "tt", 1e-3) == pytest.approx(expected, rel=1e-12)
 
 
-def test_cell_deck_holds_the_reference_alone(kit):
+def finished(kit):
+    """The built design with its spirals' full records, as the sizing holds it."""
     s = built_sizes(kit)
-    leaf = dict(sizing.leaf_sizes(kit, s), vg1_guess_v=0.6)
-    deck = reference.cell_deck(kit, leaf, "ss_hot", leaf["rgm.l_um"])
+    s["spirals"] = {k: sizing.spiral_of(kit, v["d_um"], v["turns"]) for k, v in s["spirals"].items()}
+    return s
+
+
+def built_leaf(kit):
+    s = finished(kit)
+    return s, sizing.bias_leaf(kit, s)
+
+
+def mos_names(lines):
+    """The MOS instances of a deck by their own names: Xmp1 (SKY130) and XMmp1 (IHP) are both mp1."""
+    names = {}
+    for line in lines:
+        name = line.split()[0].lower() if line.strip() else ""
+        name = name[1:] if name.startswith("x") else name
+        name = name[1:] if name.startswith("mm") else name
+        if name.startswith("m") and any(kind in line for kind in ("nmos", "pmos", "nfet", "pfet")):
+            names[name] = line
+    return names
+
+
+def test_bias_deck_holds_both_references_and_a_unit_of_each_signal_device(kit):
+    s, leaf = built_leaf(kit)
+    deck = reference.bias_deck(kit, s, leaf, reference.corner_condition(kit, "ss_hot"), leaf["rgm.l_um"],
+                               leaf["rvr.l_um"])
     lines = deck.splitlines()
     assert lines[0].startswith("* ")
-    names = {line.split()[0].lower().lstrip("x").lstrip("m") if line[:2].lower() == "xm" else
-             line.split()[0].lower().lstrip("xr") for line in lines if line[:1] in "XxRr"}
-    expected = {"p1", "p2", "t", "b1", "sk", "cl", "sh", "gm0", "gm1"}
-    expected |= {f"sb{n}_{k}" for n in (1, 2) for k in range(kit.LNA_RSB["parallel"])}
-    assert names == expected
+    mos = mos_names(lines)
+    assert set(mos) == {"mp1", "mp2", "mt", "mb1", "msk", "mcl", "mst1", "msn1", "msi1", "mp3", "mp4", "mp5", "mb2",
+                        "ma", "mst2", "msn2", "msi2", "msi2b", "m1u", "m3u", "m2u"}
     assert ".temp 85" in lines
-    assert sum(n.startswith("gm") for n in names) == design.BIAS["rgm_parallel"]
+    assert f"Vdd vdd 0 {0.9 * kit.VDD_V:.6g}" in lines
+    # one unit of M1 behind its ammeter, on its share of the source resistance
+    fingers = re.search(r"\b(?:nf|ng)=(\d+)", mos["m1u"])
+    assert int(fingers[1]) == leaf["m1.unit_fingers"]
+    assert mos["m1u"].split()[1:4] == ["d1u", "g1", "s1u"]
+    # M3's unit on VDD, M2's on vb2 below it
+    assert mos["m3u"].split()[1:4] == ["d3u", "vdd", "xu"] and mos["m2u"].split()[1:4] == ["xu", "vb2", "0"]
+    assert sum(line.lower().startswith("xrgm") for line in lines) == design.BIAS["rgm_parallel"]
+
+
+def test_bias_deck_at_a_crossing(kit):
+    s, leaf = built_leaf(kit)
+    cond = reference.condition(kit, "ss", -40.0, "low", 1.1)
+    lines = reference.bias_deck(kit, s, leaf, cond, leaf["rgm.l_um"], leaf["rvr.l_um"]).splitlines()
+    assert ".temp -40" in lines and f"Vdd vdd 0 {1.1 * kit.VDD_V:.6g}" in lines
+    assert [line for line in lines if line.startswith(".lib") or ".include" in line] != []
+    assert "\n".join(kit.corner_model_lines("ss", "low", "low")) in "\n".join(lines)
+    # Ls's resistance at the low corner and -40 C, with the port across it
+    r = reference.spiral_model.resistance_parts(kit, s["spirals"]["ls"], "ff_cold", temp_c=-40.0)["total"]
+    source = [line for line in lines if line.startswith("Rs1u")][0]
+    assert float(source.split()[3]) == pytest.approx(leaf["m1.units"] / (1 / r + 1 / design.RS_OHM), rel=1e-5)
+
+
+@pytest.mark.parametrize("corner", devices.CORNERS)
+def test_source_resistance_at_a_condition_is_the_spiral_models(kit, corner):
+    s = finished(kit)
+    model = reference.spiral_model.model(kit, s["spirals"]["ls"], corner)["r_dc_ohm"]
+    assert reference.ls_dc_ohm(kit, s, reference.corner_condition(kit, corner)) == pytest.approx(model, rel=1e-9)
+
+
+def test_mb2_drawn_in_m2s_fingers(kit):
+    s, leaf = built_leaf(kit)
+    m2_finger = leaf["m2.unit_w_um"] / leaf["m2.unit_fingers"]
+    assert leaf["mb2.w_um"] / leaf["mb2.fingers"] == pytest.approx(m2_finger, abs=1e-9)
+    assert s["bias"]["m2_mb2"] == leaf["m2.fingers"] / leaf["mb2.fingers"]
+    assert abs(leaf["m2.fingers"] / leaf["mb2.fingers"] / design.BIAS["cs_n"] - 1) < 0.5
+
+
+@pytest.mark.parametrize("fingers, cs_n, expected", [(66, 40.0, 2), (63, 40.0, 2), (59, 40.0, 1), (20, 40.0, 1),
+                                                     (100, 40.0, 2), (101, 40.0, 3)])
+def test_mb2_fingers_by_hand(fingers, cs_n, expected, monkeypatch):
+    kit = kits.load("sky130")
+    monkeypatch.setitem(design.BIAS, "cs_n", cs_n)
+    assert reference.m2_fingers(kit, fingers * design.FINGER_W_UM)[2] == expected
+
+
+def fake_run(stdout, returncode=0):
+    class Done:
+        pass
+    done = Done()
+    done.returncode, done.stdout, done.stderr = returncode, stdout, ""
+    return lambda *a, **k: done
 
 
 def test_garbled_run_fails(kit, tmp_path, monkeypatch):
-    class Done:
-        returncode = 0
-        stdout = "vg1_v = 0.6\nvs1_v = 0.02\n"
-        stderr = ""
-    monkeypatch.setattr(reference.subprocess, "run", lambda *a, **k: Done())
-    s = built_sizes(kit)
-    leaf = dict(sizing.leaf_sizes(kit, s), vg1_guess_v=0.6)
-    with pytest.raises(devices.SizingError, match="printed no vd1_v, idd_a"):
-        reference.run_cell(kit, leaf, "tt", leaf["rgm.l_um"], str(tmp_path))
+    monkeypatch.setattr(reference.subprocess, "run", fake_run("vg1_v = 0.6\nvs1_v = 0.02\n"))
+    s, leaf = built_leaf(kit)
+    with pytest.raises(devices.SizingError, match="printed no vd1_v, vb2_v"):
+        reference.run_bias(kit, s, leaf, reference.corner_condition(kit, "tt"), str(tmp_path))
 
 
 def test_failed_run_fails(kit, tmp_path, monkeypatch):
-    class Done:
-        returncode = 1
-        stdout = "Error: no such model\n"
-        stderr = ""
-    monkeypatch.setattr(reference.subprocess, "run", lambda *a, **k: Done())
-    s = built_sizes(kit)
-    leaf = dict(sizing.leaf_sizes(kit, s), vg1_guess_v=0.6)
+    monkeypatch.setattr(reference.subprocess, "run", fake_run("Error: no such model\n", 1))
+    s, leaf = built_leaf(kit)
     with pytest.raises(devices.SizingError, match="run failed at tt"):
-        reference.run_cell(kit, leaf, "tt", leaf["rgm.l_um"], str(tmp_path))
+        reference.run_bias(kit, s, leaf, reference.corner_condition(kit, "tt"), str(tmp_path))
+
+
+# the secant of Rgm's and Rvr's lengths
+
+def test_secant_finds_a_root():
+    assert reference.secant(lambda x: x - 3.0, 1.0, 2.0, 1e-9, 10, 0.1, "x") == pytest.approx(3.0)
+
+
+def test_secant_just_past_its_tolerance_fails():
+    # a step function never comes within the tolerance: the secant stalls and says so
+    with pytest.raises(devices.SizingError, match="no length within tolerance"):
+        reference.secant(lambda x: 1e-3 if x > 2.5 else -1e-3, 2.0, 3.0, 0.999e-3, 10, 0.1, "step")
+
+
+def test_secant_held_at_its_least():
+    seen = []
+
+    def error(x):
+        seen.append(x)
+        return x + 5.0
+    with pytest.raises(devices.SizingError):
+        reference.secant(error, 2.0, 1.0, 1e-6, 5, 0.5, "negative root")
+    assert min(seen) == 0.5
+
+
+# the CS reference's trim
+
+def test_rvr_trimmed_for_m2s_current_at_ss_hot(kit):
+    s = built_sizes(kit)
+    w2 = s["w2_um"]
+    assert s["m2_corner"]["ss_hot"]["id_a_per_um"] * w2 == pytest.approx(design.BUDGET_MA["cs_ss_hot"] * 1e-3,
+                                                                          rel=2 * reference.RVR_TOLERANCE)
+    assert s["i2_tt_a"] == pytest.approx(s["m2_corner"]["tt"]["id_a_per_um"] * w2, rel=1e-9)
+    # Mb2's reference follows M2 by the ratio of their fingers
+    b = s["bias"]
+    assert b["iref2_a"] == pytest.approx(s["i2_tt_a"] / b["m2_mb2"], rel=1e-9)
+
+
+@pytest.mark.parametrize("currents", [(9.9e-3, 10.1e-3), (10.1e-3, 9.9e-3)])
+def test_worst_supply_condition_picked_in_either_order(kit, monkeypatch, tmp_path, currents):
+    names = [reference.condition(kit, *c)["name"] for c in design.SUPPLY_CONDITIONS[:2]]
+    idd = dict(zip(names, currents))
+    monkeypatch.setattr(design, "SUPPLY_CONDITIONS", design.SUPPLY_CONDITIONS[:2])
+    monkeypatch.setattr(reference, "run_bias", lambda kit, s, leaf, cond, folder: {
+        "idd_a": idd[cond["name"]], "i1_a": 2e-3, "i2_a": 6e-3})
+    record = reference.supply_at_conditions(kit, {}, {}, str(tmp_path))
+    assert record["worst_idd_a"] == 10.1e-3
+    assert record["worst"] == names[currents.index(10.1e-3)]
+
+
+def test_worst_supply_condition_is_the_greatest(kit):
+    record = built_sizes(kit)["supply_conditions"]
+    runs = record["conditions"]
+    assert set(runs) == {reference.condition(kit, *c)["name"] for c in design.SUPPLY_CONDITIONS}
+    assert record["worst_idd_a"] == max(r["idd_a"] for r in runs.values())
+    assert runs[record["worst"]]["idd_a"] == record["worst_idd_a"]
 
 
 def test_wake_chains_by_hand(kit):
@@ -222,3 +342,23 @@ def test_every_finger_on_the_generators_grid(kit):
         if key.endswith(".fingers"):
             finger_um = leaf[key.replace(".fingers", ".w_um")] / fingers
             assert abs(finger_um / grid - round(finger_um / grid)) < 1e-6, (key, finger_um)
+
+
+# the supply current at the worst condition, the bias deck against the whole LNA
+
+def test_supply_prediction_against_the_whole_lna(tmp_path):
+    # SKY130's schematic netlist runs in ngspice as written (IHP's needs signoff's rewriting of its device lines)
+    kit = kits.load("sky130")
+    s = built_sizes(kit)
+    runs = s["supply_conditions"]["conditions"]
+    name = s["supply_conditions"]["worst"]
+    spec = [c for c in design.SUPPLY_CONDITIONS if reference.condition(kit, *c)["name"] == name][0]
+    cond = reference.condition(kit, *spec)
+    deck = [*reference.deck_head(kit, cond, "whole LNA"),
+            f".include {ROOT / 'build' / 'sky130' / 'lna.spice'}",
+            f".include {ROOT / 'build' / 'sky130' / 'lna_spirals.spice'}",
+            "Xdut in out vdd 0 en lna", "Ven en 0 {:.6g}".format(cond["vdd_v"]), "Rin in 0 50", "Rout out 0 50",
+            ".control", "op", "let idd_a = -i(vdd)", "print idd_a", ".endc", ".end"]
+    whole = reference.run_deck(kit, "\n".join(deck) + "\n", ("idd_a",), "whole LNA", name, str(tmp_path))["idd_a"]
+    predicted = runs[name]["idd_a"]
+    assert abs(predicted / whole - 1) < 0.02, f"bias deck {predicted * 1e3:.3f} mA, whole LNA {whole * 1e3:.3f} mA"

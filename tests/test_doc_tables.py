@@ -218,3 +218,43 @@ def test_row_missing_without_a_note_still_fails(tree, capsys):
     signoff_run(tree, "ihp", lines, notes=["stretch row nf_other, not measured: elsewhere"])
     assert run(tree) == 1
     assert "holds no value of iip3" in capsys.readouterr().err
+
+
+# the supply current at the crossings
+
+def crossing_run(root, kit, lines):
+    folder = root / "build" / "signoff" / f"lna_{kit}-crossings"
+    write(folder / "spec" / "values.csv", "row,where,value,unit,netlist\n"
+          + "".join(f"{row},{where},{value},mA,schematic\n" for row, where, value in lines))
+    write(folder / "report.json", json.dumps({"version": "test"}))
+
+
+def test_crossings_tabled_by_supply(tree):
+    lines = [("supply_current_crossing", f"ss_cold_low_rc vdd={v}", i) for v, i in ((1.62, 8.9), (1.8, 9.4), (1.98, 9.9))]
+    lines += [("supply_current_crossing", "ff_hot_low_rc vdd=1.98", 9.1),
+              ("supply_current_crossing", "ff_hot_low_rc vdd=1.62", 7.9)]
+    crossing_run(tree, "sky130", lines)
+    assert run(tree) == 0
+    text = doc_text(tree)
+    assert "| crossing | 1.62 V | 1.8 V | 1.98 V | limit |" in text
+    assert "| ss_cold_low_rc | 8.90 | 9.40 | 9.90 | max 10 mA |" in text
+    assert "| ff_hot_low_rc | 7.90 | not measured | 9.10 | max 10 mA |" in text
+    assert "Not run: build/signoff/lna_ihp-crossings holds no values." in text
+
+
+@pytest.mark.parametrize("line", [("supply_current_crossing", "ss_cold_low_rc", 9.0),
+                                  ("supply_current_crossing", "ss_cold_low_rc vdd=1.8", "nan"),
+                                  ("supply_current_crossing", "ss_cold_low_rc vdd=x", 9.0),
+                                  ("supply_current", "ss_cold_low_rc vdd=1.8", 9.0)])
+def test_garbled_crossing_line_fails(tree, capsys, line):
+    crossing_run(tree, "ihp", [line])
+    assert run(tree) == 1
+    assert "cannot be read" in capsys.readouterr().err
+    assert doc_text(tree) == DOC
+
+
+def test_crossings_without_report_fail(tree, capsys):
+    crossing_run(tree, "ihp", [("supply_current_crossing", "ss_cold_bcs vdd=1.2", 9.0)])
+    os.remove(tree / "build" / "signoff" / "lna_ihp-crossings" / "report.json")
+    assert run(tree) == 1
+    assert "report.json cannot be read" in capsys.readouterr().err

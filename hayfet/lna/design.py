@@ -9,8 +9,10 @@ TARGET = {"s21_min_db": 12.0, "s11_max_db": -9.0, "nf_db": 5.0, "idd_ma": 10.0, 
           "s21_ripple_db": 3.0}
 MARGIN = {"s21_db": 1.5, "s11_db": 1.5, "nf_db": 0.5, "ripple_db": 0.5, "idd_ma": 0.5}
 
-# current budget at tt
-BUDGET_MA = {"cg": 2.5, "cs": 5.0, "bias": 0.5}
+# current budget at tt. M2 is sized for "cs" at GM_ID_CS, and the CS reference is set so that M2 carries
+# "cs_ss_hot" at ss_hot, where S21 is least: the reference's spread from there decides the supply current at the
+# crossings (LNA sizing, section Supply current).
+BUDGET_MA = {"cg": 2.5, "cs": 5.0, "cs_ss_hot": 4.45, "bias": 0.5}
 
 # inversion levels
 GM_ID_CS = 8.0
@@ -64,9 +66,10 @@ BIAS = {
     "rgm_parallel": 2,       # Rgm drawn as this many resistors in parallel
     "cg_sink": 0.25,         # Msk, a diode at g1 of this fraction of Mb1, draws the level shift's current through Rsh
     "mb1_vds_x": 0.7,        # Mb1's drain at this fraction of VDD (Rsh above g1)
-    "cs_n": 40.0,            # M2 : Mb2
+    "cs_n": 40.0,            # M2 : Mb2 aimed at; Mb2 is drawn in M2's fingers, so the ratio is one of finger counts
     "cs_core": 2.0,          # Mb2's current : each of the VGS/R core branches (Ma's and Rvr's)
-    "gm_id_ma": 12.0,        # Ma's inversion level, which sets VGS and so Rvr
+    "gm_id_ma": 8.5,         # Ma's inversion level, which sets VGS and so Rvr; at 12 its VGS rose 11 % from ss at
+                             # 85 C to ss at -40 C on SKY130 and 17 % on IHP
     "gm_id_pmos": 10.0,      # the PMOS mirrors' inversion level at minimum length, scaled by pmos_l_x
     "pmos_l_x": 2.0,         # the CS reference's PMOS mirror length over the kit's least
     "pmos_cg_l_x": 6.0,      # the beta multiplier's PMOS mirror: longer, as its two drains sit up to 0.3 V apart
@@ -77,6 +80,16 @@ BIAS = {
     "clamp_l_x": 4.0,
     "logic_w_x": 1.0,        # switches, pull-downs and start-up NMOS: this many of the kit's finger widths
 }
+
+# The supply current is predicted at these conditions by runs of the two references with a unit of M1, M2 and M3
+# (process, temperature, resistor and capacitor corner, supply over VDD): the locked corners at both ends of the
+# temperature range, and slow and fast devices against low resistance at the high supply.
+SUPPLY_CONDITIONS = (
+    ("tt", -40.0, "typ", 1.0), ("tt", 85.0, "typ", 1.0),
+    ("ss", -40.0, "high", 0.9), ("ss", 85.0, "high", 0.9),
+    ("ff", -40.0, "low", 1.1), ("ff", 85.0, "low", 1.1),
+    ("ss", -40.0, "low", 1.1), ("ss", 85.0, "low", 1.1),
+)
 
 # guard rings the layout must hold, one around each RF device
 RINGS = {"m1": "B", "m2m3": "B", "mb1": "B", "mb2": "B"}

@@ -648,9 +648,15 @@ def res_ohm(kit, l_um):
     return m["head_ohm"] + (l_um + m["dl_um"]) * m["rsh_ohm"] / (m["w_um"] + m["dw_um"])
 
 
+def bias_leaf(kit, s):
+    b = s["bias"]
+    return dict(leaf_sizes(kit, s), vg1_guess_v=b["vg1_v"], vb2_guess_v=b["vb2_v"])
+
+
 def finish(kit, s, folder):
-    """Bias, bypass, the wake budget and the full-band predictions of the chosen design. Rgm is set by runs of the
-    CG reference alone, which then give M1 at every corner."""
+    """Bias, bypass, the wake budget and the full-band predictions of the chosen design. Runs of the bias deck set Rgm
+    (g1 at M1's design gate voltage at tt) and Rvr (M2 at BUDGET_MA["cs_ss_hot"] at ss_hot), then give M1 and M2 at
+    every corner and the supply current at design.SUPPLY_CONDITIONS."""
     d2 = device(kit, "nmos", "tt", "half", design.GM_ID_CS)
     s["ls_nh"] = spiral_l_nh(kit, s["spirals"]["ls"])
     s["ld1_nh"] = spiral_l_nh(kit, s["spirals"]["ld1"])
@@ -662,7 +668,6 @@ def finish(kit, s, folder):
     s["m1_tt"] = held(kit, "tt", s, 1)
     s["bias"] = reference.references(kit, s)
     b = s["bias"]
-    s["wb1_um"], s["wb2_um"], s["iref1_a"], s["iref2_a"] = b["wb1_um"], b["wb2_um"], b["iref1_a"], b["iref2_a"]
     s["cb2_f"] = BYPASS * d2["cgs_f_per_um"] * s["w2_um"]
     s["cgs2_f"] = d2["cgs_f_per_um"] * s["w2_um"]
     s["rb2_ohm"] = RB2_OHM
@@ -671,17 +676,29 @@ def finish(kit, s, folder):
     s["corner_temp_c"] = {c: kit.SPIRAL_CORNERS[c]["temp_c"] for c in CORNERS}
     s["corner_vdd_v"] = {c: corner_vdd(kit, c) for c in CORNERS}
 
-    # Rgm from the reference alone
-    leaf = dict(leaf_sizes(kit, s), vg1_guess_v=b["vg1_v"])
-    s["rgm_l_um"] = reference.tune_rgm(kit, s, leaf, os.path.join(folder, "tune"))
+    # Rgm and Rvr from the bias deck's runs
+    s["rgm_l_um"] = reference.tune_rgm(kit, s, bias_leaf(kit, s), os.path.join(folder, "tune"))
     b["rgm_ohm"] = res_ohm(kit, s["rgm_l_um"]) / design.BIAS["rgm_parallel"]
-    leaf = dict(leaf_sizes(kit, s), vg1_guess_v=b["vg1_v"])
+    s["rvr_l_um"] = reference.tune_rvr(kit, s, bias_leaf(kit, s), os.path.join(folder, "tune_cs"), "ss_hot",
+                                       design.BUDGET_MA["cs_ss_hot"] * 1e-3)
+    b["rvr_ohm"] = res_ohm(kit, s["rvr_l_um"])
+    s["wb1_um"], s["wb2_um"], s["iref1_a"], s["iref2_a"] = b["wb1_um"], b["wb2_um"], b["iref1_a"], b["iref2_a"]
+    leaf = bias_leaf(kit, s)
+    s["supply_conditions"] = reference.supply_at_conditions(kit, s, leaf, folder)
     s["m1_corner"] = reference.predict_m1(kit, s, leaf, folder)
     s["m2_corner"] = reference.predict_m2(kit, s, leaf, folder)
     s["gm1_corner_s"] = {c: s["m1_corner"][c]["gm_s_per_um"] * s["w1_um"] for c in CORNERS}
 
+    # the CS reference's currents at tt as the trimmed Rvr sets them
+    s["i2_tt_a"] = s["m2_corner"]["tt"]["id_a_per_um"] * s["w2_um"]
+    scale = s["i2_tt_a"] / s["i2_a"]
+    b["i_bias_a"] += (scale - 1) * (b["iref2_a"] + 2 * b["ia_a"])
+    b["iref2_a"] *= scale
+    b["ia_a"] *= scale
+    s["iref2_a"] = b["iref2_a"]
+    s["gm2_s"] = s["m2_corner"]["tt"]["gm_s_per_um"] * s["w2_um"]
     s["wake_ns"] = reference.wake(kit, s)
-    s["idd_ma_tt"] = (s["i1_a"] + s["i2_a"] + b["i_bias_a"]) * 1e3
+    s["idd_ma_tt"] = (s["i1_a"] + s["i2_tt_a"] + b["i_bias_a"]) * 1e3
     s["predicted"] = predict(kit, s)
 
 
@@ -743,13 +760,10 @@ def leaf_sizes(kit, s):
     }
     out = {}
     for name, (w, l) in mos.items():
-        fingers = max(1, round(w / design.FINGER_W_UM))
-        units = 1
-        if name in ("m1", "m2") and kit.RF_UNIT_FINGERS:
-            # the RF model's per-instance terms hold for a unit of the characterised size
-            units = math.ceil(fingers / kit.RF_UNIT_FINGERS)
-            fingers = units * max(1, round(fingers / units))
-        finger_um = round(w / fingers / kit.GENERATOR_GRID_UM) * kit.GENERATOR_GRID_UM
+        fingers, units, finger_um = reference.drawn_fingers(kit, w, signal=name in ("m1", "m2"))
+        if name == "mb2":
+            # Mb2 in M2's own fingers, so that M2 : Mb2 is a ratio of finger counts
+            _, finger_um, fingers = reference.m2_fingers(kit, s["w2_um"])
         out[f"{name}.w_um"] = round(fingers * finger_um, 6)
         out[f"{name}.l_um"] = on_grid(l)
         out[f"{name}.fingers"] = fingers
@@ -784,6 +798,8 @@ def leaf_sizes(kit, s):
         out[f"{res}.ohm"] = r
     if "rgm_l_um" in s:
         out["rgm.l_um"] = s["rgm_l_um"]
+    if "rvr_l_um" in s:
+        out["rvr.l_um"] = s["rvr_l_um"]
     # the schematics hold Rld1 always; it is left out of the netlist where the design has none
     out["rld1.ignore"] = "false" if s.get("rld1_ohm") else "true"
     if not s.get("rld1_ohm"):

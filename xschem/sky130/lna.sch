@@ -11,7 +11,7 @@ T {every size is hayfet(lna.KEY) from hayfet.lna.sizing.leaf_sizes: MOS widths, 
 T {input stage} -140 -120 0 0 0.3 0.3 {}
 T {cascode gain stage} 460 -330 0 0 0.3 0.3 {}
 T {CG reference: beta multiplier (twin Mt K x Mb1); gm(Mb1) = gm1 / N by Rgm (two in parallel); Mb1's gate is M1's; Rsh and Msk lift Mb1's drain toward M1's VDS; Rsb (metal 1) under Mb1 and under Rgm lifts g1 with Ls's metal} 1000 -500 0 0 0.3 0.3 {}
-T {CS reference: VGS/R; Ma's VGS across Rvr, Mb2 mirrors M2} 1000 160 0 0 0.3 0.3 {}
+T {CS reference: VGS/R; Ma's VGS across Rvr, Mb2 (in M2's fingers) mirrors M2} 1000 160 0 0 0.3 0.3 {}
 T {start-ups: a load that enable turns on, sensed off by the reference's own diode gate; enable low: PMOS gates to VDD, bias nodes to ground} 1000 -540 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=RFIN sim_pinnumber=1}
 C {iopin.sym} -400 -240 0 0 {name=p2 lab=RFOUT sim_pinnumber=2}

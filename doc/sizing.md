@@ -144,8 +144,10 @@ xschem/KIT/lna.sch.
 | CG reference | a beta multiplier: Mb1 shares M1's gate, its 5x twin Mt sits on the gm-setting poly resistor Rgm (two in parallel), a PMOS mirror at 6 x the least length on top | holds gm1, and so the match and the CG noise, over corners |
 | Rsb | a resistor under Mb1 and Msk, and its twin under Rgm, each dropping at the reference's current what Ls (with the 50-ohm port across it) drops at M1's: metal 1 on SKY130, four rppd in parallel on IHP | Mb1 sits at M1's VGS and VSB, so at M1's current density |
 | Mb1's drain | at 0.7 VDD, lifted by Rsh and Msk | leaves the PMOS feed its headroom at the low supply; M1 : Mb1 takes the tables' rows at 0.7 VDD and at VDD |
-| Rgm | set by runs of the CG reference alone at tt (hayfet/lna/bias.py, tune_rgm) until g1 sits at M1's design gate voltage | the tables' estimate reads the twin at its own VSB and lands within 10 %; the run removes the rest |
-| CS reference | VGS/R: Ma's VGS across Rvr, a PMOS mirror at 2 x the least length to Mb2 (M2 : Mb2 = 40) | a current of bounded spread, independent of the supply |
+| Rgm | set by runs of the bias deck at tt (hayfet/lna/bias.py, tune_rgm) until g1 sits at M1's design gate voltage | the tables' estimate reads the twin at its own VSB and lands within 10 %; the run removes the rest |
+| CS reference | VGS/R: Ma's VGS across Rvr, a PMOS mirror at 2 x the least length to Mb2 | a current of bounded spread, independent of the supply; Ma at gm/Id 8.5, where its VGS moves less over temperature than at 12 |
+| Mb2 | drawn in M2's own fingers, M2's finger count over cs_n of them, so that M2 : Mb2 is a ratio of finger counts | fingers of another width carry another current per um: 1.66 um fingers against M2's 2.01 um read 8 % apart on SKY130 at ss and -40 C (ngspice, both at 0.95 V VGS and 0.8 V VDS, 2026-12-24) |
+| Rvr | set by runs of the bias deck at ss_hot (hayfet/lna/bias.py, tune_rvr) until M2's unit carries BUDGET_MA["cs_ss_hot"] | S21 is least at ss_hot; M2 and Mb2 sit at different drain voltages (M2 under M3, Mb2 on the PMOS diode), which the run takes in |
 | start-ups | CG: a weak PMOS load that enable turns on, sensed off by g1, pulling the mirror's gate down. CS: a weak NMOS load on enable pulls st2 low, so PMOS devices inject into vb2 (Msi2) and into g2 (Msi2b, sized to Cc1 and Cgs2 against Cb2) until the mirror's own gate falls and the sense PMOS (0.6 of Mp3) pulls st2 back up | each lands its reference near the operating point and draws nothing asleep |
 | Mcl | an NMOS diode from d1 to g1, a finger per 0.25 pF of Cg1, at 4 x the least length | off at the operating point (d1 - g1 under its threshold); while the CG mirror slews it passes Mp2's whole current to Cg1, past Rsh |
 | enable | EN low turns the PMOS switches of both references off and pulls g1, vb2 and the start-up nodes to their off rails | the off state draws leakage only (disabled_current) |
@@ -153,13 +155,35 @@ xschem/KIT/lna.sch.
 | supply | a 20 pF MIM array with 10 ohm of poly in series on VDD (Q of 0.7 with 1 nH of bond wire); each stage's spiral on its own feed (16 ohm from VDD, the larger stage's 80 mV drop, and 20 pF); M3's gate on 5 pF fed by 2 kohm | the output stage's current no longer returns through the bond wire into Ld1, so the LNA is stable with 1 nH in VDD |
 | Rld1 | a 1.5 kohm poly resistor across Ld1 where the search keeps it (IHP today) | lowers Ld1's tank Q |
 
-gm1 at every corner is predicted without a run of the LNA. Runs of the CG reference alone give g1 at each corner, and
-M1 is read from the tables at g1 less its own source drop, at its VSB. The op bench prints M1's gm, and the own row
+gm1 at every corner is predicted without a run of the LNA. Runs of the bias deck (section Supply current) give g1
+at each corner, and M1 is read from the tables at g1 less its own source drop, at its VSB. The op bench prints M1's gm, and the own row
 gm1_tracking holds it within 5 % of the prediction at every corner.
 
 The wake budget (sizing record, wake_ns) is the longer of the two references' chains: the start, C V_SG / I of the
 PMOS mirror's gates on its branch current, the slew of the bias node's capacitance by the mirror's output, and 3.5 times
 the chain's time constant.
+
+## Supply current
+
+The supply current is predicted without a run of the LNA, by the bias deck (hayfet/lna/bias.py, bias_deck). It holds
+both references as the schematic draws them, start-ups included, and one unit each of M1, M2 and M3 at their own drain
+voltages, M1's on its share of Ls's DC resistance with the 50-ohm port across it. The deck runs at the conditions of
+design.SUPPLY_CONDITIONS: the locked corners at -40 and 85 C, and slow and fast devices with low resistance and
+capacitance at 1.1 VDD, cold and hot. The sizing record keeps every figure and the worst.
+
+The CS reference is set by its current at ss_hot, where S21 is least, and its spread from there decides the current at
+the other conditions. The VGS/R current peaks with slow devices, low resistance and cold, where VGS is highest and Rvr
+lowest: between ss_hot and ss at -40 C with low resistance it grows 1.42 times with Rvr alone on SKY130 (high_po) and
+1.24 times on IHP (rppd), by ngspice runs of each resistor at the kits' corners (2026-12-24). BUDGET_MA["cs_ss_hot"]
+is 4.45 mA, which holds that crossing under 10 mA on IHP. On SKY130 no current does while S21 at ss_hot is kept
+(signoff/pending, lna_sky130-crossings).
+
+On SKY130 the deck reads the worst condition 0.3 % above the whole LNA's schematic simulated at the same condition
+(tests/test_bias.py, test_supply_prediction_against_the_whole_lna: 10.30 against 10.28 mA on the sizes under Results).
+The signoff configurations signoff/lna_sky130_crossings.toml and signoff/lna_ihp_crossings.toml hold the
+specification's 10 mA at three crossings that the locked corners do not pair, each at 0.9, 1.0 and 1.1 VDD: slow
+devices with low resistance and capacitance at -40 and 85 C, and fast devices with them at 85 C. Their figures are
+under Results.
 
 ## Record of attempts on the schematic
 
@@ -175,9 +199,9 @@ The figures are the rows' worst values in the run named on each row.
 | 4 | the sizing's small-signal model corrected (below), which moves the search's choice (SKY130 M1 144.3 um at gm/Id 12, IHP 134.8 um at gm/Id 10); twin ratio 5, PMOS mirror at 9 x least length, Rgm as two in parallel, Rsb on SKY130, Rgm trimmed at tt | make check, 2026-12-24, commit 02e0f6b | s21 13.89 dB, met; nf 4.87 dB (ss_hot), met; s11 -8.28 dB (ff_cold), missed; current 8.44 mA at most; disabled 0.017 uA | s21 12.63 dB, met; nf 4.27 dB, met; s11 -8.36 dB (ff_cold), missed; current 7.89 mA at most; disabled 0.617 uA |
 | 5 | the sizing's corners take gm1 from the reference's measured spread (LNA_GM1_SPREAD, from attempt 4's operating points); a noise figure of the whole LNA in the search, which keeps only candidates holding their NF margin at every corner; Ld1's ranges widened (outer size to 260 um, tuning to 4.2 GHz); on IHP a 1.5 kohm rppd across Ld1 (Rld1), which lowers its tank's Q; SKY130's Rgm trim measured again (0.716) | make check, 2026-12-24, commit d661510 | every row with a bench met: s21 14.14 dB, s11 -9.33 dB (ff_cold), nf 4.81 dB (ss_hot), current 7.70 mA at most, disabled 0.015 uA, s21_corners 13.13 dB | every row with a bench met: s21 13.79 dB, s11 -9.56 dB (ff_cold), nf 4.40 dB (ss_hot), current 7.86 mA at most, disabled 0.61 uA, s21_corners 12.59 dB |
 | 6, first half | the bias by construction: Mb1 at M1's VGS and VSB through Rsb on both kits, M1 : Mb1 from the tables at 0.7 VDD and VDD, Rgm from runs of the reference alone, gm1 at each corner predicted from those runs; tables with body-effect and junction columns; IHP's RF model on M1 to M3, drawn in units of 10 fingers at most; the wake circuit (Mcl, the CS start-up by injection, shorter PMOS mirrors); Rld1 chosen by the search; LNA_RGM_TRIM, LNA_GM1_SPREAD, LNA_JUNCTION_F_PER_UM and LNA_GMB_GM gone | signoff run on the schematic, 2026-12-24, after make all on the working tree of this attempt | enable_settle met, 21.76 ns at worst (ss_hot, 85 C); gm1 within 0.19 % of the prediction; s21 15.24 dB; s11 -8.12 dB (ff_cold) and nf 5.07 dB (ss_hot), missed; current 7.67 mA at most; disabled 0.11 uA | enable_settle met, 36.40 ns at worst (ss_hot, 85 C); gm1 within 1.57 %; s21 11.45 dB (12 of 30 tt samples under 12), s11 -8.29 dB (ff_cold) and nf 5.30 dB (ss_hot), missed with the RF model; current 7.02 mA at most; disabled 0.77 uA |
-| 6, second half (drawn now) | Cg1 by the 10 % rule, held at 4 pF for the wake, and Mcl scaled to it; a 100 fF pad allowance; each stage's spiral on its own RC feed, M3's gate on its own capacitor and a damped 20 pF array on VDD; a search over gm/Id, Ld1 (2 to 5 turns), both tunings, Rld1, the output L-section and a match factor (gm1 up to 1.45 times the match), ranked on the specification's limits, then on every margin with the ripple; M2 and M3 at each corner from runs of the CS reference alone; 5 mA for the cascode | signoff run on the schematic, 2026-12-24, before the commit of this attempt | s21 15.2 dB, s11 -9.39 dB, met; nf 5.30 dB at ss_hot, missed; K 9.80 and abs(det S) 0.84 at worst, met; enable 18.2 ns, current 9.25 mA, iip3 -9.30 dBm, met; s21_ripple 4.31 dB and s11_pad -8.94 dB, missed | every locked row met: s11 -11.79 dB, nf 4.78 dB, K 8.32, abs(det S) 0.90, enable 27.6 ns, current 9.11 mA; s21_ripple 1.96 dB and s11_pad -11.22 dB met; iip3 at ff_cold not measured |
+| 6, second half | Cg1 by the 10 % rule, held at 4 pF for the wake, and Mcl scaled to it; a 100 fF pad allowance; each stage's spiral on its own RC feed, M3's gate on its own capacitor and a damped 20 pF array on VDD; a search over gm/Id, Ld1 (2 to 5 turns), both tunings, Rld1, the output L-section and a match factor (gm1 up to 1.45 times the match), ranked on the specification's limits, then on every margin with the ripple; M2 and M3 at each corner from runs of the CS reference alone; 5 mA for the cascode | signoff run on the schematic, 2026-12-24, before the commit of this attempt | s21 15.2 dB, s11 -9.39 dB, met; nf 5.30 dB at ss_hot, missed; K 9.80 and abs(det S) 0.84 at worst, met; enable 18.2 ns, current 9.25 mA, iip3 -9.30 dBm, met; s21_ripple 4.31 dB and s11_pad -8.94 dB, missed | every locked row met: s11 -11.79 dB, nf 4.78 dB, K 8.32, abs(det S) 0.90, enable 27.6 ns, current 9.11 mA; s21_ripple 1.96 dB and s11_pad -11.22 dB met; iip3 at ff_cold not measured |
 
-Attempt 6's second half meets every locked row on IHP and every one but nf at ss_hot on SKY130 (5.30 dB). The crossings run (below) finds no new miss, but 30 mismatch samples at ss_hot and ff_cold miss on SKY130. Attempt 6 is sized in two halves. Its first half, drawn now, builds the bias and enable path and puts the kits' devices
+Attempt 6's second half meets every locked row on IHP and every one but nf at ss_hot on SKY130 (5.30 dB). Attempt 6 is sized in two halves. Its first half, drawn now, builds the bias and enable path and puts the kits' devices
 in as the RF circuit sees them. The wake meets 50 ns at every corner and temperature on both kits, and gm1 lands within
 2 % of the sizing's prediction everywhere. The RF rows it moved past their limits (listed above, and in
 signoff/pending with their figures) are left to the second half, which re-sizes the RF path against the same model.
@@ -220,16 +244,37 @@ Results. No test holds nf_db.
 
 ## Crossings, outside CI
 
-Each bench ran once on attempt 6's schematic at five crossings of the corners (signoff sim with a configuration that
-defines them, 2026-12-24): ss at -40 C and 0.9 VDD, ss at -40 C and VDD, ff at 85 C and 0.9 VDD, ss with the low
-resistor and capacitor corners (0.9 VDD, 85 C), and ff with the high ones (1.1 VDD, -40 C). Every row held at every
-crossing on both kits except s21_ripple on SKY130 (4.42 to 4.74 dB). The worst figures were SKY130 S21 13.01 dB (ss,
-low R and C), NF 4.64 dB (the same), S11 -10.34 dB (ff, high R and C), current 8.93 mA, and IHP NF 4.26 dB and
-current 8.77 mA (ss, low R and C). IIP3 gave no figure on IHP at ff with high R and C (IM3 slope 3.51).
+Each bench ran once on the schematic drawn now at nine crossings of the corners (signoff run of a configuration that
+defines them, 2026-12-24):
 
-Thirty mismatch samples at ss_hot and ff_cold miss on SKY130: S21 10.80 dB and NF 5.53 dB at ss_hot (all 30 samples
-out), S11 -8.18 dB at ff_cold (11 of 30) and the current 10.18 mA (2 of 30). On IHP S21 reads 11.41 dB at ss_hot (7 of
-30) and NF 5.18 dB (1 of 30). They stand in signoff/pending (hayfet:miss:mismatch_at_corners).
+| process | supply | temperature | R and C |
+|---|---|---|---|
+| ss | 0.9 VDD and VDD | -40 C | typical |
+| ff | 0.9 VDD | 85 C | typical |
+| ss | VDD | 85 C | high |
+| ff | 0.9 VDD | 85 C | high |
+| ff | 1.1 VDD | -40 C | high |
+| ss | 0.9 VDD and 1.1 VDD | 85 C | low |
+| ss | 1.1 VDD | -40 C | low |
+
+These rows fail at them. Every other row holds at every one of these crossings on both kits.
+
+| kit | row | figure | crossing |
+|---|---|---|---|
+| SKY130 | supply current | 10.28 mA | ss, 1.1 VDD, -40 C, low R and C |
+| SKY130 | S21 | 11.43 dB | ff, 0.9 VDD, 85 C, high R and C |
+| SKY130 | NF | 5.03 dB | ff, 0.9 VDD, 85 C, high R and C |
+| SKY130 | S21 | 11.83 dB | ss, VDD, 85 C, high R and C |
+| SKY130 | s21_ripple (stretch) | 3.06 to 4.73 dB | eight of the nine |
+| IHP SG13G2 | S21 | 11.61 dB | ff, 0.9 VDD, 85 C, high R and C |
+| IHP SG13G2 | iip3 (stretch) | not measured (IM3 slope 3.53) | ff, 1.1 VDD, -40 C, high R and C |
+
+The supply current at three crossings, at 0.9, 1.0 and 1.1 VDD each, is judged in CI (section Supply current).
+
+Thirty mismatch samples at ss_hot and ff_cold (signoff run of a configuration with those samples, 2026-12-24) miss on
+both kits: on SKY130 S21 reads 10.77 dB and NF 5.53 dB at ss_hot (all 30 samples out) and S11 -8.18 dB at ff_cold
+(11 of 30), on IHP S21 11.35 dB (8 of 30) and NF 5.18 dB (1 of 30) at ss_hot. The supply current holds at ff_cold
+(9.88 mA on SKY130 and 9.97 mA on IHP at worst). They stand in signoff/pending (hayfet:miss:mismatch_at_corners).
 
 ## Rows measured on the schematic only
 
@@ -240,7 +285,7 @@ against the op and sp benches.
 ## Results
 
 <!-- sizing results: begin -->
-Generated by doc/sizing_table.py from make check, 2026-12-24, attempt 6 second half. Sizes and predictions are those of python -m hayfet.lna.sizing in build/sky130/lna_sizes.json (2026-12-24 10:18 UTC), build/ihp/lna_sizes.json (2026-12-24 10:20 UTC). A simulated cell is the worst value at its corner, over the mismatch samples or temperatures there.
+Generated by doc/sizing_table.py from signoff runs of signoff/lna_KIT.toml and signoff/lna_KIT_crossings.toml on the schematic of this change, 2026-12-24. Sizes and predictions are those of python -m hayfet.lna.sizing in build/sky130/lna_sizes.json (2026-12-24 22:50 UTC), build/ihp/lna_sizes.json (2026-12-24 22:49 UTC). A simulated cell is the worst value at its corner, over the mismatch samples or temperatures there.
 
 ### Sizes
 
@@ -248,7 +293,7 @@ Generated by doc/sizing_table.py from make check, 2026-12-24, attempt 6 second h
 |---|---|---|
 | M1 width (um), gm/Id (1/V) | 173.0, 14 | 134.2, 10 |
 | M1 gm (mS), current (mA) | 27.5, 1.96 | 27.1, 2.72 |
-| M2 = M3 width (um), gm (mS), current (mA) | 132.8, 39.9, 5.00 | 122.6, 39.9, 5.00 |
+| M2 = M3 width (um), gm (mS), current (mA) | 132.8, 40.3, 5.13 | 122.6, 38.2, 4.66 |
 | Ls (nH), outer size (um) | 4.16, 170.15 | 5.75, 200.65 |
 | Ld1 (nH), outer size (um), tuned to (GHz) | 6.50, 212.85, 3.4 | 7.50, 230.85, 3 |
 | Cn1 at M1's drain (fF) | 16 | 84 |
@@ -256,83 +301,105 @@ Generated by doc/sizing_table.py from make check, 2026-12-24, attempt 6 second h
 | Cout (fF), the L-section to 150 ohm | 433 | 306 |
 | Cc1 (fF), Rb2 (kohm) | 861, 4 | 885, 4 |
 | Cg1, Cb2 bypass (fF), 6 x the gate capacitance | 4000, 646 | 4000, 664 |
-| mirror references Iref1, Iref2 (uA) | 98, 125 | 136, 125 |
-| supply current at tt, predicted (mA) | 7.46 | 8.31 |
-| wake budget at tt (ns): the longer chain's start C V_SG / I + slew + 3.5 x its time constant | 97.6: CG 13.7 + 25.4 + 3.5 x 16.72 = 97.6, CS 1.5 + 9.2 + 3.5 x 4.03 = 24.8 | 73.0: CG 4.8 + 14.1 + 3.5 x 15.48 = 73.0, CS 0.5 + 7.2 + 3.5 x 4.22 = 22.5 |
-| M1 gm predicted at tt, ss_hot, ff_cold (mS) | 27.48, 21.61, 38.49 | 27.11, 20.98, 34.81 |
+| mirror references Iref1, Iref2 (uA) | 98, 155 | 136, 148 |
+| M2 : Mb2 (fingers) | 33 | 31.5 |
+| supply current at tt, predicted (mA) | 7.65 | 8.02 |
+| supply current at the worst supply condition, predicted by the bias deck (mA) | 10.30 (ss_low_-40C_1.1vdd) | 9.86 (ss_low_-40C_1.1vdd) |
+| wake budget at tt (ns): the longer chain's start C V_SG / I + slew + 3.5 x its time constant | 97.6: CG 13.7 + 25.4 + 3.5 x 16.72 = 97.6, CS 1.5 + 7.4 + 3.5 x 4.04 = 23.0 | 73.0: CG 4.8 + 14.1 + 3.5 x 15.48 = 73.0, CS 0.6 + 6.0 + 3.5 x 4.22 = 21.4 |
+| M1 gm predicted at tt, ss_hot, ff_cold (mS) | 27.48, 21.61, 38.50 | 27.11, 20.98, 34.81 |
 | M1 halved (the width fault) | not caught: S11 with M1 halved misses the limit by less than 1 dB at some corner | not caught: S11 with M1 halved misses the limit by less than 1 dB at some corner |
 
 ### Predicted by the sizing's small-signal model
 
 | figure | kit | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|
-| S21, least in band (dB) | SKY130 | 16.65 | 12.81 | 20.28 | min 12 |
-| S21, least in band (dB) | IHP SG13G2 | 16.69 | 14.41 | 18.71 | min 12 |
+| S21, least in band (dB) | SKY130 | 16.38 | 12.55 | 20.13 | min 12 |
+| S21, least in band (dB) | IHP SG13G2 | 16.34 | 13.91 | 18.53 | min 12 |
 | S11, greatest in band (dB) | SKY130 | -12.66 | -15.54 | -9.11 | max -9 |
-| S11, greatest in band (dB) | IHP SG13G2 | -14.59 | -15.27 | -10.70 | max -9 |
+| S11, greatest in band (dB) | IHP SG13G2 | -14.60 | -15.22 | -10.71 | max -9 |
 | S11 with M1 halved, greatest in band (dB) | SKY130 | -11.39 | -11.15 | -11.59 | fault: -8 or more |
-| S11 with M1 halved, greatest in band (dB) | IHP SG13G2 | -9.62 | -8.41 | -11.08 | fault: -8 or more |
-| NF of the whole LNA at 4.05 GHz (dB) | SKY130 | 3.43 | 5.04 | 1.99 | max 5 |
-| NF of the whole LNA at 4.05 GHz (dB) | IHP SG13G2 | 3.66 | 4.77 | 2.62 | max 5 |
-| NF of the common-gate stage at 4.05 GHz (dB) | SKY130 | 2.37 | 3.14 | 1.59 | max 5 (whole LNA) |
+| S11 with M1 halved, greatest in band (dB) | IHP SG13G2 | -9.63 | -8.42 | -11.09 | fault: -8 or more |
+| NF of the whole LNA at 4.05 GHz (dB) | SKY130 | 3.43 | 5.06 | 1.99 | max 5 |
+| NF of the whole LNA at 4.05 GHz (dB) | IHP SG13G2 | 3.67 | 4.78 | 2.62 | max 5 |
+| NF of the common-gate stage at 4.05 GHz (dB) | SKY130 | 2.37 | 3.14 | 1.58 | max 5 (whole LNA) |
 | NF of the common-gate stage at 4.05 GHz (dB) | IHP SG13G2 | 2.55 | 3.00 | 2.14 | max 5 (whole LNA) |
 
 ### Simulated by signoff on SKY130
 
-signoff 1.6c, run lna_sky130 (report of 2026-12-24 10:24 UTC).
+signoff 1.6c, run lna_sky130 (report of 2026-12-24 22:30 UTC).
 
 | row | tt | ss_hot | ff_cold | limit | margin (worst) | netlist |
 |---|---|---|---|---|---|---|
-| s21 | 15.64 | tt only | tt only | min 12 dB | +3.64 dB | schematic |
-| s11 | -13.04 | -16.44 | -9.39 | max -9 dB | +0.39 dB | schematic |
+| s21 | 15.59 | tt only | tt only | min 12 dB | +3.59 dB | schematic |
+| s11 | -13.05 | -16.45 | -9.39 | max -9 dB | +0.39 dB | schematic |
 | nf | 3.71 | 5.30 | 2.35 | max 5 dB | -0.30 dB | schematic |
-| supply_current | 8.38 | tt only | tt only | max 10 mA | +1.62 mA | schematic |
-| supply_current_temps | 8.19 | 7.57 | 9.25 | max 10 mA | +0.75 mA | schematic |
-| enable_settle | 15.39 | 18.16 | 12.70 | max 50 ns | +31.84 ns | schematic |
-| stability_k | 28.50 | 83.09 | 9.80 | min 1  | +8.80  | schematic |
+| supply_current | 8.19 | tt only | tt only | max 10 mA | +1.81 mA | schematic |
+| supply_current_temps | 8.00 | 7.37 | 9.07 | max 10 mA | +0.93 mA | schematic |
+| enable_settle | 16.55 | 17.85 | 13.78 | max 50 ns | +32.15 ns | schematic |
+| stability_k | 28.82 | 83.60 | 9.92 | min 1  | +8.92  | schematic |
 | stability_delta | 0.75 | 0.68 | 0.84 | max 1  | +0.16  | schematic |
-| iip3 (stretch) | -6.84 | -4.56 | -9.30 | min -10 dBm | +0.70 dBm | schematic |
+| iip3 (stretch) | -6.91 | -4.59 | -9.45 | min -10 dBm | +0.55 dBm | schematic |
 | disabled_current (stretch) | 0.033 | 0.0041 | 0.30 | max 1 uA | +0.70 uA | schematic |
-| gm1_tracking | 0.31 | 0.16 | 0.26 | max 5 % | +4.69 % | schematic |
-| zin_prediction | 4.35 | 4.73 | 4.82 | max 10 % | +5.18 % | schematic |
-| s21_corners (stretch) | 16.16 | 11.33 | 18.14 | min 12 dB | -0.67 dB | schematic |
-| stability_k_ideal_supply (stretch) | 72.59 | 215.72 | 26.63 | min 1  | +25.63  | schematic |
-| s21_ripple (stretch) | 2.90 | 4.07 | 4.31 | max 3 dB | -1.31 dB | schematic |
+| gm1_tracking | 0.31 | 0.16 | 0.29 | max 5 % | +4.69 % | schematic |
+| zin_prediction | 4.37 | 4.75 | 4.83 | max 10 % | +5.17 % | schematic |
+| s21_corners (stretch) | 16.07 | 11.29 | 18.02 | min 12 dB | -0.71 dB | schematic |
+| stability_k_ideal_supply (stretch) | 73.51 | 217.22 | 27.00 | min 1  | +26.00  | schematic |
+| s21_ripple (stretch) | 2.89 | 4.07 | 4.32 | max 3 dB | -1.32 dB | schematic |
 | s11_pad (stretch) | -12.02 | -14.16 | -8.94 | max -9 dB | -0.06 dB | schematic |
 
 ### Simulated by signoff on IHP SG13G2
 
-signoff 1.6c, run lna_ihp (report of 2026-12-24 10:25 UTC).
+signoff 1.6c, run lna_ihp (report of 2026-12-24 22:32 UTC).
 
 | row | tt | ss_hot | ff_cold | limit | margin (worst) | netlist |
 |---|---|---|---|---|---|---|
-| s21 | 14.61 | tt only | tt only | min 12 dB | +2.61 dB | schematic |
-| s11 | -16.10 | -15.62 | -11.79 | max -9 dB | +2.79 dB | schematic |
+| s21 | 14.53 | tt only | tt only | min 12 dB | +2.53 dB | schematic |
+| s11 | -16.10 | -15.61 | -11.79 | max -9 dB | +2.79 dB | schematic |
 | nf | 3.59 | 4.78 | 2.51 | max 5 dB | +0.22 dB | schematic |
 | supply_current | 8.64 | tt only | tt only | max 10 mA | +1.36 mA | schematic |
-| supply_current_temps | 8.21 | 7.47 | 9.11 | max 10 mA | +0.89 mA | schematic |
-| enable_settle | 7.42 | 27.59 | 10.77 | max 50 ns | +22.41 ns | schematic |
-| stability_k | 15.17 | 30.72 | 8.32 | min 1  | +7.32  | schematic |
+| supply_current_temps | 8.11 | 7.31 | 9.10 | max 10 mA | +0.90 mA | schematic |
+| enable_settle | 7.91 | 27.83 | 11.09 | max 50 ns | +22.17 ns | schematic |
+| stability_k | 15.30 | 30.87 | 8.39 | min 1  | +7.39  | schematic |
 | stability_delta | 0.84 | 0.77 | 0.90 | max 1  | +0.10  | schematic |
 | iip3 (stretch) | not measured | not measured | not measured | min -10 dBm | not measured | |
 | disabled_current (stretch) | 0.14 | 0.014 | 0.69 | max 1 uA | +0.31 uA | schematic |
-| gm1_tracking | 1.94 | 2.15 | 1.71 | max 5 % | +2.85 % | schematic |
-| zin_prediction | 8.69 | 7.85 | 11.01 | max 10 % | -1.01 % | schematic |
-| s21_corners (stretch) | 15.33 | 12.20 | 16.89 | min 12 dB | +0.20 dB | schematic |
-| stability_k_ideal_supply (stretch) | 17.14 | 34.19 | 9.61 | min 1  | +8.61  | schematic |
-| s21_ripple (stretch) | 1.05 | 1.96 | 1.41 | max 3 dB | +1.04 dB | schematic |
-| s11_pad (stretch) | -14.76 | -17.85 | -11.22 | max -9 dB | +2.22 dB | schematic |
+| gm1_tracking | 1.94 | 2.15 | 1.70 | max 5 % | +2.85 % | schematic |
+| zin_prediction | 8.60 | 7.77 | 10.95 | max 10 % | -0.95 % | schematic |
+| s21_corners (stretch) | 15.27 | 12.16 | 16.80 | min 12 dB | +0.16 dB | schematic |
+| stability_k_ideal_supply (stretch) | 17.28 | 34.35 | 9.70 | min 1  | +8.70  | schematic |
+| s21_ripple (stretch) | 1.04 | 1.96 | 1.43 | max 3 dB | +1.04 dB | schematic |
+| s11_pad (stretch) | -14.76 | -17.84 | -11.22 | max -9 dB | +2.22 dB | schematic |
 
-Not measured: 1 of 3 runs gave no value: at ff_cold, the post of bench twotone exited with 1: hayfet.measure.iip3: IM3 at 3.975 GHz rises 3.826 dB/dB from -35.00 to -30.00 dBm, outside 2.5 to 3.5, so the figure would be no small-signal intercept; see build/signoff/lna_ihp/spec/twotone/ff_cold/post.log
+Not measured: 1 of 3 runs gave no value: at ff_cold, the post of bench twotone exited with 1: hayfet.measure.iip3: IM3 at 3.975 GHz rises 3.817 dB/dB from -35.00 to -30.00 dBm, outside 2.5 to 3.5, so the figure would be no small-signal intercept; see build/signoff/lna_ihp/spec/twotone/ff_cold/post.log
 
 ### The sizing's model less the simulation
 
 | figure | kit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| S21, least in band (dB) | SKY130 | +0.49 | +1.47 | +2.13 |
-| S21, least in band (dB) | IHP SG13G2 | +1.35 | +2.20 | +1.82 |
+| S21, least in band (dB) | SKY130 | +0.31 | +1.26 | +2.11 |
+| S21, least in band (dB) | IHP SG13G2 | +1.08 | +1.75 | +1.73 |
 | S11, greatest in band (dB) | SKY130 | +0.39 | +0.90 | +0.28 |
-| S11, greatest in band (dB) | IHP SG13G2 | +1.51 | +0.35 | +1.09 |
-| NF of the whole LNA at 4.05 GHz (dB) | SKY130 | -0.28 | -0.26 | -0.36 |
-| NF of the whole LNA at 4.05 GHz (dB) | IHP SG13G2 | +0.08 | -0.01 | +0.11 |
+| S11, greatest in band (dB) | IHP SG13G2 | +1.50 | +0.40 | +1.08 |
+| NF of the whole LNA at 4.05 GHz (dB) | SKY130 | -0.28 | -0.24 | -0.36 |
+| NF of the whole LNA at 4.05 GHz (dB) | IHP SG13G2 | +0.08 | -0.00 | +0.11 |
+
+### Supply current at the crossings on SKY130 (mA)
+
+signoff 1.6c, run lna_sky130-crossings (report of 2026-12-24 22:33 UTC).
+
+| crossing | 1.62 V | 1.8 V | 1.98 V | limit |
+|---|---|---|---|---|
+| ss_cold_low_rc | 9.98 | 10.11 | 10.28 | max 10 mA |
+| ss_hot_low_rc | 9.02 | 9.24 | 9.46 | max 10 mA |
+| ff_hot_low_rc | 7.93 | 8.20 | 8.48 | max 10 mA |
+
+### Supply current at the crossings on IHP SG13G2 (mA)
+
+signoff 1.6c, run lna_ihp-crossings (report of 2026-12-24 22:24 UTC).
+
+| crossing | 1.08 V | 1.2 V | 1.32 V | limit |
+|---|---|---|---|---|
+| ss_cold_bcs | 9.27 | 9.57 | 9.81 | max 10 mA |
+| ss_hot_bcs | 8.90 | 9.28 | 9.61 | max 10 mA |
+| ff_hot_bcs | 8.27 | 8.69 | 9.09 | max 10 mA |
 <!-- sizing results: end -->
