@@ -145,12 +145,10 @@ Runs are named by command, date and commit. The figures of the current LNA desig
      - high
      - An output L-section of Ld2 and Cout presents about 150 ohm at the cascode drain, which gives 4.5 to 7 dB more
        at no extra current (hayfet/lna/sizing.py).
-     - S21 on the schematic at every corner on both kits (the stretch row s21_corners); K checked again
+     - S21 on the schematic at every corner on both kits (the locked row s21_every_corner); K checked again
        (stability_k, stability_delta).
-     - Closed on the schematic (make check, 2026-12-24, commit d661510: the least s21_corners is 13.13 dB on SKY130
-       and 12.59 dB on IHP, both at ss_hot, limit 12). The signoff runs of lna_sky130 and lna_ihp of 2026-12-24
-       02:19 UTC read the same. K is not checked yet (no stab bench), and the IHP figures stand without the kit's RF
-       mode (DR-18).
+     - Open on SKY130, closed on IHP (signoff runs of 2026-12-24: s21_every_corner reads 11.29 dB on SKY130 at
+       ss_hot, against 12, and 12.17 dB on IHP). The locked s21 row samples tt alone and had shown the row as met.
    * - DR-10
      - CI runs over its hour.
      - On 2 cores one LNA run holds three faults (13 to 20 min, each make rebuilding both kits), DRC, LVS and

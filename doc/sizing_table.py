@@ -17,7 +17,7 @@ BEGIN, END = "<!-- sizing results: begin -->", "<!-- sizing results: end -->"
 WAKE_TOLERANCE_NS = 1e-6
 
 # the sizing's prediction of each row that signoff simulates
-MODEL_ROWS = [("s21_min_db", "s21_corners", "S21, least in band (dB)"),
+MODEL_ROWS = [("s21_min_db", "s21_every_corner", "S21, least in band (dB)"),
               ("s11_max_db", "s11", "S11, greatest in band (dB)"),
               ("nf_db", "nf", "NF of the whole LNA at 4.05 GHz (dB)")]
 

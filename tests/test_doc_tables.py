@@ -42,7 +42,7 @@ def values_lines():
     lines = [("s21", f"tt sample {n}", 14.0 + n / 10) for n in (1, 2)]
     lines += [("supply_current", f"tt sample {n}", 7.0 + n / 10) for n in (1, 2)]
     for corner, s11, nf, s21 in (("tt", -11.0, 3.5, 15.0), ("ss_hot", -12.0, 4.8, 13.0), ("ff_cold", -9.3, 2.5, 16.0)):
-        lines += [("s11", corner, s11), ("nf", corner, nf), ("s21_corners", corner, s21)]
+        lines += [("s11", corner, s11), ("nf", corner, nf), ("s21_every_corner", corner, s21)]
         for temp, current in ((-40, 7.5), (85, 7.7)):
             lines += [("supply_current_temps", f"{corner} temp={temp}", current),
                       ("disabled_current", f"{corner} temp={temp}", current / 100)]

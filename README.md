@@ -5,6 +5,9 @@ cascode common-source gain, enable pin), on SKY130 with its 1.8 V devices and IH
 design description. The plan is in the architecture document; the review table is doc/design_review.rst; the primitives'
 API is doc/api.md; the LNA's sizing, and its figures on the schematic at every corner, are in doc/sizing.md.
 
+The LNA takes VDD through 1 nH of bond wire into its own damped decoupling. Every figure is simulated with GND on an
+ideal ground. On SKY130, inductance in GND, such as a bond wire, takes K below 1 and can make the LNA oscillate.
+
 ## The two commands
 
     make all      # installs the Python dependencies, builds every layout and netlist of both kits into build/
