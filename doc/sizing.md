@@ -159,9 +159,9 @@ The LNA takes VDD through 1 nH of bond wire (design.BOND_WIRE_NH) into the suppl
 figure is simulated with GND on an ideal ground. On SKY130, inductance in GND, such as a bond wire, takes K below 1
 and can make the LNA oscillate.
 
-gm1 at every corner is predicted without a run of the LNA. Runs of the bias deck (section Supply current) give g1
-at each corner, and M1 is read from the tables at g1 less its own source drop, at its VSB. The op bench prints M1's gm, and the own row
-gm1_tracking holds it within 5 % of the prediction at every corner.
+gm1 at every corner is predicted without a run of the LNA. Runs of the bias deck (section Supply current) give g1 at
+each corner, and M1 is read from the tables at g1 less its own source drop, at its VSB. The op bench prints M1's gm,
+and the own row gm1_tracking holds it within 5 % of the prediction at every corner.
 
 The wake budget (sizing record, wake_ns) is the longer of the two references' chains: the start, C V_SG / I of the
 PMOS mirror's gates on its branch current, the slew of the bias node's capacitance by the mirror's output, and 3.5 times
