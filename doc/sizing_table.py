@@ -152,6 +152,24 @@ def signoff_rows(root, kit):
     return rows
 
 
+def changed_benches(root, name, inputs):
+    """The benches among a run's inputs that have changed since it. A changed netlist makes the figures another
+    design's, which fails; a changed bench is named under the table."""
+    changed = []
+    for path, digest in sorted(inputs.items()):
+        try:
+            with open(os.path.join(root, path), "rb") as f:
+                now = hashlib.sha256(f.read()).hexdigest()
+        except OSError:
+            now = None
+        if now == digest:
+            continue
+        if os.path.basename(os.path.dirname(path)) != "benches":
+            raise TableError(f"{name} was run on another {path} than the build holds: run it again")
+        changed.append(path)
+    return changed
+
+
 class SignoffRun:
     # values is None where the run left none
     def __init__(self, root, kit):
@@ -175,19 +193,7 @@ class SignoffRun:
         if not isinstance(inputs, dict) or not inputs:
             raise TableError(f"{report_path} names no inputs")
 
-        # a changed netlist makes the figures another design's; a changed bench is named under the table
-        self.benches_changed = []
-        for path, digest in sorted(inputs.items()):
-            try:
-                with open(os.path.join(root, path), "rb") as f:
-                    now = hashlib.sha256(f.read()).hexdigest()
-            except OSError:
-                now = None
-            if now == digest:
-                continue
-            if os.path.basename(os.path.dirname(path)) != "benches":
-                raise TableError(f"{self.name} was run on another {path} than the build holds: run it again")
-            self.benches_changed.append(path)
+        self.benches_changed = changed_benches(root, self.name, inputs)
         self.stamp = stamp(os.path.join(root, report_path))
         self.rows = signoff_rows(root, kit)
 
@@ -287,9 +293,13 @@ def crossing_table(root, kit):
         return [f"Not run: {folder} holds no values."]
     try:
         with open(os.path.join(root, report_path)) as f:
-            version = json.load(f)["version"]
+            report = json.load(f)
+        version, inputs = report["version"], report["inputs"]
     except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
         raise TableError(f"{report_path} cannot be read: {error!r}") from None
+    if not isinstance(inputs, dict) or not inputs:
+        raise TableError(f"{report_path} names no inputs")
+    changed = changed_benches(root, name, inputs)
     table = {}
     with open(os.path.join(root, values_path), newline="") as f:
         for line, record in enumerate(csv.DictReader(f), start=2):
@@ -309,6 +319,8 @@ def crossing_table(root, kit):
     for corner, row in table.items():
         cells = [f"{row[vdd]:.2f}" if vdd in row else "not measured" for vdd in supplies]
         lines.append(f"| {corner} | " + " | ".join(cells) + f" | max {design.TARGET['idd_ma']:g} mA |")
+    if changed:
+        lines += ["", "These benches have changed since the run, on the same netlists: " + ", ".join(changed) + "."]
     return lines
 
 

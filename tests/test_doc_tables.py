@@ -226,7 +226,9 @@ def crossing_run(root, kit, lines):
     folder = root / "build" / "signoff" / f"lna_{kit}-crossings"
     write(folder / "spec" / "values.csv", "row,where,value,unit,netlist\n"
           + "".join(f"{row},{where},{value},mA,schematic\n" for row, where, value in lines))
-    write(folder / "report.json", json.dumps({"version": "test"}))
+    write(root / "build" / kit / "lna.spice", "* netlist\n")
+    digest = hashlib.sha256(b"* netlist\n").hexdigest()
+    write(folder / "report.json", json.dumps({"version": "test", "inputs": {f"build/{kit}/lna.spice": digest}}))
 
 
 def test_crossings_tabled_by_supply(tree):
@@ -258,3 +260,10 @@ def test_crossings_without_report_fail(tree, capsys):
     os.remove(tree / "build" / "signoff" / "lna_ihp-crossings" / "report.json")
     assert run(tree) == 1
     assert "report.json cannot be read" in capsys.readouterr().err
+
+
+def test_crossings_on_another_netlist_fail(tree, capsys):
+    crossing_run(tree, "sky130", [("supply_current_crossing", "ss_cold_low_rc vdd=1.8", 9.0)])
+    write(tree / "build" / "sky130" / "lna.spice", "* another netlist\n")
+    assert run(tree) == 1
+    assert "lna_sky130-crossings was run on another build/sky130/lna.spice" in capsys.readouterr().err

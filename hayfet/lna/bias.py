@@ -276,11 +276,17 @@ def tune_rvr(kit, s, leaf, folder, corner, i2_a):
     return round(b / kit.GRID_UM) * kit.GRID_UM
 
 
-def predict_m1(kit, s, leaf, folder):
-    """M1 at each corner as the references hold g1 there: per-um figures at its own VGS and VSB."""
+def corner_runs(kit, s, leaf, folder):
+    """The bias deck at each corner, which both predictions read."""
+    return {corner: run_bias(kit, s, leaf, corner_condition(kit, corner), folder) for corner in CORNERS}
+
+
+def predict_m1(kit, s, runs):
+    """M1 at each corner as the references hold g1 there (runs from corner_runs): per-um figures at its own VGS and
+    VSB."""
     out = {}
     for corner in CORNERS:
-        cell = run_bias(kit, s, leaf, corner_condition(kit, corner), folder)
+        cell = runs[corner]
         vs1 = source_drop_v(kit, s, corner, s["i1_a"])
         for _ in range(6):
             d1 = m1_at(kit, s, corner, cell["vg1_v"] - vs1, vs1)
@@ -289,11 +295,12 @@ def predict_m1(kit, s, leaf, folder):
     return out
 
 
-def predict_m2(kit, s, leaf, folder):
-    """M2 at each corner at the current that its unit carries in the bias deck there (Rb2 carries no DC)."""
+def predict_m2(kit, s, runs):
+    """M2 at each corner at the current that its unit carries in the bias deck there (runs from corner_runs; Rb2
+    carries no DC)."""
     out = {}
     for corner in CORNERS:
-        cell = run_bias(kit, s, leaf, corner_condition(kit, corner), folder)
+        cell = runs[corner]
         d2 = device_holding(kit, "nmos", corner, s["vds2"], "id_a_per_um", cell["i2_a"] / s["w2_um"])
         out[corner] = dict(d2, vb2_v=cell["vb2_v"], reference_idd_a=cell["idd_a"])
     return out

@@ -685,8 +685,9 @@ def finish(kit, s, folder):
     s["wb1_um"], s["wb2_um"], s["iref1_a"], s["iref2_a"] = b["wb1_um"], b["wb2_um"], b["iref1_a"], b["iref2_a"]
     leaf = bias_leaf(kit, s)
     s["supply_conditions"] = reference.supply_at_conditions(kit, s, leaf, folder)
-    s["m1_corner"] = reference.predict_m1(kit, s, leaf, folder)
-    s["m2_corner"] = reference.predict_m2(kit, s, leaf, folder)
+    runs = reference.corner_runs(kit, s, leaf, folder)
+    s["m1_corner"] = reference.predict_m1(kit, s, runs)
+    s["m2_corner"] = reference.predict_m2(kit, s, runs)
     s["gm1_corner_s"] = {c: s["m1_corner"][c]["gm_s_per_um"] * s["w1_um"] for c in CORNERS}
 
     # the CS reference's currents at tt as the trimmed Rvr sets them
