@@ -170,13 +170,13 @@ Runs are named by command, date and commit. The figures of the current LNA desig
        to 11.8 mA (11 to 17 mA with the highest-resistance poly). The three corners pair heat with high resistance, so
        CI would never see it.
      - high
-     - A constant-gm reference for the CG stage only and a VGS/R reference of bounded spread for the CS stage, set by
-       M2's current at ss_hot (xschem/KIT/lna.sch). The sizing predicts the supply current at the corners and
-       crossings (*LNA sizing*, section Supply current).
+     - A constant-gm reference for the CG stage only and a VGS/R reference for the CS stage, set by M2's current at
+       ss_hot, with Mpx adding a share of the CG reference's current, sized for the least worst supply current
+       (xschem/KIT/lna.sch). The sizing predicts the supply current at the corners and crossings (*LNA sizing*,
+       section Supply current).
      - supply_current_temps on the schematic; supply_current_crossing (signoff/lna_KIT_crossings.toml).
-     - Closed on IHP, open on SKY130 (signoff runs of 2026-12-24: supply_current_temps 9.07 and 9.10 mA,
-       supply_current_crossing 9.81 mA on IHP; SKY130 reads 10.28 mA at ss, -40 C, low resistance, 1.1 VDD, unmet
-       after three attempts).
+     - Closed (signoff runs of 2026-12-25: supply_current_temps 8.97 and 9.10 mA, supply_current_crossing 9.89 and
+       9.81 mA on SKY130 and IHP).
    * - DR-12
      - M1's gate is not at RF ground.
      - Cg1 = 6 x Cgs1 = 530 fF on SKY130 is 74 ohm at 4.05 GHz, about twice 1/gm1, and Cgd1 lifts g1 with M1's drain.

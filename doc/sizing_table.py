@@ -103,6 +103,8 @@ def sizes_table(runs):
         ("mirror references Iref1, Iref2 (uA)",
          lambda r: f"{r.get('iref1_a') * 1e6:.0f}, {r.get('iref2_a') * 1e6:.0f}"),
         ("M2 : Mb2 (fingers)", lambda r: f"{r.get('bias', 'm2_mb2'):g}"),
+        ("Mpx, of the CG reference's PMOS mirror (fingers)",
+         lambda r: f"{r.get('px_fingers'):g} of {r.get('bias', 'cg_fingers'):g}"),
         ("supply current at tt, predicted (mA)", lambda r: f"{r.get('idd_ma_tt'):.2f}"),
         ("supply current at the worst supply condition, predicted by the bias deck (mA)",
          lambda r: f"{r.get('supply_conditions', 'worst_idd_a') * 1e3:.2f} ({r.text('supply_conditions', 'worst')})"),
@@ -284,8 +286,22 @@ def model_table(runs, signoff):
     return lines
 
 
+def crossing_rows(root, kit):
+    """The rows of signoff/lna_KIT_crossings.toml, by name."""
+    config = f"signoff/lna_{kit}_crossings.toml"
+    try:
+        with open(os.path.join(root, config), "rb") as f:
+            rows = tomllib.load(f).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{config} cannot be read: {error!r}") from None
+    if not rows:
+        raise TableError(f"{config} holds no row")
+    return {row["name"]: row for row in rows}
+
+
 def crossing_table(root, kit):
-    """The supply current at the crossings (signoff/lna_KIT_crossings.toml): a row a crossing, a column a supply."""
+    """The rows at the crossings (signoff/lna_KIT_crossings.toml): a table a row, in it a line a crossing and a column
+    a supply."""
     name = f"lna_{kit}-crossings"
     folder = os.path.join("build", "signoff", name)
     values_path, report_path = os.path.join(folder, "spec", "values.csv"), os.path.join(folder, "report.json")
@@ -300,7 +316,8 @@ def crossing_table(root, kit):
     if not isinstance(inputs, dict) or not inputs:
         raise TableError(f"{report_path} names no inputs")
     changed = changed_benches(root, name, inputs)
-    table = {}
+    rows = crossing_rows(root, kit)
+    tables = {}
     with open(os.path.join(root, values_path), newline="") as f:
         for line, record in enumerate(csv.DictReader(f), start=2):
             where = (record.get("where") or "").split()
@@ -309,16 +326,21 @@ def crossing_table(root, kit):
                 vdd = float(where[1].removeprefix("vdd=")) if len(where) == 2 and where[1].startswith("vdd=") else None
             except (TypeError, ValueError, KeyError):
                 value, vdd = math.nan, None
-            if record.get("row") != "supply_current_crossing" or vdd is None or not math.isfinite(value):
+            if record.get("row") not in rows or vdd is None or not math.isfinite(value):
                 raise TableError(f"{values_path} line {line} cannot be read: {record}")
-            table.setdefault(where[0], {})[vdd] = value
-    supplies = sorted({vdd for row in table.values() for vdd in row})
-    lines = [f"signoff {version}, run {name} (report of {stamp(os.path.join(root, report_path))}).", "",
-             "| crossing | " + " | ".join(f"{vdd:g} V" for vdd in supplies) + " | limit |",
-             "|---|" + "---|" * len(supplies) + "---|"]
-    for corner, row in table.items():
-        cells = [f"{row[vdd]:.2f}" if vdd in row else "not measured" for vdd in supplies]
-        lines.append(f"| {corner} | " + " | ".join(cells) + f" | max {design.TARGET['idd_ma']:g} mA |")
+            tables.setdefault(record["row"], {}).setdefault(where[0], {})[vdd] = value
+    lines = [f"signoff {version}, run {name} (report of {stamp(os.path.join(root, report_path))})."]
+    for row_name, row in rows.items():
+        table = tables.get(row_name)
+        if table is None:
+            lines += ["", f"{row_name}: no value in the run."]
+            continue
+        supplies = sorted({vdd for crossing in table.values() for vdd in crossing})
+        lines += ["", f"| {row_name} ({row.get('unit', '')}) | " + " | ".join(f"{vdd:g} V" for vdd in supplies)
+                  + " | limit |", "|---|" + "---|" * len(supplies) + "---|"]
+        for corner, crossing in table.items():
+            cells = [f"{crossing[vdd]:.2f}" if vdd in crossing else "not measured" for vdd in supplies]
+            lines.append(f"| {corner} | " + " | ".join(cells) + f" | {row_bounds(row)} {row.get('unit', '')} |")
     if changed:
         lines += ["", "These benches have changed since the run, on the same netlists: " + ", ".join(changed) + "."]
     return lines
@@ -347,7 +369,7 @@ def section(root, note):
     if any(run.values is not None for run in signoff.values()):
         text += ["", "### The sizing's model less the simulation", ""] + model_table(runs, signoff)
     for kit, title in KITS.items():
-        text += ["", f"### Supply current at the crossings on {title} (mA)", ""] + crossing_table(root, kit)
+        text += ["", f"### Rows at the crossings on {title}", ""] + crossing_table(root, kit)
     return "\n".join(text)
 
 

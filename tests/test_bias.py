@@ -85,8 +85,13 @@ def test_bias_deck_holds_both_references_and_a_unit_of_each_signal_device(kit):
     lines = deck.splitlines()
     assert lines[0].startswith("* ")
     mos = mos_names(lines)
-    assert set(mos) == {"mp1", "mp2", "mt", "mb1", "msk", "mcl", "mst1", "msn1", "msi1", "mp3", "mp4", "mp5", "mb2",
-                        "ma", "mst2", "msn2", "msi2", "msi2b", "m1u", "m3u", "m2u"}
+    assert set(mos) - {"mpx"} == {"mp1", "mp2", "mt", "mb1", "msk", "mcl", "mst1", "msn1", "msi1", "mp3", "mp4", "mp5",
+                                  "mb2", "ma", "mst2", "msn2", "msi2", "msi2b", "m1u", "m3u", "m2u"}
+    # Mpx on the beta multiplier's mirror gate, into Mb2's drain, where the design has it
+    assert ("mpx" in mos) == (s["px_fingers"] > 0)
+    if s["px_fingers"]:
+        assert mos["mpx"].split()[1:4] == ["vp2", "vp1", "vdd"]
+        assert int(re.search(r"\b(?:nf|ng)=(\d+)", mos["mpx"])[1]) == s["px_fingers"] == leaf["mpx.fingers"]
     assert ".temp 85" in lines
     assert f"Vdd vdd 0 {0.9 * kit.VDD_V:.6g}" in lines
     # one unit of M1 behind its ammeter, on its share of the source resistance
@@ -176,6 +181,117 @@ def test_secant_held_at_its_least():
     with pytest.raises(devices.SizingError):
         reference.secant(error, 2.0, 1.0, 1e-6, 5, 0.5, "negative root")
     assert min(seen) == 0.5
+
+
+# Mpx's fingers
+
+@pytest.mark.parametrize("least", [1, 2, 7, 19, 20])
+def test_least_integer_of_a_v(least):
+    calls = []
+
+    def f(x):
+        calls.append(x)
+        return abs(x - least) + 0.01 * x
+    assert reference.least_integer(f, 1, 20) == least
+    assert len(calls) == len(set(calls))
+
+
+@pytest.mark.parametrize("values", [(3.0, 2.0, 1.0, 1.5), (1.5, 1.0, 2.0, 3.0)])
+def test_least_integer_unequal_neighbours_in_both_orders(values):
+    assert reference.least_integer(lambda x: values[x], 0, 3) == values.index(min(values))
+
+
+def test_least_integer_just_past_a_plateau():
+    # the least lies one step beyond a point that is only 1e-9 higher
+    values = [5.0, 4.0, 3.0, 2.0 + 1e-9, 2.0, 3.0, 4.0]
+    assert reference.least_integer(lambda x: values[x], 0, 6) == 4
+
+
+def test_least_integer_of_an_empty_range_fails():
+    with pytest.raises(devices.SizingError, match="no integer between 5 and 3"):
+        reference.least_integer(lambda x: x, 5, 3)
+
+
+def test_px_fingers_max_by_hand(kit, monkeypatch):
+    s = finished(kit)
+    b = reference.references(kit, dict(s, px_fingers=0))
+    per_finger = b["iref1_a"] * (1 + design.BIAS["cg_sink"]) / b["cg_fingers"]
+    monkeypatch.setitem(design.BIAS, "px_share_max", 0.5)
+    most = reference.px_fingers_max(kit, s)
+    assert most * per_finger <= 0.5 * b["iref2_a"] < (most + 1) * per_finger
+
+
+@pytest.mark.parametrize("px, ignore", [(0, "true"), (1, "false"), (5, "false")])
+def test_mpx_left_out_with_no_fingers(kit, px, ignore):
+    s = finished(kit)
+    s = dict(s, px_fingers=px, bias=reference.references(kit, dict(s, px_fingers=px)))
+    leaf = sizing.bias_leaf(kit, s)
+    assert leaf["mpx.ignore"] == ignore and leaf["mpx.fingers"] == max(1, px)
+    lines = reference.bias_deck(kit, s, leaf, reference.corner_condition(kit, "tt"), leaf["rgm.l_um"],
+                                leaf["rvr.l_um"]).splitlines()
+    assert ("mpx" in mos_names(lines)) == (px > 0)
+
+
+def test_mpx_in_the_cg_mirrors_fingers(kit):
+    s, leaf = built_leaf(kit)
+    assert leaf["mpx.l_um"] == leaf["mp_cg.l_um"]
+    assert leaf["mpx.w_um"] / leaf["mpx.fingers"] == pytest.approx(leaf["mp_cg.w_um"] / leaf["mp_cg.fingers"])
+    assert s["bias"]["cg_fingers"] == leaf["mp_cg.fingers"]
+    # the tables' share, by Mpx's fingers of the mirror's current
+    i_pair = s["bias"]["iref1_a"] * (1 + design.BIAS["cg_sink"])
+    assert s["bias"]["i_px_a"] == pytest.approx(i_pair * s["px_fingers"] / leaf["mp_cg.fingers"], rel=1e-9)
+
+
+def test_px_fingers_no_worse_than_either_neighbour(kit, tmp_path):
+    # the built count against one finger fewer and one more, Rvr trimmed at each as the sizing does; within what the
+    # trim's tolerance leaves open in M2's current (either way)
+    s = finished(kit)
+    worst = {}
+    for px in (s["px_fingers"] - 1, s["px_fingers"] + 1):
+        if px < 0:
+            continue
+        c = dict(s, px_fingers=px)
+        c["bias"] = dict(reference.references(kit, c), rgm_ohm=s["bias"]["rgm_ohm"])
+        c["rvr_l_um"] = reference.tune_rvr(kit, c, sizing.bias_leaf(kit, c), str(tmp_path / f"tune{px}"), "ss_hot",
+                                           design.BUDGET_MA["cs_ss_hot"] * 1e-3)
+        record = reference.supply_at_conditions(kit, c, sizing.bias_leaf(kit, c), str(tmp_path / str(px)))
+        worst[px] = reference.worst_with_mismatch_a(kit, record)
+    assert worst
+    built = s["supply_conditions"]
+    slack = 2 * reference.RVR_TOLERANCE * max(run["i2_a"] for run in built["conditions"].values())
+    for px, value in worst.items():
+        assert value >= reference.worst_with_mismatch_a(kit, built) - slack, px
+
+
+def supply_record(kit, currents):
+    """A supply record with currents (A) at the conditions in design.SUPPLY_CONDITIONS' order."""
+    names = [reference.condition(kit, *spec)["name"] for spec in design.SUPPLY_CONDITIONS]
+    return {"conditions": {name: {"idd_a": i, "i1_a": 2e-3, "i2_a": 6e-3} for name, i in zip(names, currents)}}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_mismatch_allowance_at_the_locked_corners_only(kit, reverse):
+    # a locked corner at 9.2 mA outweighs a crossing at 9.9 mA with 0.9 mA of mismatch added, in either order
+    corners, crossings = len(design.SUPPLY_CORNERS), len(design.SUPPLY_CONDITIONS) - len(design.SUPPLY_CORNERS)
+    currents = [9.2e-3] + [5e-3] * (corners - 1) + [9.9e-3] + [5e-3] * (crossings - 1)
+    if reverse:
+        currents = currents[:corners][::-1] + currents[corners:][::-1]
+    allowance = design.MISMATCH_IDD_MA * 1e-3
+    assert reference.worst_with_mismatch_a(kit, supply_record(kit, currents)) == pytest.approx(9.2e-3 + allowance)
+
+
+def test_crossing_just_past_a_locked_corner_with_its_allowance(kit):
+    corners = len(design.SUPPLY_CORNERS)
+    locked = 9.0e-3
+    crossing = locked + design.MISMATCH_IDD_MA * 1e-3 + 1e-6
+    currents = [locked] * corners + [crossing] * (len(design.SUPPLY_CONDITIONS) - corners)
+    assert reference.worst_with_mismatch_a(kit, supply_record(kit, currents)) == pytest.approx(crossing)
+
+
+def test_mismatch_allowance_of_a_short_record_fails(kit):
+    record = supply_record(kit, [9e-3] * (len(design.SUPPLY_CONDITIONS) - 1))
+    with pytest.raises(devices.SizingError, match="not the conditions"):
+        reference.worst_with_mismatch_a(kit, record)
 
 
 # the CS reference's trim

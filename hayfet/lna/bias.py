@@ -49,8 +49,9 @@ def references(kit, s):
     CG: Mb1 shares M1's gate and sits on Rsb, which drops at the reference's current what Ls drops at M1's, so Mb1
     has M1's VGS and VSB and so its current density; only its drain differs (0.7 VDD against VDD), and M1 : Mb1
     takes both rows. The twin, cg_k times Mb1, carries the same current over Rgm and a second Rsb, at its own VSB.
-    CS: Mb2, drawn in M2's fingers, sets the mirror current, i2 times its fingers over M2's; Ma at gm_id_ma carries
-    Mb2's current / cs_core, and Rvr carries the same, with Ma's VGS across it."""
+    CS: Mb2, drawn in M2's fingers, sets the mirror current, i2 times its fingers over M2's. Mpx, s["px_fingers"]
+    fingers of the beta multiplier's PMOS mirror on its gate, feeds Mb2 a share of it; Mp3 carries the rest, and Ma
+    at gm_id_ma and Rvr each carry Mp3's current / cs_core, with Ma's VGS across Rvr."""
     b_ = design.BIAS
     vs1 = source_drop_v(kit, s, "tt", s["i1_a"])
     d1 = device(kit, "nmos", "tt", "vdd", s["gm_id1"], vs1)
@@ -76,11 +77,15 @@ def references(kit, s):
     d2 = device(kit, "nmos", "tt", "half", design.GM_ID_CS)
     f2, finger_um, fb2 = m2_fingers(kit, s["w2_um"])
     iref2 = s["i2_a"] * fb2 / f2
-    ia = iref2 / b_["cs_core"]
-    ma = device(kit, "nmos", "tt", "half", b_["gm_id_ma"])
     p = device(kit, "pmos", "tt", "half", b_["gm_id_pmos"])
     per_a = b_["pmos_l_x"] / p["id_a_per_um"]
     per_a_cg = b_["pmos_cg_l_x"] / p["id_a_per_um"]
+    cg_fingers = drawn_fingers(kit, i_pair * per_a_cg)[0]
+    i_px = i_pair * s.get("px_fingers", 0) / cg_fingers
+    if i_px >= iref2:
+        raise SizingError(f"{kit.NAME}: Mpx's {s['px_fingers']} fingers carry {i_px * 1e6:.0f} uA, all of Mb2's")
+    ia = (iref2 - i_px) / b_["cs_core"]
+    ma = device(kit, "nmos", "tt", "half", b_["gm_id_ma"])
     wb2 = fb2 * finger_um
     return {"iref1_a": iref1, "wb1_um": wb1, "wt_um": wt, "rgm_ohm": rgm, "rgm_tables_ohm": rgm, "rsh_ohm": rsh,
             "rsb_ohm": rsb, "vs1_v": vs1, "vsb_twin_v": vsb_t, "density_ratio": mb1["id_a_per_um"] / d1["id_a_per_um"],
@@ -89,9 +94,10 @@ def references(kit, s):
             "gmb_t_s": twin["gmb_s_per_um"] * wt,
             "vg1_v": vg1, "wp_cg_um": i_pair * per_a_cg,
             "m2_mb2": f2 / fb2, "iref2_a": iref2, "wb2_um": wb2, "gm_b2_s": d2["gm_s_per_um"] * wb2,
-            "vb2_v": d2["vgs_v"], "ia_a": ia, "wa_um": ia / ma["id_a_per_um"],
-            "gm_a_s": ma["gm_s_per_um"] * ia / ma["id_a_per_um"], "rvr_ohm": ma["vgs_v"] / ia, "wp3_um": iref2 * per_a,
-            "wp_core_um": ia * per_a, "i_bias_a": 2 * i_pair + iref2 + 2 * ia}
+            "vb2_v": d2["vgs_v"], "cg_fingers": cg_fingers, "px_fingers": s.get("px_fingers", 0), "i_px_a": i_px,
+            "ia_a": ia, "wa_um": ia / ma["id_a_per_um"],
+            "gm_a_s": ma["gm_s_per_um"] * ia / ma["id_a_per_um"], "rvr_ohm": ma["vgs_v"] / ia,
+            "wp3_um": (iref2 - i_px) * per_a, "wp_core_um": ia * per_a, "i_bias_a": 2 * i_pair + iref2 + 2 * ia}
 
 
 PROCESS = {"tt": "tt", "ss_hot": "ss", "ff_cold": "ff"}
@@ -158,6 +164,7 @@ def bias_deck(kit, s, leaf, cond, rgm_l_um, rvr_l_um):
              mos("mst1", "startup_p", "st1", "enb", "vdd", "pmos"),
              mos("msn1", "logic_n", "st1", "g1", "0", "nmos"),
              mos("msi1", "logic_n", "vp1", "st1", "0", "nmos"),
+             *([mos("mpx", "mpx", "vp2", "vp1", "vdd", "pmos")] if leaf["mpx.ignore"] == "false" else []),
              mos("mp3", "mp3", "vp2", "vp2", "vdd", "pmos"),
              mos("mp4", "mp_core", "vb2", "vp2", "vdd", "pmos"),
              mos("mp5", "mp_core", "vr2", "vp2", "vdd", "pmos"),
@@ -276,6 +283,35 @@ def tune_rvr(kit, s, leaf, folder, corner, i2_a):
     return round(b / kit.GRID_UM) * kit.GRID_UM
 
 
+def px_fingers_max(kit, s):
+    """The most fingers of Mpx for which it carries, by the tables at tt, design.BIAS["px_share_max"] of Mb2's
+    current."""
+    b = references(kit, dict(s, px_fingers=0))
+    i_finger = b["iref1_a"] * (1 + design.BIAS["cg_sink"]) / b["cg_fingers"]
+    return max(1, math.floor(design.BIAS["px_share_max"] * b["iref2_a"] / i_finger))
+
+
+def least_integer(f, lo, hi):
+    """The integer in lo..hi at which f, falling and then rising, is least, by a search of thirds; each value of f
+    is taken once."""
+    if hi < lo:
+        raise SizingError(f"no integer between {lo} and {hi}")
+    seen = {}
+
+    def value(x):
+        if x not in seen:
+            seen[x] = f(x)
+        return seen[x]
+
+    while hi - lo > 2:
+        a, b = lo + (hi - lo) // 3, hi - (hi - lo) // 3
+        if value(a) <= value(b):
+            hi = b
+        else:
+            lo = a
+    return min(range(lo, hi + 1), key=value)
+
+
 def corner_runs(kit, s, leaf, folder):
     """The bias deck at each corner, which both predictions read."""
     return {corner: run_bias(kit, s, leaf, corner_condition(kit, corner), folder) for corner in CORNERS}
@@ -315,6 +351,17 @@ def supply_at_conditions(kit, s, leaf, folder):
         out[cond["name"]] = {"idd_a": run["idd_a"], "i1_a": run["i1_a"], "i2_a": run["i2_a"]}
     worst = max(out, key=lambda name: out[name]["idd_a"])
     return {"worst": worst, "worst_idd_a": out[worst]["idd_a"], "conditions": out}
+
+
+def worst_with_mismatch_a(kit, record):
+    """The greatest supply current of a supply_at_conditions record with design.MISMATCH_IDD_MA added at the
+    conditions of the locked corners (design.SUPPLY_CORNERS); SizingError if a condition is missing."""
+    locked = {condition(kit, *spec)["name"] for spec in design.SUPPLY_CORNERS}
+    names = {condition(kit, *spec)["name"] for spec in design.SUPPLY_CONDITIONS}
+    runs = record["conditions"]
+    if set(runs) != names:
+        raise SizingError(f"the supply record holds {sorted(runs)}, not the conditions {sorted(names)}")
+    return max(run["idd_a"] + (design.MISMATCH_IDD_MA * 1e-3 if name in locked else 0.0) for name, run in runs.items())
 
 
 def bias_gate(kit, s, f_hz):
@@ -366,7 +413,7 @@ def wake(kit, s):
     p = device(kit, "pmos", "tt", "half", b_["gm_id_pmos"])
     i_pair = b["iref1_a"] * (1 + b_["cg_sink"])
 
-    c_vp1 = 2 * b["wp_cg_um"] * p["cgg_f_per_um"] * b_["pmos_cg_l_x"]
+    c_vp1 = (2 + b["px_fingers"] / b["cg_fingers"]) * b["wp_cg_um"] * p["cgg_f_per_um"] * b_["pmos_cg_l_x"]
     c_vp2 = (b["wp3_um"] + 2 * b["wp_core_um"]) * p["cgg_f_per_um"] * b_["pmos_l_x"]
     start1 = c_vp1 * p["vgs_v"] / i_pair
     start2 = c_vp2 * p["vgs_v"] / b["iref2_a"]

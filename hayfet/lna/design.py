@@ -57,8 +57,11 @@ G3_FEED_OHM = 2000.0
 # bias
 # The CG stage takes a beta multiplier: Mb1 shares M1's gate and density, its twin Mt (cg_k times wider) sits on
 # the poly resistor Rgm, and a PMOS mirror closes the loop, so gm1 follows 1 / Rgm. The CS stage takes a VGS/R
-# reference (Ma's VGS across Rvr), whose spread is that of VGS and R alone, mirrored into M2 by Mb2. Enable low cuts
-# both PMOS mirrors and pulls every bias node to ground; each reference has a start-up that draws nothing asleep.
+# reference (Ma's VGS across Rvr), mirrored into M2 by Mb2. Its current grows with cold, high threshold and low
+# resistance; Mpx, on the beta multiplier's mirror gate, adds to Mb2's current one that grows with heat instead, and
+# its fingers (none leaves it out) are the count for which the worst supply current over SUPPLY_CONDITIONS, with
+# MISMATCH_IDD_MA at the locked corners, is least, with Rvr trimmed at each. Enable low cuts both PMOS mirrors and
+# pulls every bias node to ground; each reference has a start-up that draws nothing asleep.
 BIAS = {
     "cg_n": 20.0,            # M1 : Mb1 at equal density, so the reference current is i1 / cg_n
     "cg_k": 5.0,             # the beta multiplier's twin is cg_k times Mb1; the tables hold the twin's density down
@@ -67,7 +70,8 @@ BIAS = {
     "cg_sink": 0.25,         # Msk, a diode at g1 of this fraction of Mb1, draws the level shift's current through Rsh
     "mb1_vds_x": 0.7,        # Mb1's drain at this fraction of VDD (Rsh above g1)
     "cs_n": 40.0,            # M2 : Mb2 aimed at; Mb2 is drawn in M2's fingers, so the ratio is one of finger counts
-    "cs_core": 2.0,          # Mb2's current : each of the VGS/R core branches (Ma's and Rvr's)
+    "cs_core": 2.0,          # Mp3's current : each of the VGS/R core branches (Ma's and Rvr's)
+    "px_share_max": 0.5,     # Mpx carries at most this share of Mb2's current at tt, by the tables
     "gm_id_ma": 8.5,         # Ma's inversion level, which sets VGS and so Rvr; at 12 its VGS rose 11 % from ss at
                              # 85 C to ss at -40 C on SKY130 and 17 % on IHP
     "gm_id_pmos": 10.0,      # the PMOS mirrors' inversion level at minimum length, scaled by pmos_l_x
@@ -84,12 +88,16 @@ BIAS = {
 # The supply current is predicted at these conditions by runs of the two references with a unit of M1, M2 and M3
 # (process, temperature, resistor and capacitor corner, supply over VDD): the locked corners at both ends of the
 # temperature range, and slow and fast devices against low resistance at the high supply.
-SUPPLY_CONDITIONS = (
+SUPPLY_CORNERS = (
     ("tt", -40.0, "typ", 1.0), ("tt", 85.0, "typ", 1.0),
     ("ss", -40.0, "high", 0.9), ("ss", 85.0, "high", 0.9),
     ("ff", -40.0, "low", 1.1), ("ff", 85.0, "low", 1.1),
-    ("ss", -40.0, "low", 1.1), ("ss", 85.0, "low", 1.1),
 )
+SUPPLY_CONDITIONS = SUPPLY_CORNERS + (("ss", -40.0, "low", 1.1), ("ss", 85.0, "low", 1.1))
+# what mismatch adds to the supply current at a locked corner, where the specification's rows and the runs outside CI
+# sample it: the greatest of 30 samples at ff_cold lay 0.87 mA over the nominal on IHP and 0.93 mA on SKY130
+# (signoff runs of 2026-12-25). The crossings are judged nominal.
+MISMATCH_IDD_MA = 0.9
 
 # guard rings the layout must hold, one around each RF device
 RINGS = {"m1": "B", "m2m3": "B", "mb1": "B", "mb2": "B"}

@@ -655,8 +655,9 @@ def bias_leaf(kit, s):
 
 def finish(kit, s, folder):
     """Bias, bypass, the wake budget and the full-band predictions of the chosen design. Runs of the bias deck set Rgm
-    (g1 at M1's design gate voltage at tt) and Rvr (M2 at BUDGET_MA["cs_ss_hot"] at ss_hot), then give M1 and M2 at
-    every corner and the supply current at design.SUPPLY_CONDITIONS."""
+    (g1 at M1's design gate voltage at tt), then Mpx's fingers, the count at which the worst supply current over
+    design.SUPPLY_CONDITIONS, with design.MISMATCH_IDD_MA at the locked corners, is least, with Rvr trimmed at each
+    (M2 at BUDGET_MA["cs_ss_hot"] at ss_hot), and give M1 and M2 at every corner."""
     d2 = device(kit, "nmos", "tt", "half", design.GM_ID_CS)
     s["ls_nh"] = spiral_l_nh(kit, s["spirals"]["ls"])
     s["ld1_nh"] = spiral_l_nh(kit, s["spirals"]["ld1"])
@@ -666,6 +667,7 @@ def finish(kit, s, folder):
     s.pop("m2_corner", None)
     s.pop("gate_res", None)
     s["m1_tt"] = held(kit, "tt", s, 1)
+    s.setdefault("px_fingers", 0)
     s["bias"] = reference.references(kit, s)
     b = s["bias"]
     s["cb2_f"] = BYPASS * d2["cgs_f_per_um"] * s["w2_um"]
@@ -676,15 +678,23 @@ def finish(kit, s, folder):
     s["corner_temp_c"] = {c: kit.SPIRAL_CORNERS[c]["temp_c"] for c in CORNERS}
     s["corner_vdd_v"] = {c: corner_vdd(kit, c) for c in CORNERS}
 
-    # Rgm and Rvr from the bias deck's runs
+    # Rgm, then Mpx and Rvr, from the bias deck's runs
     s["rgm_l_um"] = reference.tune_rgm(kit, s, bias_leaf(kit, s), os.path.join(folder, "tune"))
-    b["rgm_ohm"] = res_ohm(kit, s["rgm_l_um"]) / design.BIAS["rgm_parallel"]
-    s["rvr_l_um"] = reference.tune_rvr(kit, s, bias_leaf(kit, s), os.path.join(folder, "tune_cs"), "ss_hot",
-                                       design.BUDGET_MA["cs_ss_hot"] * 1e-3)
-    b["rvr_ohm"] = res_ohm(kit, s["rvr_l_um"])
+    rgm_ohm = res_ohm(kit, s["rgm_l_um"]) / design.BIAS["rgm_parallel"]
+
+    def cs_reference(px_fingers):
+        s["px_fingers"] = px_fingers
+        s["bias"] = dict(reference.references(kit, s), rgm_ohm=rgm_ohm)
+        s["rvr_l_um"] = reference.tune_rvr(kit, s, bias_leaf(kit, s), os.path.join(folder, "tune_cs"), "ss_hot",
+                                           design.BUDGET_MA["cs_ss_hot"] * 1e-3)
+        s["bias"]["rvr_ohm"] = res_ohm(kit, s["rvr_l_um"])
+        s["supply_conditions"] = reference.supply_at_conditions(kit, s, bias_leaf(kit, s), folder)
+        return reference.worst_with_mismatch_a(kit, s["supply_conditions"])
+
+    cs_reference(reference.least_integer(cs_reference, 0, reference.px_fingers_max(kit, s)))
+    b = s["bias"]
     s["wb1_um"], s["wb2_um"], s["iref1_a"], s["iref2_a"] = b["wb1_um"], b["wb2_um"], b["iref1_a"], b["iref2_a"]
     leaf = bias_leaf(kit, s)
-    s["supply_conditions"] = reference.supply_at_conditions(kit, s, leaf, folder)
     runs = reference.corner_runs(kit, s, leaf, folder)
     s["m1_corner"] = reference.predict_m1(kit, s, runs)
     s["m2_corner"] = reference.predict_m2(kit, s, runs)
@@ -692,10 +702,10 @@ def finish(kit, s, folder):
 
     # the CS reference's currents at tt as the trimmed Rvr sets them
     s["i2_tt_a"] = s["m2_corner"]["tt"]["id_a_per_um"] * s["w2_um"]
-    scale = s["i2_tt_a"] / s["i2_a"]
-    b["i_bias_a"] += (scale - 1) * (b["iref2_a"] + 2 * b["ia_a"])
-    b["iref2_a"] *= scale
-    b["ia_a"] *= scale
+    iref2 = b["iref2_a"] * s["i2_tt_a"] / s["i2_a"]
+    ia = (iref2 - b["i_px_a"]) / design.BIAS["cs_core"]
+    b["i_bias_a"] += iref2 - b["iref2_a"] + 2 * (ia - b["ia_a"])
+    b["iref2_a"], b["ia_a"] = iref2, ia
     s["iref2_a"] = b["iref2_a"]
     s["gm2_s"] = s["m2_corner"]["tt"]["gm_s_per_um"] * s["w2_um"]
     s["wake_ns"] = reference.wake(kit, s)
@@ -748,6 +758,7 @@ def leaf_sizes(kit, s):
     mos = {  # name: (width, length)
         "m1": (s["w1_um"], l_n), "m2": (s["w2_um"], l_n), "mb1": (b["wb1_um"], l_n), "mt": (b["wt_um"], l_n), "msk": (b["wsk_um"], l_n),
         "mp_cg": (b["wp_cg_um"], l_p * b_["pmos_cg_l_x"]),
+        "mpx": (b["wp_cg_um"] * max(1, b["px_fingers"]) / b["cg_fingers"], l_p * b_["pmos_cg_l_x"]),
         "mb2": (b["wb2_um"], l_n), "ma": (b["wa_um"], l_n),
         "mp3": (b["wp3_um"], l_p * b_["pmos_l_x"]), "mp_core": (b["wp_core_um"], l_p * b_["pmos_l_x"]),
         "logic_n": (logic_w, l_n), "logic_p": (2 * logic_w, l_p),
@@ -765,6 +776,9 @@ def leaf_sizes(kit, s):
         if name == "mb2":
             # Mb2 in M2's own fingers, so that M2 : Mb2 is a ratio of finger counts
             _, finger_um, fingers = reference.m2_fingers(kit, s["w2_um"])
+        if name == "mpx":
+            # Mpx in the fingers of the mirror whose gate it shares; with none, one that the netlist leaves out
+            fingers, finger_um = max(1, s["px_fingers"]), out["mp_cg.w_um"] / out["mp_cg.fingers"]
         out[f"{name}.w_um"] = round(fingers * finger_um, 6)
         out[f"{name}.l_um"] = on_grid(l)
         out[f"{name}.fingers"] = fingers
@@ -801,8 +815,9 @@ def leaf_sizes(kit, s):
         out["rgm.l_um"] = s["rgm_l_um"]
     if "rvr_l_um" in s:
         out["rvr.l_um"] = s["rvr_l_um"]
-    # the schematics hold Rld1 always; it is left out of the netlist where the design has none
+    # the schematics hold Rld1 and Mpx always; each is left out of the netlist where the design has none
     out["rld1.ignore"] = "false" if s.get("rld1_ohm") else "true"
+    out["mpx.ignore"] = "false" if s["px_fingers"] else "true"
     if not s.get("rld1_ohm"):
         out["rld1.l_um"] = on_grid(kit.LNA_RES["l_min_um"])
         out["rld1.ohm"] = 0.0

@@ -715,3 +715,20 @@ N 2420 280 2420 310 {lab=g2}
 C {lab_pin.sym} 2420 310 1 0 {name=l522 sig_type=std_logic lab=g2}
 N 2420 250 2450 250 {lab=VDD}
 C {lab_pin.sym} 2450 250 0 1 {name=l523 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 250 0 0 {name=Mpx
+L="tcleval($hayfet(lna.mpx.l_um))"
+W="tcleval($hayfet(lna.mpx.w_um))"
+nf="tcleval($hayfet(lna.mpx.fingers))"
+model=pfet_01v8
+spiceprefix=X
+spice_ignore="tcleval($hayfet(lna.mpx.ignore))"
+lvs_ignore="tcleval($hayfet(lna.mpx.ignore))"
+}
+N 2620 280 2620 310 {lab=vp2}
+C {lab_pin.sym} 2620 310 1 0 {name=l524 sig_type=std_logic lab=vp2}
+N 2580 250 2550 250 {lab=vp1}
+C {lab_pin.sym} 2550 250 0 0 {name=l525 sig_type=std_logic lab=vp1}
+N 2620 220 2620 190 {lab=VDD}
+C {lab_pin.sym} 2620 190 3 0 {name=l526 sig_type=std_logic lab=VDD}
+N 2620 250 2650 250 {lab=VDD}
+C {lab_pin.sym} 2650 250 0 1 {name=l527 sig_type=std_logic lab=VDD}

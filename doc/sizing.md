@@ -137,7 +137,7 @@ prediction only, and the sizes that the sizing writes are never scaled for it.
 ## Bias
 
 Both kits draw the same bias, sized by hayfet/lna/bias.py and hayfet/lna/sizing.py (leaf_sizes) and drawn in
-xschem/KIT/lna.sch.
+xschem/KIT/lna.sch; a part that the sizing gives no size (Mpx, Rld1) is left out of that kit's netlist.
 
 | part | what | why |
 |---|---|---|
@@ -145,9 +145,10 @@ xschem/KIT/lna.sch.
 | Rsb | a resistor under Mb1 and Msk, and its twin under Rgm, each dropping at the reference's current what Ls (with the 50-ohm port across it) drops at M1's: metal 1 on SKY130, four rppd in parallel on IHP | Mb1 sits at M1's VGS and VSB, so at M1's current density |
 | Mb1's drain | at 0.7 VDD, lifted by Rsh and Msk | leaves the PMOS feed its headroom at the low supply; M1 : Mb1 takes the tables' rows at 0.7 VDD and at VDD |
 | Rgm | set by runs of the bias deck at tt (hayfet/lna/bias.py, tune_rgm) until g1 sits at M1's design gate voltage | the tables' estimate reads the twin at its own VSB and lands within 10 %; the run removes the rest |
-| CS reference | VGS/R: Ma's VGS across Rvr, a PMOS mirror at 2 x the least length to Mb2 | a current of bounded spread, independent of the supply; Ma at gm/Id 8.5, where its VGS moves less over temperature than at 12 |
+| CS reference | VGS/R: Ma's VGS across Rvr, a PMOS mirror at 2 x the least length to Mb2 | a current that grows with cold, slow devices and low resistance, and falls as the supply rises; Ma at gm/Id 8.5, where its VGS moves less over temperature than at 12 |
+| Mpx | a PMOS on the beta multiplier's mirror gate (vp1) into Mb2's drain, in that mirror's fingers (27 of its 84 on SKY130; none on IHP, whose netlist leaves it out): the count at which the bias deck's worst supply current over design.SUPPLY_CONDITIONS, with design.MISMATCH_IDD_MA added at the locked corners, is least, Rvr trimmed at each (hayfet/lna/sizing.py, finish) | the beta multiplier's current grows with heat and with the supply, so Mb2's current spreads less between fast devices, hot, with high resistance, where S21 is least of the fast conditions, and slow devices, cold, with low resistance, where the supply current is greatest (section Supply current) |
 | Mb2 | drawn in M2's own fingers, M2's finger count over cs_n of them, so that M2 : Mb2 is a ratio of finger counts | fingers of another width carry another current per um: 1.66 um fingers against M2's 2.01 um read 8 % apart on SKY130 at ss and -40 C (ngspice, both at 0.95 V VGS and 0.8 V VDS, 2026-12-24) |
-| Rvr | set by runs of the bias deck at ss_hot (hayfet/lna/bias.py, tune_rvr) until M2's unit carries BUDGET_MA["cs_ss_hot"] | S21 is least at ss_hot; M2 and Mb2 sit at different drain voltages (M2 under M3, Mb2 on the PMOS diode), which the run takes in |
+| Rvr | set by runs of the bias deck at ss_hot (hayfet/lna/bias.py, tune_rvr) until M2's unit carries BUDGET_MA["cs_ss_hot"], Mpx in place | S21 is least at ss_hot; M2 and Mb2 sit at different drain voltages (M2 under M3, Mb2 on the PMOS diode), which the run takes in |
 | start-ups | CG: a weak PMOS load that enable turns on, sensed off by g1, pulling the mirror's gate down. CS: a weak NMOS load on enable pulls st2 low, so PMOS devices inject into vb2 (Msi2) and into g2 (Msi2b, sized to Cc1 and Cgs2 against Cb2) until the mirror's own gate falls and the sense PMOS (0.6 of Mp3) pulls st2 back up | each lands its reference near the operating point and draws nothing asleep |
 | Mcl | an NMOS diode from d1 to g1, a finger per 0.25 pF of Cg1, at 4 x the least length | off at the operating point (d1 - g1 under its threshold); while the CG mirror slews it passes Mp2's whole current to Cg1, past Rsh |
 | enable | EN low turns the PMOS switches of both references off and pulls g1, vb2 and the start-up nodes to their off rails | the off state draws leakage only (disabled_current) |
@@ -175,19 +176,27 @@ voltages, M1's on its share of Ls's DC resistance with the 50-ohm port across it
 design.SUPPLY_CONDITIONS: the locked corners at -40 and 85 C, and slow and fast devices with low resistance and
 capacitance at 1.1 VDD, cold and hot. The sizing record keeps every figure and the worst.
 
-The CS reference is set by its current at ss_hot, where S21 is least, and its spread from there decides the current at
-the other conditions. The VGS/R current peaks with slow devices, low resistance and cold, where VGS is highest and Rvr
-lowest: between ss_hot and ss at -40 C with low resistance it grows 1.42 times with Rvr alone on SKY130 (high_po) and
-1.24 times on IHP (rppd), by ngspice runs of each resistor at the kits' corners (2026-12-24). BUDGET_MA["cs_ss_hot"]
-is 4.45 mA, which holds that crossing under 10 mA on IHP. On SKY130 no current does while S21 at ss_hot is kept
-(signoff/pending, lna_sky130-crossings).
+The CS reference is set by its current at ss_hot, where S21 is least, BUDGET_MA["cs_ss_hot"] (4.45 mA), and its spread
+from there decides the current at the other conditions. The VGS/R current peaks with slow devices, low resistance and
+cold, where VGS is highest and Rvr lowest: between ss_hot and ss at -40 C with low resistance it grows 1.42 times with
+Rvr alone on SKY130 (high_po) and 1.24 times on IHP (rppd), by ngspice runs of each resistor at the kits' corners
+(2026-12-24). The beta multiplier's current, of which Mpx adds a share, peaks hot with low resistance and high supply
+instead. More of Mpx's fingers lower the first peak and raise the second, and the sizing takes the count at which the
+worst condition is least, a locked corner's current counted with design.MISMATCH_IDD_MA (0.9 mA) on top, as the
+specification's rows and the mismatch runs sample those corners. On SKY130 the count is 27, and the two worst
+conditions are slow devices with low resistance at 1.1 VDD, -40 C and 85 C (sizing record, supply_conditions). On IHP
+every finger raises the current at ff_cold, where 30 mismatch samples already reach 9.97 mA, so the count is none: with
+1, 2 and 4 fingers they reached 10.04, 10.08 and 10.15 mA (signoff runs, 2026-12-25), and S21 at fast devices with
+high resistance and capacitance, 85 C and VDD stays 0.01 dB short of 12 dB (signoff/pending, lna_ihp-crossings).
 
 On SKY130 the deck reads the worst condition 0.3 % above the whole LNA's schematic simulated at the same condition
-(tests/test_bias.py, test_supply_prediction_against_the_whole_lna: 10.30 against 10.28 mA on the sizes under Results).
+(tests/test_bias.py, test_supply_prediction_against_the_whole_lna: 9.91 against 9.89 mA on the sizes under Results).
 The signoff configurations signoff/lna_sky130_crossings.toml and signoff/lna_ihp_crossings.toml hold the
 specification's 10 mA at three crossings that the locked corners do not pair, each at 0.9, 1.0 and 1.1 VDD: slow
-devices with low resistance and capacitance at -40 and 85 C, and fast devices with them at 85 C. Their figures are
-under Results.
+devices with low resistance and capacitance at -40 and 85 C, and fast devices with them at 85 C. They hold its 12 dB
+of S21 at fast devices with high resistance and capacitance at 85 C, at VDD and 1.1 VDD (s21_crossing), and apart at
+0.9 VDD (s21_crossing_low_supply). S21 misses there at 0.9 VDD on both kits and at VDD on IHP (signoff/pending).
+Their figures are under Results.
 
 ## Record of attempts on the schematic
 
@@ -250,7 +259,7 @@ Results. No test holds nf_db.
 ## Crossings, outside CI
 
 Each bench ran once on the schematic drawn now at nine crossings of the corners (signoff run of a configuration that
-defines them, 2026-12-24):
+defines them, 2026-12-25):
 
 | process | supply | temperature | R and C |
 |---|---|---|---|
@@ -266,20 +275,20 @@ These rows fail at them. Every other row holds at every one of these crossings o
 
 | kit | row | figure | crossing |
 |---|---|---|---|
-| SKY130 | supply current | 10.28 mA | ss, 1.1 VDD, -40 C, low R and C |
-| SKY130 | S21 | 11.43 dB | ff, 0.9 VDD, 85 C, high R and C |
+| SKY130 | S21 | 11.51 dB | ff, 0.9 VDD, 85 C, high R and C (the row s21_crossing_low_supply) |
 | SKY130 | NF | 5.03 dB | ff, 0.9 VDD, 85 C, high R and C |
-| SKY130 | S21 | 11.83 dB | ss, VDD, 85 C, high R and C |
-| SKY130 | s21_ripple (stretch) | 3.06 to 4.73 dB | eight of the nine |
-| IHP SG13G2 | S21 | 11.61 dB | ff, 0.9 VDD, 85 C, high R and C |
+| SKY130 | S21 | 11.96 dB | ss, VDD, 85 C, high R and C |
+| SKY130 | s21_ripple (stretch) | 3.04 to 4.72 dB | eight of the nine |
+| IHP SG13G2 | S21 | 11.61 dB | ff, 0.9 VDD, 85 C, high R and C (the row s21_crossing_low_supply) |
 | IHP SG13G2 | iip3 (stretch) | not measured (IM3 slope 3.53) | ff, 1.1 VDD, -40 C, high R and C |
 
-The supply current at three crossings, at 0.9, 1.0 and 1.1 VDD each, is judged in CI (section Supply current).
+The supply current at three crossings and S21 at one, at 0.9, 1.0 and 1.1 VDD each, are judged in CI (section Supply
+current).
 
-Thirty mismatch samples at ss_hot and ff_cold (signoff run of a configuration with those samples, 2026-12-24) miss on
-both kits: on SKY130 S21 reads 10.77 dB and NF 5.53 dB at ss_hot (all 30 samples out) and S11 -8.18 dB at ff_cold
-(11 of 30), on IHP S21 11.35 dB (8 of 30) and NF 5.18 dB (1 of 30) at ss_hot. The supply current holds at ff_cold
-(9.88 mA on SKY130 and 9.97 mA on IHP at worst). They stand in signoff/pending (hayfet:miss:mismatch_at_corners).
+Thirty mismatch samples at ss_hot and ff_cold (signoff run of a configuration with those samples, 2026-12-25) miss on
+both kits: on SKY130 S21 reads 10.69 dB and NF 5.54 dB at ss_hot (all 30 samples out) and S11 -8.18 dB at ff_cold
+(11 of 30), on IHP S21 11.35 dB (7 of 30) and NF 5.18 dB (1 of 30) at ss_hot. The supply current holds at ff_cold
+(9.69 mA on SKY130 and 9.97 mA on IHP at worst). They stand in signoff/pending (hayfet:miss:mismatch_at_corners).
 
 ## Rows measured on the schematic only
 
@@ -290,7 +299,7 @@ against the op and sp benches.
 ## Results
 
 <!-- sizing results: begin -->
-Generated by doc/sizing_table.py from signoff runs of signoff/lna_KIT.toml and signoff/lna_KIT_crossings.toml on the schematic, 2026-12-24, on the design of the CS reference set at ss_hot. Sizes and predictions are those of python -m hayfet.lna.sizing in build/sky130/lna_sizes.json (2026-12-25 00:19 UTC), build/ihp/lna_sizes.json (2026-12-25 00:17 UTC). A simulated cell is the worst value at its corner, over the mismatch samples or temperatures there.
+Generated by doc/sizing_table.py from signoff runs of signoff/lna_KIT.toml and signoff/lna_KIT_crossings.toml on the schematic, 2026-12-25, on the design with Mpx sized for the least worst supply current. Sizes and predictions are those of python -m hayfet.lna.sizing in build/sky130/lna_sizes.json (2026-12-25 02:25 UTC), build/ihp/lna_sizes.json (2026-12-25 02:25 UTC). A simulated cell is the worst value at its corner, over the mismatch samples or temperatures there.
 
 ### Sizes
 
@@ -298,7 +307,7 @@ Generated by doc/sizing_table.py from signoff runs of signoff/lna_KIT.toml and s
 |---|---|---|
 | M1 width (um), gm/Id (1/V) | 173.0, 14 | 134.2, 10 |
 | M1 gm (mS), current (mA) | 27.5, 1.96 | 27.1, 2.72 |
-| M2 = M3 width (um), gm (mS), current (mA) | 132.8, 40.3, 5.13 | 122.6, 38.2, 4.66 |
+| M2 = M3 width (um), gm (mS), current (mA) | 132.8, 40.1, 5.06 | 122.6, 38.2, 4.66 |
 | Ls (nH), outer size (um) | 4.16, 170.15 | 5.75, 200.65 |
 | Ld1 (nH), outer size (um), tuned to (GHz) | 6.50, 212.85, 3.4 | 7.50, 230.85, 3 |
 | Cn1 at M1's drain (fF) | 16 | 84 |
@@ -306,11 +315,12 @@ Generated by doc/sizing_table.py from signoff runs of signoff/lna_KIT.toml and s
 | Cout (fF), the L-section to 150 ohm | 433 | 306 |
 | Cc1 (fF), Rb2 (kohm) | 861, 4 | 885, 4 |
 | Cg1, Cb2 bypass (fF), 6 x the gate capacitance | 4000, 646 | 4000, 664 |
-| mirror references Iref1, Iref2 (uA) | 98, 155 | 136, 148 |
+| mirror references Iref1, Iref2 (uA) | 98, 153 | 136, 148 |
 | M2 : Mb2 (fingers) | 33 | 31.5 |
-| supply current at tt, predicted (mA) | 7.65 | 8.02 |
-| supply current at the worst supply condition, predicted by the bias deck (mA) | 10.30 (ss_low_-40C_1.1vdd) | 9.86 (ss_low_-40C_1.1vdd) |
-| wake budget at tt (ns): the longer chain's start C V_SG / I + slew + 3.5 x its time constant | 97.6: CG 13.7 + 25.4 + 3.5 x 16.72 = 97.6, CS 1.5 + 7.4 + 3.5 x 4.04 = 23.0 | 73.0: CG 4.8 + 14.1 + 3.5 x 15.48 = 73.0, CS 0.6 + 6.0 + 3.5 x 4.22 = 21.4 |
+| Mpx, of the CG reference's PMOS mirror (fingers) | 27 of 84 | 0 of 49 |
+| supply current at tt, predicted (mA) | 7.53 | 8.02 |
+| supply current at the worst supply condition, predicted by the bias deck (mA) | 9.91 (ss_low_-40C_1.1vdd) | 9.86 (ss_low_-40C_1.1vdd) |
+| wake budget at tt (ns): the longer chain's start C V_SG / I + slew + 3.5 x its time constant | 99.8: CG 15.9 + 25.4 + 3.5 x 16.72 = 99.8, CS 1.1 + 10.1 + 3.5 x 4.04 = 25.4 | 73.0: CG 4.8 + 14.1 + 3.5 x 15.48 = 73.0, CS 0.6 + 6.0 + 3.5 x 4.22 = 21.4 |
 | M1 gm predicted at tt, ss_hot, ff_cold (mS) | 27.48, 21.61, 38.50 | 27.11, 20.98, 34.81 |
 | M1 halved (the width fault) | not caught: S11 with M1 halved misses the limit by less than 1 dB at some corner | not caught: S11 with M1 halved misses the limit by less than 1 dB at some corner |
 
@@ -318,54 +328,54 @@ Generated by doc/sizing_table.py from signoff runs of signoff/lna_KIT.toml and s
 
 | figure | kit | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|
-| S21, least in band (dB) | SKY130 | 16.38 | 12.55 | 20.13 | min 12 |
+| S21, least in band (dB) | SKY130 | 16.32 | 12.55 | 19.98 | min 12 |
 | S21, least in band (dB) | IHP SG13G2 | 16.34 | 13.91 | 18.53 | min 12 |
 | S11, greatest in band (dB) | SKY130 | -12.66 | -15.54 | -9.11 | max -9 |
 | S11, greatest in band (dB) | IHP SG13G2 | -14.60 | -15.22 | -10.71 | max -9 |
 | S11 with M1 halved, greatest in band (dB) | SKY130 | -11.39 | -11.15 | -11.59 | fault: -8 or more |
 | S11 with M1 halved, greatest in band (dB) | IHP SG13G2 | -9.63 | -8.42 | -11.09 | fault: -8 or more |
-| NF of the whole LNA at 4.05 GHz (dB) | SKY130 | 3.43 | 5.06 | 1.99 | max 5 |
+| NF of the whole LNA at 4.05 GHz (dB) | SKY130 | 3.44 | 5.06 | 1.99 | max 5 |
 | NF of the whole LNA at 4.05 GHz (dB) | IHP SG13G2 | 3.67 | 4.78 | 2.62 | max 5 |
 | NF of the common-gate stage at 4.05 GHz (dB) | SKY130 | 2.37 | 3.14 | 1.58 | max 5 (whole LNA) |
 | NF of the common-gate stage at 4.05 GHz (dB) | IHP SG13G2 | 2.55 | 3.00 | 2.14 | max 5 (whole LNA) |
 
 ### Simulated by signoff on SKY130
 
-signoff 1.6c, run lna_sky130 (report of 2026-12-24 22:56 UTC).
+signoff 1.6c, run lna_sky130 (report of 2026-12-25 02:28 UTC).
 
 | row | tt | ss_hot | ff_cold | limit | margin (worst) | netlist |
 |---|---|---|---|---|---|---|
-| s21 | 15.59 | tt only | tt only | min 12 dB | +3.59 dB | schematic |
-| s21_every_corner | 16.07 | 11.29 | 18.02 | min 12 dB | -0.71 dB | schematic |
+| s21 | 15.46 | tt only | tt only | min 12 dB | +3.46 dB | schematic |
+| s21_every_corner | 16.02 | 11.29 | 17.88 | min 12 dB | -0.71 dB | schematic |
 | s11 | -13.05 | -16.45 | -9.39 | max -9 dB | +0.39 dB | schematic |
-| nf | 3.71 | 5.30 | 2.35 | max 5 dB | -0.30 dB | schematic |
-| supply_current | 8.19 | tt only | tt only | max 10 mA | +1.81 mA | schematic |
-| supply_current_temps | 8.00 | 7.37 | 9.07 | max 10 mA | +0.93 mA | schematic |
-| enable_settle | 16.55 | 17.85 | 13.78 | max 50 ns | +32.15 ns | schematic |
-| stability_k | 28.82 | 83.60 | 9.92 | min 1  | +8.92  | schematic |
+| nf | 3.72 | 5.30 | 2.35 | max 5 dB | -0.30 dB | schematic |
+| supply_current | 8.17 | tt only | tt only | max 10 mA | +1.83 mA | schematic |
+| supply_current_temps | 7.50 | 6.70 | 8.97 | max 10 mA | +1.03 mA | schematic |
+| enable_settle | 19.87 | 16.84 | 15.52 | max 50 ns | +30.13 ns | schematic |
+| stability_k | 28.99 | 83.63 | 10.07 | min 1  | +9.07  | schematic |
 | stability_delta | 0.75 | 0.68 | 0.84 | max 1  | +0.16  | schematic |
-| iip3 (stretch) | -6.91 | -4.59 | -9.45 | min -10 dBm | +0.55 dBm | schematic |
+| iip3 (stretch) | -6.94 | -4.59 | -9.60 | min -10 dBm | +0.40 dBm | schematic |
 | disabled_current (stretch) | 0.033 | 0.0041 | 0.30 | max 1 uA | +0.70 uA | schematic |
 | gm1_tracking | 0.31 | 0.16 | 0.29 | max 5 % | +4.69 % | schematic |
-| zin_prediction | 4.37 | 4.75 | 4.83 | max 10 % | +5.17 % | schematic |
-| stability_k_ideal_supply (stretch) | 73.51 | 217.22 | 27.00 | min 1  | +26.00  | schematic |
-| s21_ripple (stretch) | 2.89 | 4.07 | 4.32 | max 3 dB | -1.32 dB | schematic |
-| s11_pad (stretch) | -12.02 | -14.16 | -8.94 | max -9 dB | -0.06 dB | schematic |
+| zin_prediction | 4.37 | 4.75 | 4.82 | max 10 % | +5.18 % | schematic |
+| stability_k_ideal_supply (stretch) | 74.00 | 217.25 | 27.44 | min 1  | +26.44  | schematic |
+| s21_ripple (stretch) | 2.89 | 4.07 | 4.34 | max 3 dB | -1.34 dB | schematic |
+| s11_pad (stretch) | -12.02 | -14.16 | -8.95 | max -9 dB | -0.05 dB | schematic |
 
 ### Simulated by signoff on IHP SG13G2
 
-signoff 1.6c, run lna_ihp (report of 2026-12-24 22:58 UTC).
+signoff 1.6c, run lna_ihp (report of 2026-12-25 02:29 UTC).
 
 | row | tt | ss_hot | ff_cold | limit | margin (worst) | netlist |
 |---|---|---|---|---|---|---|
 | s21 | 14.53 | tt only | tt only | min 12 dB | +2.53 dB | schematic |
-| s21_every_corner | 15.27 | 12.16 | 16.80 | min 12 dB | +0.16 dB | schematic |
+| s21_every_corner | 15.27 | 12.17 | 16.80 | min 12 dB | +0.17 dB | schematic |
 | s11 | -16.10 | -15.61 | -11.79 | max -9 dB | +2.79 dB | schematic |
 | nf | 3.59 | 4.78 | 2.51 | max 5 dB | +0.22 dB | schematic |
-| supply_current | 8.64 | tt only | tt only | max 10 mA | +1.36 mA | schematic |
+| supply_current | 8.65 | tt only | tt only | max 10 mA | +1.35 mA | schematic |
 | supply_current_temps | 8.11 | 7.31 | 9.10 | max 10 mA | +0.90 mA | schematic |
 | enable_settle | 7.91 | 27.83 | 11.09 | max 50 ns | +22.17 ns | schematic |
-| stability_k | 15.30 | 30.87 | 8.39 | min 1  | +7.39  | schematic |
+| stability_k | 15.29 | 30.87 | 8.39 | min 1  | +7.39  | schematic |
 | stability_delta | 0.84 | 0.77 | 0.90 | max 1  | +0.10  | schematic |
 | iip3 (stretch) | not measured | not measured | not measured | min -10 dBm | not measured | |
 | disabled_current (stretch) | 0.14 | 0.014 | 0.69 | max 1 uA | +0.31 uA | schematic |
@@ -381,30 +391,46 @@ Not measured: 1 of 3 runs gave no value: at ff_cold, the post of bench twotone e
 
 | figure | kit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| S21, least in band (dB) | SKY130 | +0.31 | +1.26 | +2.11 |
+| S21, least in band (dB) | SKY130 | +0.29 | +1.26 | +2.10 |
 | S21, least in band (dB) | IHP SG13G2 | +1.08 | +1.75 | +1.73 |
 | S11, greatest in band (dB) | SKY130 | +0.39 | +0.90 | +0.28 |
 | S11, greatest in band (dB) | IHP SG13G2 | +1.50 | +0.40 | +1.08 |
 | NF of the whole LNA at 4.05 GHz (dB) | SKY130 | -0.28 | -0.24 | -0.36 |
 | NF of the whole LNA at 4.05 GHz (dB) | IHP SG13G2 | +0.08 | -0.00 | +0.11 |
 
-### Supply current at the crossings on SKY130 (mA)
+### Rows at the crossings on SKY130
 
-signoff 1.6c, run lna_sky130-crossings (report of 2026-12-24 22:58 UTC).
+signoff 1.6c, run lna_sky130-crossings (report of 2026-12-25 02:27 UTC).
 
-| crossing | 1.62 V | 1.8 V | 1.98 V | limit |
+| supply_current_crossing (mA) | 1.62 V | 1.8 V | 1.98 V | limit |
 |---|---|---|---|---|
-| ss_cold_low_rc | 9.98 | 10.11 | 10.28 | max 10 mA |
-| ss_hot_low_rc | 9.02 | 9.24 | 9.46 | max 10 mA |
-| ff_hot_low_rc | 7.93 | 8.20 | 8.48 | max 10 mA |
+| ss_cold_low_rc | 9.06 | 9.47 | 9.89 | max 10 mA |
+| ss_hot_low_rc | 8.96 | 9.41 | 9.85 | max 10 mA |
+| ff_hot_low_rc | 7.95 | 8.46 | 8.97 | max 10 mA |
 
-### Supply current at the crossings on IHP SG13G2 (mA)
+| s21_crossing (dB) | 1.8 V | 1.98 V | limit |
+|---|---|---|---|
+| ff_hot_high_rc | 12.26 | 12.88 | min 12 dB |
 
-signoff 1.6c, run lna_ihp-crossings (report of 2026-12-24 22:58 UTC).
+| s21_crossing_low_supply (dB) | 1.62 V | limit |
+|---|---|---|
+| ff_hot_high_rc | 11.51 | min 12 dB |
 
-| crossing | 1.08 V | 1.2 V | 1.32 V | limit |
+### Rows at the crossings on IHP SG13G2
+
+signoff 1.6c, run lna_ihp-crossings (report of 2026-12-25 02:27 UTC).
+
+| supply_current_crossing (mA) | 1.08 V | 1.2 V | 1.32 V | limit |
 |---|---|---|---|---|
-| ss_cold_bcs | 9.27 | 9.57 | 9.81 | max 10 mA |
+| ss_cold_bcs | 9.28 | 9.57 | 9.81 | max 10 mA |
 | ss_hot_bcs | 8.90 | 9.28 | 9.61 | max 10 mA |
 | ff_hot_bcs | 8.27 | 8.69 | 9.09 | max 10 mA |
+
+| s21_crossing (dB) | 1.2 V | 1.32 V | limit |
+|---|---|---|---|
+| ff_hot_wcs | 11.99 | 12.29 | min 12 dB |
+
+| s21_crossing_low_supply (dB) | 1.08 V | limit |
+|---|---|---|
+| ff_hot_wcs | 11.61 | min 12 dB |
 <!-- sizing results: end -->
