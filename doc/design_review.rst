@@ -175,7 +175,7 @@ Runs are named by command, date and commit. The figures of the current LNA desig
        (xschem/KIT/lna.sch). The sizing predicts the supply current at the corners and crossings (*LNA sizing*,
        section Supply current).
      - supply_current_temps on the schematic; supply_current_crossing (signoff/lna_KIT_crossings.toml).
-     - Closed (signoff runs of 2026-12-25: supply_current_temps 8.97 and 9.10 mA, supply_current_crossing 9.89 and
+     - Closed (signoff runs of 2026-12-25: supply_current_temps 8.98 and 9.10 mA, supply_current_crossing 9.89 and
        9.81 mA on SKY130 and IHP).
    * - DR-12
      - M1's gate is not at RF ground.

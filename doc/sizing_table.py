@@ -333,8 +333,7 @@ def crossing_table(root, kit):
     for row_name, row in rows.items():
         table = tables.get(row_name)
         if table is None:
-            lines += ["", f"{row_name}: no value in the run."]
-            continue
+            raise TableError(f"{name} holds no value of {row_name}")
         supplies = sorted({vdd for crossing in table.values() for vdd in crossing})
         lines += ["", f"| {row_name} ({row.get('unit', '')}) | " + " | ".join(f"{vdd:g} V" for vdd in supplies)
                   + " | limit |", "|---|" + "---|" * len(supplies) + "---|"]

@@ -216,6 +216,7 @@ def test_px_fingers_max_by_hand(kit, monkeypatch):
     s = finished(kit)
     b = reference.references(kit, dict(s, px_fingers=0))
     per_finger = b["iref1_a"] * (1 + design.BIAS["cg_sink"]) / b["cg_fingers"]
+    assert b["i_cg_finger_a"] == pytest.approx(per_finger, rel=1e-12)
     monkeypatch.setitem(design.BIAS, "px_share_max", 0.5)
     most = reference.px_fingers_max(kit, s)
     assert most * per_finger <= 0.5 * b["iref2_a"] < (most + 1) * per_finger
@@ -250,12 +251,9 @@ def test_px_fingers_no_worse_than_either_neighbour(kit, tmp_path):
     for px in (s["px_fingers"] - 1, s["px_fingers"] + 1):
         if px < 0:
             continue
-        c = dict(s, px_fingers=px)
-        c["bias"] = dict(reference.references(kit, c), rgm_ohm=s["bias"]["rgm_ohm"])
-        c["rvr_l_um"] = reference.tune_rvr(kit, c, sizing.bias_leaf(kit, c), str(tmp_path / f"tune{px}"), "ss_hot",
-                                           design.BUDGET_MA["cs_ss_hot"] * 1e-3)
-        record = reference.supply_at_conditions(kit, c, sizing.bias_leaf(kit, c), str(tmp_path / str(px)))
-        worst[px] = reference.worst_with_mismatch_a(kit, record)
+        record = sizing.cs_reference(kit, s, px, s["bias"]["rgm_ohm"], str(tmp_path / str(px)))
+        assert record["px_fingers"] == px and s["px_fingers"] != px
+        worst[px] = reference.worst_with_mismatch_a(kit, record["supply_conditions"])
     assert worst
     built = s["supply_conditions"]
     slack = 2 * reference.RVR_TOLERANCE * max(run["i2_a"] for run in built["conditions"].values())

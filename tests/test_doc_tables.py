@@ -236,7 +236,8 @@ def test_crossings_tabled_by_supply(tree):
     lines = [("supply_current_crossing", f"ss_cold_low_rc vdd={v}", i) for v, i in ((1.62, 8.9), (1.8, 9.4), (1.98, 9.9))]
     lines += [("supply_current_crossing", "ff_hot_low_rc vdd=1.98", 9.1),
               ("supply_current_crossing", "ff_hot_low_rc vdd=1.62", 7.9),
-              ("s21_crossing", "ff_hot_high_rc vdd=1.8", 12.3), ("s21_crossing", "ff_hot_high_rc vdd=1.98", 12.9)]
+              ("s21_crossing", "ff_hot_high_rc vdd=1.8", 12.3), ("s21_crossing", "ff_hot_high_rc vdd=1.98", 12.9),
+              ("s21_crossing_low_supply", "ff_hot_high_rc vdd=1.62", 11.5)]
     crossing_run(tree, "sky130", lines)
     assert run(tree) == 0
     text = doc_text(tree)
@@ -245,7 +246,7 @@ def test_crossings_tabled_by_supply(tree):
     assert "| ff_hot_low_rc | 7.90 | not measured | 9.10 | max 10 mA |" in text
     assert "| s21_crossing (dB) | 1.8 V | 1.98 V | limit |" in text
     assert "| ff_hot_high_rc | 12.30 | 12.90 | min 12 dB |" in text
-    assert "s21_crossing_low_supply: no value in the run." in text
+    assert "| s21_crossing_low_supply (dB) | 1.62 V | limit |" in text
     assert "Not run: build/signoff/lna_ihp-crossings holds no values." in text
 
 
@@ -258,6 +259,14 @@ def test_garbled_crossing_line_fails(tree, capsys, line):
     crossing_run(tree, "ihp", [line])
     assert run(tree) == 1
     assert "cannot be read" in capsys.readouterr().err
+    assert doc_text(tree) == DOC
+
+
+def test_crossing_row_without_a_value_fails(tree, capsys):
+    crossing_run(tree, "ihp", [("supply_current_crossing", "ss_cold_bcs vdd=1.2", 9.0),
+                               ("s21_crossing", "ff_hot_wcs vdd=1.2", 12.1)])
+    assert run(tree) == 1
+    assert "lna_ihp-crossings holds no value of s21_crossing_low_supply" in capsys.readouterr().err
     assert doc_text(tree) == DOC
 
 

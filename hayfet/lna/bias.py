@@ -81,7 +81,7 @@ def references(kit, s):
     per_a = b_["pmos_l_x"] / p["id_a_per_um"]
     per_a_cg = b_["pmos_cg_l_x"] / p["id_a_per_um"]
     cg_fingers = drawn_fingers(kit, i_pair * per_a_cg)[0]
-    i_px = i_pair * s.get("px_fingers", 0) / cg_fingers
+    i_px = i_pair / cg_fingers * s.get("px_fingers", 0)
     if i_px >= iref2:
         raise SizingError(f"{kit.NAME}: Mpx's {s['px_fingers']} fingers carry {i_px * 1e6:.0f} uA, all of Mb2's")
     ia = (iref2 - i_px) / b_["cs_core"]
@@ -94,7 +94,8 @@ def references(kit, s):
             "gmb_t_s": twin["gmb_s_per_um"] * wt,
             "vg1_v": vg1, "wp_cg_um": i_pair * per_a_cg,
             "m2_mb2": f2 / fb2, "iref2_a": iref2, "wb2_um": wb2, "gm_b2_s": d2["gm_s_per_um"] * wb2,
-            "vb2_v": d2["vgs_v"], "cg_fingers": cg_fingers, "px_fingers": s.get("px_fingers", 0), "i_px_a": i_px,
+            "vb2_v": d2["vgs_v"], "cg_fingers": cg_fingers, "i_cg_finger_a": i_pair / cg_fingers,
+            "px_fingers": s.get("px_fingers", 0), "i_px_a": i_px,
             "ia_a": ia, "wa_um": ia / ma["id_a_per_um"],
             "gm_a_s": ma["gm_s_per_um"] * ia / ma["id_a_per_um"], "rvr_ohm": ma["vgs_v"] / ia,
             "wp3_um": (iref2 - i_px) * per_a, "wp_core_um": ia * per_a, "i_bias_a": 2 * i_pair + iref2 + 2 * ia}
@@ -287,8 +288,7 @@ def px_fingers_max(kit, s):
     """The most fingers of Mpx for which it carries, by the tables at tt, design.BIAS["px_share_max"] of Mb2's
     current."""
     b = references(kit, dict(s, px_fingers=0))
-    i_finger = b["iref1_a"] * (1 + design.BIAS["cg_sink"]) / b["cg_fingers"]
-    return max(1, math.floor(design.BIAS["px_share_max"] * b["iref2_a"] / i_finger))
+    return max(1, math.floor(design.BIAS["px_share_max"] * b["iref2_a"] / b["i_cg_finger_a"]))
 
 
 def least_integer(f, lo, hi):

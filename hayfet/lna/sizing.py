@@ -653,6 +653,19 @@ def bias_leaf(kit, s):
     return dict(leaf_sizes(kit, s), vg1_guess_v=b["vg1_v"], vb2_guess_v=b["vb2_v"])
 
 
+def cs_reference(kit, s, px_fingers, rgm_ohm, folder):
+    """The CS reference with px_fingers of Mpx: its references, Rvr trimmed so that M2 carries BUDGET_MA["cs_ss_hot"]
+    at ss_hot (from the length s holds), and the supply current at design.SUPPLY_CONDITIONS, as the keys of s they
+    replace."""
+    c = dict(s, px_fingers=px_fingers)
+    c["bias"] = dict(reference.references(kit, c), rgm_ohm=rgm_ohm)
+    c["rvr_l_um"] = reference.tune_rvr(kit, c, bias_leaf(kit, c), os.path.join(folder, "tune_cs"), "ss_hot",
+                                       design.BUDGET_MA["cs_ss_hot"] * 1e-3)
+    c["bias"]["rvr_ohm"] = res_ohm(kit, c["rvr_l_um"])
+    c["supply_conditions"] = reference.supply_at_conditions(kit, c, bias_leaf(kit, c), folder)
+    return {key: c[key] for key in ("px_fingers", "bias", "rvr_l_um", "supply_conditions")}
+
+
 def finish(kit, s, folder):
     """Bias, bypass, the wake budget and the full-band predictions of the chosen design. Runs of the bias deck set Rgm
     (g1 at M1's design gate voltage at tt), then Mpx's fingers, the count at which the worst supply current over
@@ -681,17 +694,13 @@ def finish(kit, s, folder):
     # Rgm, then Mpx and Rvr, from the bias deck's runs
     s["rgm_l_um"] = reference.tune_rgm(kit, s, bias_leaf(kit, s), os.path.join(folder, "tune"))
     rgm_ohm = res_ohm(kit, s["rgm_l_um"]) / design.BIAS["rgm_parallel"]
+    tried = {}
 
-    def cs_reference(px_fingers):
-        s["px_fingers"] = px_fingers
-        s["bias"] = dict(reference.references(kit, s), rgm_ohm=rgm_ohm)
-        s["rvr_l_um"] = reference.tune_rvr(kit, s, bias_leaf(kit, s), os.path.join(folder, "tune_cs"), "ss_hot",
-                                           design.BUDGET_MA["cs_ss_hot"] * 1e-3)
-        s["bias"]["rvr_ohm"] = res_ohm(kit, s["rvr_l_um"])
-        s["supply_conditions"] = reference.supply_at_conditions(kit, s, bias_leaf(kit, s), folder)
-        return reference.worst_with_mismatch_a(kit, s["supply_conditions"])
+    def judge(px_fingers):
+        tried[px_fingers] = cs_reference(kit, s, px_fingers, rgm_ohm, folder)
+        return reference.worst_with_mismatch_a(kit, tried[px_fingers]["supply_conditions"])
 
-    cs_reference(reference.least_integer(cs_reference, 0, reference.px_fingers_max(kit, s)))
+    s.update(tried[reference.least_integer(judge, 0, reference.px_fingers_max(kit, s))])
     b = s["bias"]
     s["wb1_um"], s["wb2_um"], s["iref1_a"], s["iref2_a"] = b["wb1_um"], b["wb2_um"], b["iref1_a"], b["iref2_a"]
     leaf = bias_leaf(kit, s)
